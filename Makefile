@@ -1,0 +1,60 @@
+CARGO ?= cargo
+SIGNOFF ?= signoff
+AHVGEN = target/release/ahvgen
+LOG = build/log
+
+# The machine's default kit is sky130A, so PDK is set here and not taken from the environment.
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+# SHELL HELPERS
+# stage NAME COMMAND... runs the command and prints its elapsed time.
+# signoff_run NAME runs signoff/NAME.toml into build/log. The exit code alone is
+# not enough, because PARTIAL also exits 0, so the last line must be PASS or OPEN.
+helpers = \
+	stage() { \
+		local name=$$1 start=$$(date +%s) status=0; shift; \
+		echo "== $$name"; \
+		"$$@" || status=$$?; \
+		echo "== $$name: $$(( $$(date +%s) - start )) s"; \
+		return $$status; \
+	}; \
+	signoff_run() { \
+		local log=$(LOG)/signoff_$$1.log status=0 verdict; \
+		mkdir -p $(LOG); \
+		$(SIGNOFF) run signoff/$$1.toml 2>&1 | tee $$log || status=$$?; \
+		verdict=$$(tail -n 1 $$log); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"|"SIGNOFF OPEN") return $$status ;; \
+			*) echo "signoff/$$1.toml is not signed off: '$$verdict', exit $$status"; return 1 ;; \
+		esac; \
+	};
+
+.PHONY: all build cells views test clean
+
+# LIBRARY
+all: cells
+
+build:
+	@$(helpers) stage "cargo build" $(CARGO) build --release --locked
+
+cells: build
+	@$(helpers) stage "ahvgen" $(AHVGEN)
+
+# Run after a deliberate layout change, then commit lef/.
+views: cells
+	cp build/lef/ahv_*.lef lef/
+
+# TESTS AND SIGN-OFF
+# The receiver study (signoff/rx.toml) and the block run go after signoff ahv.
+test: all
+	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
+	@$(helpers) stage "signoff ahv" signoff_run ahv
+	@echo "== signoff/pending"
+	@cat signoff/pending 2>/dev/null || echo "no signoff/pending"
+
+clean:
+	rm -rf build target

@@ -1,0 +1,3 @@
+// Filler cell, 1 sites wide, with no logic.
+module ahv_fill_1 ();
+endmodule

@@ -1,0 +1,3 @@
+// Filler cell, 4 sites wide, with no logic.
+module ahv_fill_4 ();
+endmodule

@@ -1,0 +1,3 @@
+* ahv_tap_1: NWell tie to VDD and substrate tie to VSS, no devices
+.subckt ahv_tap_1 VDD VDDL VSS
+.ends ahv_tap_1

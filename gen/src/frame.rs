@@ -1,0 +1,44 @@
+use crate::geom::{Nm, Rect};
+use crate::layout::{Layer, Role, Shape};
+use crate::tech::Tech;
+
+/// Island extents of a cell, if it has one: the NWell rectangle of the island.
+pub struct WellPlan {
+    pub island: Option<Rect>,
+    pub psd_band: bool,
+}
+
+/// Rails, VDD NWell, pSD band and the markers every cell of the template carries.
+pub fn frame(tech: &Tech, width: Nm, wells: &WellPlan) -> Vec<Shape> {
+    let height = tech.height;
+    let mut shapes = Vec::new();
+
+    // RAILS
+    for rail in &tech.rails {
+        let rect = Rect::new(0, rail.y - rail.width / 2, width, rail.y + rail.width / 2);
+        let mut shape = Shape::new(Layer::Metal1, rect, Some(&rail.net));
+        shape.role = Role::Rail;
+        shapes.push(shape);
+    }
+
+    // VDD NWELL
+    match wells.island {
+        None => shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, width, height), Some("VDD"))),
+        Some(_) => {
+            let side = tech.side_nwell;
+            shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, side, height), Some("VDD")));
+            shapes.push(Shape::new(Layer::NWell, Rect::new(width - side, tech.nwell_bottom, width, height), Some("VDD")));
+            shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.island_band_bottom, width, height), Some("VDD")));
+        }
+    }
+    if wells.psd_band {
+        shapes.push(Shape::new(Layer::PSD, Rect::new(0, tech.psd_bottom, width, height), None));
+    }
+
+    // MARKERS
+    let outline = Rect::new(0, 0, width, height);
+    shapes.push(Shape::new(Layer::ThickGateOx, outline.grow(tech.thick_gate_grow), None));
+    shapes.push(Shape::new(Layer::DigiBnd, outline, None));
+    shapes.push(Shape::new(Layer::PrBoundary, outline, None));
+    shapes
+}

@@ -1,0 +1,128 @@
+use ahvgen::error::GenError;
+use ahvgen::symbolic::CellSpec;
+use ahvgen::tech::Tech;
+use ahvgen::{build, gds, lef};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use std::time::Instant;
+
+const USAGE: &str = "usage: ahvgen [--tech FILE] [--cells DIR] [--out DIR] [--site-lef FILE] [CELL | FILE.toml ...]";
+
+struct Options {
+    tech: PathBuf,
+    cells: PathBuf,
+    out: PathBuf,
+    site_lef: PathBuf,
+    targets: Vec<String>,
+}
+
+fn options() -> Result<Options, String> {
+    let mut o = Options {
+        tech: "tech/ahv_template.toml".into(),
+        cells: "cells".into(),
+        out: "build".into(),
+        site_lef: "lef/ahv_site.lef".into(),
+        targets: Vec::new(),
+    };
+    let mut args = std::env::args().skip(1);
+    while let Some(arg) = args.next() {
+        let mut value = |flag: &str| args.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"));
+        match arg.as_str() {
+            "--tech" => o.tech = value("--tech")?.into(),
+            "--cells" => o.cells = value("--cells")?.into(),
+            "--out" => o.out = value("--out")?.into(),
+            "--site-lef" => o.site_lef = value("--site-lef")?.into(),
+            "-h" | "--help" => return Err(USAGE.into()),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            _ => o.targets.push(arg),
+        }
+    }
+    Ok(o)
+}
+
+fn symbolic_files(o: &Options) -> Result<Vec<PathBuf>, GenError> {
+    if !o.targets.is_empty() {
+        return Ok(o
+            .targets
+            .iter()
+            .map(|t| if t.ends_with(".toml") { PathBuf::from(t) } else { o.cells.join(t).join(format!("{t}.toml")) })
+            .collect());
+    }
+    let dir = std::fs::read_dir(&o.cells)
+        .map_err(|e| GenError::new(o.cells.display().to_string(), "", format!("cannot list the cells: {e}")))?;
+    let mut files: Vec<PathBuf> = dir
+        .filter_map(|e| e.ok())
+        .map(|e| e.path())
+        .filter(|p| p.is_dir())
+        .map(|p| {
+            let name = p.file_name().unwrap().to_string_lossy().to_string();
+            p.join(format!("{name}.toml"))
+        })
+        .collect();
+    files.sort();
+    Ok(files)
+}
+
+fn write_text(path: &Path, text: &str, cell: &str) -> Result<(), GenError> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| GenError::new(cell, parent.display().to_string(), e.to_string()))?;
+    }
+    std::fs::write(path, text).map_err(|e| GenError::new(cell, path.display().to_string(), e.to_string()))
+}
+
+fn run(o: &Options) -> Result<usize, GenError> {
+    let start = Instant::now();
+    let tech = Tech::load(&o.tech)?;
+    let files = symbolic_files(o)?;
+    let gds_dir = o.out.join("gds");
+    let lef_dir = o.out.join("lef");
+
+    // Every cell is built in memory first, so a bad input leaves no partial output behind.
+    let mut layouts = Vec::new();
+    let mut failure = None;
+    for file in &files {
+        let stem = file.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+        match CellSpec::load(file, &tech).and_then(|spec| build(&tech, &spec)) {
+            Ok(layout) => layouts.push(layout),
+            Err(e) => {
+                let _ = std::fs::remove_file(gds_dir.join(format!("{stem}.gds")));
+                let _ = std::fs::remove_file(lef_dir.join(format!("{stem}.lef")));
+                eprintln!("ahvgen: {e}");
+                failure.get_or_insert(e);
+            }
+        }
+    }
+    if let Some(e) = failure {
+        return Err(e);
+    }
+
+    for dir in [&gds_dir, &lef_dir] {
+        std::fs::create_dir_all(dir).map_err(|e| GenError::new("ahvgen", dir.display().to_string(), e.to_string()))?;
+    }
+    for layout in &layouts {
+        gds::write(&tech, layout, &gds_dir.join(format!("{}.gds", layout.name)))?;
+        write_text(&lef_dir.join(format!("{}.lef", layout.name)), &lef::macro_lef(&tech, layout), &layout.name)?;
+    }
+    let site = lef::site(&tech);
+    write_text(&lef_dir.join(format!("{}.lef", tech.site_name)), &site, &tech.site_name)?;
+    write_text(&o.site_lef, &site, &tech.site_name)?;
+    println!("ahvgen: {} cells in {:.3} s", layouts.len(), start.elapsed().as_secs_f64());
+    Ok(layouts.len())
+}
+
+fn main() -> ExitCode {
+    let o = match options() {
+        Ok(o) => o,
+        Err(message) => {
+            eprintln!("{message}");
+            return ExitCode::from(2);
+        }
+    };
+    match run(&o) {
+        Ok(_) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("ahvgen: stopped: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

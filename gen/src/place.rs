@@ -1,0 +1,223 @@
+use crate::error::{GenError, Result};
+use crate::geom::{snap_down, snap_up, Nm};
+use crate::symbolic::{CellSpec, Zone};
+use crate::tech::Tech;
+
+#[derive(Clone, Debug)]
+pub struct Finger {
+    pub device: usize,
+    pub index: u32,
+    pub left: String,
+    pub right: String,
+}
+
+/// Device columns placed in x, with the orientation of every finger.
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub width: Nm,
+    /// Gate centre of each column.
+    pub gate_x: Vec<Nm>,
+    /// Per band (0 lower, 1 upper), the finger in each column.
+    pub bands: [Vec<Option<Finger>>; 2],
+    /// Per band, whether column c and c + 1 share one diffusion.
+    pub shared: [Vec<bool>; 2],
+    /// Widest gate of each column, which sets its contact positions in both bands.
+    pub column_l: Vec<Nm>,
+}
+
+impl Placement {
+    pub fn columns(&self) -> usize {
+        self.gate_x.len()
+    }
+}
+
+/// Width of an island tie's Activ, and how far the island NWell reaches right of the last island P+ Activ.
+pub fn island_tie_width(tech: &Tech) -> Nm {
+    tech.r("Cnt.a") + 2 * tech.r("Cnt.c")
+}
+
+pub fn island_right_extension(tech: &Tech) -> Nm {
+    tech.r("NW.c1.dig").max(tech.r("Act.b") + island_tie_width(tech) + tech.r("NW.e1.dig"))
+}
+
+fn left_margin(tech: &Tech, zone: Zone) -> Nm {
+    match zone {
+        Zone::N | Zone::P => tech.side_margin,
+        Zone::Island => tech.island_side_clearance + tech.r("NW.c1.dig"),
+    }
+}
+
+fn right_margin(tech: &Tech, zone: Zone) -> Nm {
+    match zone {
+        Zone::N | Zone::P => tech.side_margin,
+        Zone::Island => tech.island_side_clearance + island_right_extension(tech),
+    }
+}
+
+/// Activ to Activ space between the ends of two diffusions of the given zones, left then right.
+fn activ_space(tech: &Tech, left: Zone, right: Zone) -> Nm {
+    match (left, right) {
+        (Zone::N, Zone::Island) => tech.r("NW.d1.dig") + tech.r("NW.c1.dig"),
+        (Zone::Island, Zone::N) => island_right_extension(tech) + tech.r("NW.d1.dig"),
+        _ => tech.r("Act.b"),
+    }
+}
+
+fn nets_of(spec: &CellSpec, device: usize, finger: u32, flipped: bool) -> (String, String) {
+    let d = &spec.devices[device];
+    if (finger as usize + flipped as usize) % 2 == 0 {
+        (d.source.clone(), d.drain.clone())
+    } else {
+        (d.drain.clone(), d.source.clone())
+    }
+}
+
+pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
+    let err = |item: &str, message: String| GenError::new(&spec.name, item, message);
+    let columns = spec.columns.len();
+
+    // BANDS
+    let mut occupant: [Vec<Option<(usize, u32)>>; 2] = [vec![None; columns], vec![None; columns]];
+    let mut count = vec![0u32; spec.devices.len()];
+    for (c, column) in spec.columns.iter().enumerate() {
+        for &d in column {
+            occupant[spec.devices[d].zone.band() as usize][c] = Some((d, count[d]));
+            count[d] += 1;
+        }
+    }
+    let island_columns: Vec<usize> =
+        (0..columns).filter(|&c| matches!(occupant[0][c], Some((d, _)) if spec.devices[d].zone == Zone::Island)).collect();
+    if island_columns.windows(2).any(|w| w[1] != w[0] + 1) {
+        return Err(err("placement", "island devices must sit in consecutive columns, one island per cell".into()));
+    }
+    if !island_columns.is_empty() && spec.devices.iter().any(|d| d.zone == Zone::P) {
+        return Err(err("placement", "VDD PMOS beside an island are not supported by the generator yet".into()));
+    }
+
+    // SHARING AND ORIENTATION
+    let mut candidates: Vec<(usize, usize)> = Vec::new();
+    for band in 0..2 {
+        for c in 0..columns.saturating_sub(1) {
+            if let (Some((a, _)), Some((b, _))) = (occupant[band][c], occupant[band][c + 1]) {
+                let (da, db) = (&spec.devices[a], &spec.devices[b]);
+                if a != b && spec.share.contains(&(a.min(b), a.max(b))) && da.zone == db.zone && da.finger_w() == db.finger_w() {
+                    candidates.push((band, c));
+                }
+            }
+        }
+    }
+    let mut flexible: Vec<usize> = Vec::new();
+    for &(band, c) in &candidates {
+        for cc in [c, c + 1] {
+            let d = occupant[band][cc].unwrap().0;
+            if !flexible.contains(&d) {
+                flexible.push(d);
+            }
+        }
+    }
+    flexible.sort_unstable();
+    if flexible.len() > 16 {
+        return Err(err("placement share", "more than 16 devices take part in sharing".into()));
+    }
+    let mut best: Option<(usize, u32)> = None;
+    for mask in 0u32..(1u32 << flexible.len()) {
+        let flip = |d: usize| flexible.iter().position(|&f| f == d).map(|i| mask >> i & 1 == 1).unwrap_or(false);
+        let satisfied = candidates
+            .iter()
+            .filter(|&&(band, c)| {
+                let (a, fa) = occupant[band][c].unwrap();
+                let (b, fb) = occupant[band][c + 1].unwrap();
+                nets_of(spec, a, fa, flip(a)).1 == nets_of(spec, b, fb, flip(b)).0
+            })
+            .count();
+        if best.map_or(true, |(n, _)| satisfied > n) {
+            best = Some((satisfied, mask));
+        }
+    }
+    let mask = best.map_or(0, |(_, m)| m);
+    let flipped: Vec<bool> = (0..spec.devices.len())
+        .map(|d| flexible.iter().position(|&f| f == d).map(|i| mask >> i & 1 == 1).unwrap_or(false))
+        .collect();
+
+    let mut bands: [Vec<Option<Finger>>; 2] = [vec![None; columns], vec![None; columns]];
+    for band in 0..2 {
+        for c in 0..columns {
+            if let Some((d, f)) = occupant[band][c] {
+                let (left, right) = nets_of(spec, d, f, flipped[d]);
+                bands[band][c] = Some(Finger { device: d, index: f, left, right });
+            }
+        }
+    }
+    let mut shared: [Vec<bool>; 2] = [vec![false; columns], vec![false; columns]];
+    for band in 0..2 {
+        for c in 0..columns.saturating_sub(1) {
+            if let (Some(a), Some(b)) = (&bands[band][c], &bands[band][c + 1]) {
+                let same = a.device == b.device;
+                let allowed = candidates.iter().any(|&(bb, cc)| bb == band && cc == c);
+                shared[band][c] = same || (allowed && a.right == b.left);
+            }
+        }
+    }
+
+    // COLUMN POSITIONS
+    let end = tech.r("Cnt.c") + tech.r("Cnt.a") + tech.r("Cnt.f");
+    let shared_gap = 2 * tech.r("Cnt.f") + tech.r("Cnt.a");
+    let pad = tech.r("Cnt.a") + 2 * tech.r("M1.c1");
+    let column_l = |c: usize| -> Nm {
+        [0, 1].iter().filter_map(|&b| bands[b][c].as_ref().map(|f| spec.devices[f.device].l)).max().unwrap_or(0)
+    };
+    let mut gate_x: Vec<Nm> = vec![0; columns];
+    for c in 0..columns {
+        let mut x: Nm = 0;
+        if c > 0 {
+            let poly = (column_l(c - 1) + column_l(c)) / 2 + tech.r("Gat.b1");
+            x = x.max(gate_x[c - 1] + poly.max(pad + tech.r("M1.b")));
+        }
+        for band in 0..2 {
+            let Some(finger) = &bands[band][c] else { continue };
+            let device = &spec.devices[finger.device];
+            let previous = (0..c).rev().find(|&p| bands[band][p].is_some());
+            x = x.max(match previous {
+                None => left_margin(tech, device.zone) + end + column_l(c) / 2,
+                Some(p) => {
+                    let before = &spec.devices[bands[band][p].as_ref().unwrap().device];
+                    if p + 1 == c && shared[band][p] {
+                        gate_x[p] + column_l(p) / 2 + shared_gap + column_l(c) / 2
+                    } else {
+                        gate_x[p] + column_l(p) / 2 + end + activ_space(tech, before.zone, device.zone) + end + column_l(c) / 2
+                    }
+                }
+            });
+        }
+        gate_x[c] = x;
+    }
+    let mut used: Nm = 0;
+    for band in 0..2 {
+        if let Some(last) = (0..columns).rev().find(|&c| bands[band][c].is_some()) {
+            let device = &spec.devices[bands[band][last].as_ref().unwrap().device];
+            used = used.max(gate_x[last] + column_l(last) / 2 + end + right_margin(tech, device.zone));
+        }
+    }
+
+    // WIDTH
+    let least = snap_up(used.max(tech.site_width), tech.site_width);
+    let width = match spec.sites {
+        Some(sites) => {
+            let given = sites as Nm * tech.site_width;
+            if given < least {
+                return Err(err(
+                    "cell",
+                    format!("needs {} sites, but the symbolic file gives {sites}", least / tech.site_width),
+                ));
+            }
+            given
+        }
+        None => least,
+    };
+    let shift = snap_down((width - used) / 2, tech.grid());
+    for x in gate_x.iter_mut() {
+        *x += shift;
+    }
+    let column_l = (0..columns).map(column_l).collect();
+    Ok(Placement { width, gate_x, bands, shared, column_l })
+}

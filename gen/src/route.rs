@@ -1,0 +1,469 @@
+use crate::draw::Terminal;
+use crate::error::{GenError, Result};
+use crate::geom::{Nm, Rect};
+use crate::layout::{Layer, Role, Shape};
+use crate::tech::Tech;
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+const M1: usize = 0;
+const M2: usize = 1;
+
+/// The routing grid: x positions are the Metal2 tracks plus every terminal's centre line,
+/// y positions the signal tracks of Metal1; one row more above them reaches the VDDL rail on Metal2.
+struct Grid {
+    xs: Vec<Nm>,
+    m2: Vec<bool>,
+    ys: Vec<Nm>,
+    access_y: Option<Nm>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+struct Node {
+    layer: usize,
+    yi: usize,
+    xi: usize,
+}
+
+impl Grid {
+    fn rows(&self) -> usize {
+        self.ys.len() + self.access_y.is_some() as usize
+    }
+
+    fn y(&self, yi: usize) -> Nm {
+        if yi < self.ys.len() {
+            self.ys[yi]
+        } else {
+            self.access_y.unwrap()
+        }
+    }
+
+    fn is_access(&self, node: Node) -> bool {
+        node.yi == self.ys.len()
+    }
+
+    fn id(&self, node: Node) -> usize {
+        (node.layer * self.rows() + node.yi) * self.xs.len() + node.xi
+    }
+
+    fn exists(&self, node: Node) -> bool {
+        match node.layer {
+            M1 => node.yi < self.ys.len(),
+            _ => self.m2[node.xi],
+        }
+    }
+}
+
+/// Sizes of the wires, pads and vias the router draws.
+struct Sizes {
+    m1_half: Nm,
+    m1_vertical_half: Nm,
+    m2_half: Nm,
+    via_half: Nm,
+    m1_pad: (Nm, Nm),
+    m2_pad: (Nm, Nm),
+    access_pad: (Nm, Nm),
+    m1_space: Nm,
+    m1_wide_space: Nm,
+    m2_space: Nm,
+    via_space: Nm,
+    edge_m1: Nm,
+    edge_m2: Nm,
+}
+
+impl Sizes {
+    fn new(tech: &Tech) -> Sizes {
+        let via = tech.r("V1.a");
+        Sizes {
+            m1_half: tech.m1_wire / 2,
+            m1_vertical_half: tech.r("Cnt.a") / 2,
+            m2_half: tech.m2_wire / 2,
+            via_half: via / 2,
+            m1_pad: (via / 2 + tech.r("V1.c1"), tech.m1_wire / 2),
+            m2_pad: (tech.m2_wire / 2, via / 2 + tech.r("M2.c1") + tech.r("M2.c")),
+            access_pad: (via / 2 + tech.r("M2.c1"), via / 2 + tech.r("M2.c")),
+            m1_space: tech.r("M1.b"),
+            m1_wide_space: tech.r("M1.e"),
+            m2_space: tech.r("M2.b"),
+            via_space: tech.r("V1.b"),
+            edge_m1: tech.r("M1.b") / 2,
+            edge_m2: tech.r("M2.b") / 2,
+        }
+    }
+}
+
+type Piece = (Layer, Rect);
+
+pub struct Routed {
+    pub shapes: Vec<Shape>,
+    /// Where each pin's Via1 landing lies, for its label.
+    pub access: BTreeMap<String, (Nm, Nm)>,
+}
+
+struct World<'a> {
+    shapes: Vec<Shape>,
+    width: Nm,
+    sizes: &'a Sizes,
+}
+
+impl World<'_> {
+    /// A new piece of `net` is legal when it keeps its space from every other net and either
+    /// joins or keeps its space from its own net, so that no notch is left.
+    fn legal(&self, net: &str, pieces: &[Piece]) -> bool {
+        for (layer, rect) in pieces {
+            let edge = match layer {
+                Layer::Metal1 => self.sizes.edge_m1,
+                Layer::Metal2 => self.sizes.edge_m2,
+                _ => 0,
+            };
+            if edge > 0 && (rect.x0 < edge || rect.x1 > self.width - edge) {
+                return false;
+            }
+            for shape in self.shapes.iter().filter(|s| s.layer == *layer) {
+                let space = match layer {
+                    Layer::Metal1 if shape.role == Role::Rail => self.sizes.m1_wide_space,
+                    Layer::Metal1 => self.sizes.m1_space,
+                    Layer::Metal2 => self.sizes.m2_space,
+                    _ => self.sizes.via_space,
+                };
+                if shape.on_net(net) && *layer != Layer::Via1 {
+                    // A near miss along a shared projection is closed by bridge(); a diagonal one is refused.
+                    if !rect.joins(&shape.rect) && !rect.spaced(&shape.rect, space) && !faces(rect, &shape.rect) {
+                        return false;
+                    }
+                } else if shape.on_net(net) && rect == &shape.rect {
+                    continue;
+                } else if !rect.spaced(&shape.rect, space) {
+                    return false;
+                }
+            }
+        }
+        true
+    }
+}
+
+fn via_pieces(grid: &Grid, sizes: &Sizes, node: Node) -> Vec<Piece> {
+    let (x, y) = (grid.xs[node.xi], grid.y(node.yi));
+    let h = sizes.via_half;
+    if grid.is_access(node) {
+        return vec![
+            (Layer::Via1, Rect::new(x - h, y - h, x + h, y + h)),
+            (Layer::Metal2, Rect::new(x - sizes.access_pad.0, y - sizes.access_pad.1, x + sizes.access_pad.0, y + sizes.access_pad.1)),
+        ];
+    }
+    vec![
+        (Layer::Via1, Rect::new(x - h, y - h, x + h, y + h)),
+        (Layer::Metal1, Rect::new(x - sizes.m1_pad.0, y - sizes.m1_pad.1, x + sizes.m1_pad.0, y + sizes.m1_pad.1)),
+        (Layer::Metal2, Rect::new(x - sizes.m2_pad.0, y - sizes.m2_pad.1, x + sizes.m2_pad.0, y + sizes.m2_pad.1)),
+    ]
+}
+
+/// The shapes an edge between two neighbouring nodes adds.
+fn edge_pieces(grid: &Grid, sizes: &Sizes, a: Node, b: Node) -> Vec<Piece> {
+    let (xa, ya) = (grid.xs[a.xi], grid.y(a.yi));
+    let (xb, yb) = (grid.xs[b.xi], grid.y(b.yi));
+    if a.layer != b.layer {
+        let m2 = if a.layer == M2 { a } else { b };
+        return via_pieces(grid, sizes, m2);
+    }
+    let (x0, x1, y0, y1) = (xa.min(xb), xa.max(xb), ya.min(yb), ya.max(yb));
+    match a.layer {
+        M1 if ya == yb => vec![(Layer::Metal1, Rect::new(x0 - sizes.m1_half, y0 - sizes.m1_half, x1 + sizes.m1_half, y1 + sizes.m1_half))],
+        M1 => {
+            let h = sizes.m1_vertical_half;
+            vec![(Layer::Metal1, Rect::new(x0 - h, y0 - h, x1 + h, y1 + h))]
+        }
+        _ => {
+            let h = sizes.m2_half;
+            let top = if grid.is_access(a) || grid.is_access(b) { y1 } else { y1 + h };
+            vec![(Layer::Metal2, Rect::new(x0 - h, y0 - h, x1 + h, top))]
+        }
+    }
+}
+
+fn neighbours(grid: &Grid, node: Node, reach_rail: bool) -> Vec<Node> {
+    let mut out = Vec::new();
+    let rows = if reach_rail { grid.rows() } else { grid.ys.len() };
+    match node.layer {
+        M1 => {
+            if node.xi > 0 {
+                out.push(Node { xi: node.xi - 1, ..node });
+            }
+            if node.xi + 1 < grid.xs.len() {
+                out.push(Node { xi: node.xi + 1, ..node });
+            }
+            if node.yi > 0 {
+                out.push(Node { yi: node.yi - 1, ..node });
+            }
+            if node.yi + 1 < grid.ys.len() {
+                out.push(Node { yi: node.yi + 1, ..node });
+            }
+            if grid.m2[node.xi] {
+                out.push(Node { layer: M2, ..node });
+            }
+        }
+        _ => {
+            if node.yi > 0 {
+                out.push(Node { yi: node.yi - 1, ..node });
+            }
+            if node.yi + 1 < rows {
+                out.push(Node { yi: node.yi + 1, ..node });
+            }
+            if !grid.is_access(node) {
+                out.push(Node { layer: M1, ..node });
+            }
+        }
+    }
+    out
+}
+
+fn cost(grid: &Grid, a: Node, b: Node) -> i64 {
+    let dx = (grid.xs[a.xi] - grid.xs[b.xi]).abs();
+    let dy = (grid.y(a.yi) - grid.y(b.yi)).abs();
+    match (a.layer, b.layer) {
+        (M1, M1) => dx + dy,
+        (M2, M2) => 2 * dy,
+        _ => 400,
+    }
+}
+
+/// Shortest legal path from any node of `tree` to a node for which `goal` holds.
+fn search(
+    grid: &Grid,
+    sizes: &Sizes,
+    world: &World,
+    net: &str,
+    tree: &BTreeSet<Node>,
+    reach_rail: bool,
+    goal: &dyn Fn(Node) -> bool,
+) -> Option<Vec<Node>> {
+    let total = 2 * grid.rows() * grid.xs.len();
+    let mut best: Vec<i64> = vec![i64::MAX; total];
+    let mut from: Vec<Option<Node>> = vec![None; total];
+    let mut heap = BinaryHeap::new();
+    for &node in tree {
+        best[grid.id(node)] = 0;
+        heap.push(Reverse((0i64, node)));
+    }
+    while let Some(Reverse((d, node))) = heap.pop() {
+        if d > best[grid.id(node)] {
+            continue;
+        }
+        if goal(node) {
+            let mut path = vec![node];
+            let mut at = node;
+            while let Some(prev) = from[grid.id(at)] {
+                path.push(prev);
+                at = prev;
+            }
+            path.reverse();
+            return Some(path);
+        }
+        for next in neighbours(grid, node, reach_rail) {
+            if !grid.exists(next) {
+                continue;
+            }
+            let nd = d + cost(grid, node, next);
+            if nd >= best[grid.id(next)] {
+                continue;
+            }
+            if tree.contains(&next) {
+                continue;
+            }
+            if !world.legal(net, &edge_pieces(grid, sizes, node, next)) {
+                continue;
+            }
+            best[grid.id(next)] = nd;
+            from[grid.id(next)] = Some(node);
+            heap.push(Reverse((nd, next)));
+        }
+    }
+    None
+}
+
+fn commit(world: &mut World, net: &str, pieces: Vec<Piece>) {
+    for (layer, rect) in pieces {
+        let exists = world.shapes.iter().any(|s| s.layer == layer && s.rect == rect && s.on_net(net));
+        if !exists {
+            world.shapes.push(Shape::new(layer, rect, Some(net)));
+        }
+    }
+}
+
+/// Connects every routable net's terminals on the Metal1/Metal2 grid, nets in a fixed order,
+/// and gives each pin a Via1 landing on a Metal2 track.
+/// The two rectangles overlap in their x or y projection.
+fn faces(a: &Rect, b: &Rect) -> bool {
+    a.x0.max(b.x0) < a.x1.min(b.x1) || a.y0.max(b.y0) < a.y1.min(b.y1)
+}
+
+/// Fills every gap under the spacing rule between two pieces of one net on one metal.
+fn bridge(world: &mut World) -> Result<()> {
+    loop {
+        let mut added = None;
+        'search: for (i, a) in world.shapes.iter().enumerate() {
+            let Some(net) = a.net.as_deref() else { continue };
+            let space = match a.layer {
+                Layer::Metal1 => world.sizes.m1_space,
+                Layer::Metal2 => world.sizes.m2_space,
+                _ => continue,
+            };
+            for b in world.shapes[i + 1..].iter() {
+                if b.layer != a.layer || !b.on_net(net) || a.rect.joins(&b.rect) || a.rect.spaced(&b.rect, space) {
+                    continue;
+                }
+                let (r, s) = (&a.rect, &b.rect);
+                let fill = if r.x0.max(s.x0) < r.x1.min(s.x1) {
+                    Rect::new(r.x0.max(s.x0), r.y1.min(s.y1), r.x1.min(s.x1), r.y0.max(s.y0))
+                } else {
+                    Rect::new(r.x1.min(s.x1), r.y0.max(s.y0), r.x0.max(s.x0), r.y1.min(s.y1))
+                };
+                let done = world.shapes.iter().any(|o| o.layer == a.layer && o.on_net(net) && o.rect.contains_rect(&fill));
+                if fill.width() > 0 && fill.height() > 0 && !done {
+                    added = Some((a.layer, fill, net.to_string()));
+                    break 'search;
+                }
+            }
+        }
+        let Some((layer, fill, net)) = added else { return Ok(()) };
+        if !world.legal(&net, &[(layer, fill)]) {
+            return Err(GenError::new("", format!("net {net}"), "a gap in its own metal cannot be closed"));
+        }
+        world.shapes.push(Shape::new(layer, fill, Some(&net)));
+    }
+}
+
+pub fn route(
+    tech: &Tech,
+    cell: &str,
+    width: Nm,
+    fixed: &[Shape],
+    terminals: &[Terminal],
+    pins: &[String],
+    rail_net: Option<&str>,
+) -> Result<Routed> {
+    let sizes = Sizes::new(tech);
+    let m2_columns = tech.m2_columns(width);
+    let mut xs: Vec<Nm> = m2_columns.clone();
+    xs.extend(terminals.iter().map(|t| (t.rect.x0 + t.rect.x1) / 2));
+    xs.sort_unstable();
+    xs.dedup();
+    let m2: Vec<bool> = xs.iter().map(|x| m2_columns.contains(x)).collect();
+    let ys: Vec<Nm> = tech.signal_tracks().iter().map(|&t| tech.track_y(t)).collect();
+    let access_y = rail_net.map(|net| {
+        let rail = tech.rail(net).unwrap();
+        rail.y - rail.width / 2 + tech.r("V1.c") + sizes.via_half
+    });
+    let grid = Grid { xs, m2, ys, access_y };
+    let mut world = World { shapes: fixed.to_vec(), width, sizes: &sizes };
+    let mut access = BTreeMap::new();
+
+    // NET ORDER
+    let mut nets: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
+    for t in terminals {
+        nets.entry(t.net.clone()).or_default().push(t);
+    }
+    let span = |ts: &Vec<&Terminal>| {
+        let x0 = ts.iter().map(|t| t.rect.x0).min().unwrap();
+        let x1 = ts.iter().map(|t| t.rect.x1).max().unwrap();
+        x1 - x0
+    };
+    let mut order: Vec<(&String, &Vec<&Terminal>)> = nets.iter().collect();
+    order.sort_by_key(|(name, ts)| (Some(name.as_str()) != rail_net, span(ts), (*name).clone()));
+
+    for (net, ts) in order {
+        let nodes_of = |t: &Terminal| -> BTreeSet<Node> {
+            let mut set = BTreeSet::new();
+            for (xi, &x) in grid.xs.iter().enumerate() {
+                for (yi, &y) in grid.ys.iter().enumerate() {
+                    if t.rect.contains(x, y) && x == (t.rect.x0 + t.rect.x1) / 2 {
+                        set.insert(Node { layer: M1, xi, yi });
+                    }
+                }
+            }
+            set
+        };
+        let mut groups: Vec<BTreeSet<Node>> = Vec::new();
+        for t in ts {
+            let nodes = nodes_of(t);
+            if nodes.is_empty() {
+                groups.push(stub(&grid, &sizes, &mut world, net, t).ok_or_else(|| {
+                    GenError::new(cell, format!("net {net}"), "a terminal reaches no signal track and cannot be extended to one")
+                })?);
+            } else {
+                groups.push(nodes);
+            }
+        }
+        let to_rail = Some(net.as_str()) == rail_net;
+        if to_rail {
+            let rail_nodes: BTreeSet<Node> =
+                (0..grid.xs.len()).filter(|&xi| grid.m2[xi]).map(|xi| Node { layer: M2, yi: grid.ys.len(), xi }).collect();
+            groups.push(rail_nodes);
+        }
+        let mut tree = groups.remove(0);
+        while !groups.is_empty() {
+            let targets: BTreeSet<Node> = groups.iter().flatten().copied().collect();
+            let path = search(&grid, &sizes, &world, net, &tree, to_rail, &|n| targets.contains(&n)).ok_or_else(|| {
+                GenError::new(cell, format!("net {net}"), "cannot be routed: no legal path joins all its terminals")
+            })?;
+            for pair in path.windows(2) {
+                commit(&mut world, net, edge_pieces(&grid, &sizes, pair[0], pair[1]));
+            }
+            let reached = *path.last().unwrap();
+            let k = groups.iter().position(|g| g.contains(&reached)).unwrap();
+            tree.extend(path.iter().copied());
+            if to_rail && grid.is_access(reached) {
+                commit(&mut world, net, via_pieces(&grid, &sizes, reached));
+                tree.insert(reached);
+                groups.remove(k);
+            } else {
+                tree.extend(groups.remove(k));
+            }
+        }
+
+        // PIN ACCESS
+        if pins.contains(net) {
+            let landing = |node: Node| -> Vec<Piece> {
+                let (x, y) = (grid.xs[node.xi], grid.y(node.yi));
+                vec![(Layer::Metal1, Rect::new(x - sizes.m1_pad.0, y - sizes.m1_pad.1, x + sizes.m1_pad.0, y + sizes.m1_pad.1))]
+            };
+            let fits = |node: Node| node.layer == M1 && grid.m2[node.xi] && world.legal(net, &landing(node));
+            let path = search(&grid, &sizes, &world, net, &tree, false, &fits).ok_or_else(|| {
+                GenError::new(cell, format!("pin {net}"), "cannot be routed to a Metal2 track for its pin access")
+            })?;
+            for pair in path.windows(2) {
+                commit(&mut world, net, edge_pieces(&grid, &sizes, pair[0], pair[1]));
+            }
+            let reached = *path.last().unwrap();
+            commit(&mut world, net, landing(reached));
+            access.insert(net.clone(), (grid.xs[reached.xi], grid.y(reached.yi)));
+        }
+    }
+
+    bridge(&mut world).map_err(|e| GenError::new(cell, e.item, e.message))?;
+    let fresh: Vec<Shape> = world.shapes[fixed.len()..].to_vec();
+    Ok(Routed { shapes: fresh, access })
+}
+
+/// Extends a terminal that covers no signal track to the nearest one, if that is legal.
+fn stub(grid: &Grid, sizes: &Sizes, world: &mut World, net: &str, t: &Terminal) -> Option<BTreeSet<Node>> {
+    let x = (t.rect.x0 + t.rect.x1) / 2;
+    let xi = grid.xs.iter().position(|&v| v == x)?;
+    let mut choices: Vec<(Nm, usize)> = grid
+        .ys
+        .iter()
+        .enumerate()
+        .map(|(yi, &y)| ((y - (t.rect.y0 + t.rect.y1) / 2).abs(), yi))
+        .collect();
+    choices.sort_unstable();
+    for (_, yi) in choices.into_iter().take(2) {
+        let y = grid.ys[yi];
+        let h = sizes.m1_vertical_half;
+        let rect = Rect::new(t.rect.x0, t.rect.y0.min(y - h), t.rect.x1, t.rect.y1.max(y + h));
+        if world.legal(net, &[(Layer::Metal1, rect)]) {
+            world.shapes.push(Shape::new(Layer::Metal1, rect, Some(net)));
+            return Some([Node { layer: M1, xi, yi }].into_iter().collect());
+        }
+    }
+    None
+}

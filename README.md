@@ -1,0 +1,48 @@
+# across-hyst
+
+across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built from `sg13_hv_nmos` and `sg13_hv_pmos` on one row template with three supplies (VDD, VDDL and VSS). Its central cell is ahv_rx_1, a wide-swing input receiver with hysteresis for pad swings from 1.2 V to 3.3 V, with level shifters between VDDL and VDD beside it. Every cell is drawn by our own generator and signed off with the kit's DRC and LVS.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | judges the library. It is installed on the machine and is not part of this repository |
+| KLayout, Magic, Netgen | layout checks and extraction, run by `signoff` |
+| ngspice | simulation and characterisation |
+| Rust and cargo (1.95) | the generator `ahvgen` and the characteriser `ahvchar` |
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2` |
+| make, gcc | the build, and the linker for rustc |
+
+Note that the machine's default `PDK` is sky130A. The Makefile sets `PDK=ihp-sg13g2` for its own commands, and `PDK_ROOT` where it is unset.
+
+## Running
+
+```
+make          # build ahvgen, then write every cell's GDS and LEF
+make test     # the above, then cargo test and signoff run signoff/ahv.toml
+```
+
+On a fresh machine, `bash .ci/run` installs the Debian packages that are missing and runs `make test` with an empty HOME, the Rust toolchain from `/root/.rustup` and Cargo's own files in `build/cargo`. Each stage prints its elapsed time.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, where each row gives its reason. `make test` prints that list, and both `make test` and CI fail on any other last line, `SIGNOFF PARTIAL` included. The full report of a run is in `build/signoff/ahv/`.
+
+After a deliberate layout change, `make views` copies the rebuilt `build/lef/ahv_*.lef` to `lef/` for the commit, because sign-off compares the committed LEF with the rebuilt one. `make clean` removes `build/` and `target/`.
+
+## Repository
+
+| path | content |
+|---|---|
+| `gen/` | `ahvgen`, the layout generator (GDS through gds21, and LEF) |
+| `char/` | `ahvchar`, the characteriser |
+| `tech/ahv_template.toml` | row template and rule values |
+| `cells/CELL/` | symbolic layout and pins (`CELL.toml`), hand-written schematic (`CELL.spice`), Verilog (`CELL.v`) |
+| `lef/`, `lib/` | committed LEF and Liberty |
+| `block/` | OpenROAD and KLayout scripts of the test block |
+| `bench/` | SPICE testbenches |
+| `study/` | tables and plots of the receiver study |
+| `signoff/` | sign-off configurations, limits and the pending list |
+| `doc/` | specification, row template, receiver study, design review |
+| `tests/` | own test cases, fixtures and fault patches |
+| `.ci/run` | CI entry point |
+
+Built files go to `build/` and are never committed.

@@ -1,0 +1,90 @@
+# Row template
+
+Every across-hyst cell is drawn on one row template, 6.72 um high, with three supply rails on Metal1 and a VDD NWell over the upper part of the row. The cells use the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`) only. All lengths below are in um.
+
+The numbers are written once, in `tech/ahv_template.toml`, which the generator, the LEF writer and the block scripts read. This note explains where they come from. If the note and the file ever disagree, the file is right and the note is out of date.
+
+## Site and rows
+
+| item | value |
+|---|---|
+| site | `ahv_site`, CLASS CORE, SYMMETRY Y |
+| site size | 0.48 x 6.72 |
+| cell width | a multiple of 0.48 |
+| cell height | 6.72, which is 16 Metal1 pitches |
+| row orientation | alternating R0 and MX |
+
+Because the rows alternate, each row boundary carries one shared rail. VSS lies on one boundary and VDDL on the next. VDD runs inside every row, 0.84 below its VDDL boundary, so a pair of mirrored rows has its VDD rails at y = 5.88 and y = 7.56, measured from the bottom of the lower row. Cells that do not use VDDL still carry its rail as a feed-through.
+
+## Rails and tracks
+
+Metal1 tracks are horizontal at a pitch of 0.42, with track 0 on the bottom edge of the cell.
+
+| track | y | use |
+|---|---|---|
+| 0 | 0.00 | VSS rail, 0.44 wide, shared with the row below |
+| 1 | 0.42 | blocked |
+| 2 to 12 | 0.84 to 5.04 | signals (11 tracks) |
+| 6 | 2.52 | gate contacts of both device zones |
+| 13 | 5.46 | blocked |
+| 14 | 5.88 | VDD rail, 0.44 wide |
+| 15 | 6.30 | blocked |
+| 16 | 6.72 | VDDL rail, 0.44 wide, shared with the row above |
+
+Tracks 1, 13 and 15 are left out of the signal grid because a minimum-width wire there would sit 0.12 from the edge of a rail, below the 0.18 of M1.b (SG13G2 Layout Rules, section 5.16). The generator draws Metal1 signal wires 0.21 wide, so that a Via1 fits on them with V1.c on both sides.
+
+Metal2 tracks are vertical at a pitch of 0.48 with an offset of 0.24, which puts one track on the centre of every site. Metal2 wires are 0.20 wide. Cells use Metal2 inside (pin landings, island jumpers), so a block must keep its power straps off Metal2 to Metal4 over the rows.
+
+## Wells, implants and markers
+
+| layer | extent | reason |
+|---|---|---|
+| NWell (VDD) | y = 2.52 to 6.72, full width, in plain cells | merges across the top edge with the mirrored row above |
+| NWell (VDD) | at both side edges from y = 2.52 up, at least 0.62 wide, in every cell | NW.a, and a neighbour's P+ Activ stays enclosed |
+| NWell (VDD) | full width from y = 4.62 up, in island cells | keeps the band continuous under the VDD rail |
+| pSD | y = 2.52 up, full width, in cells with VDD PMOS | PMOS source and drain implant |
+| ThickGateOx | the cell outline grown by 0.43 on every side | abutted cells merge it (TGO.e is 0.86) |
+| DigiBnd | the cell outline | selects the digital well rules |
+| prBoundary (189/4) | the cell outline | the purpose the kit's own cells use |
+
+DigiBnd on every cell brings in the digital variants of the thick-oxide well rules (SG13G2 Layout Rules, section 8.1.1). Inside DigiBnd, NW.c1 and NW.d1 are 0.31 and NW.e1 and NW.f1 are 0.24. Every Activ in our cells is kept at least 0.31 from both side edges. For P+ Activ this is NW.c1, so the enclosure still holds at a row end where no neighbour extends the well. The generator keeps the same margin for N+ Activ.
+
+Rows must be filled end to end with cells. A bare gap of two or three sites would leave two ThickGateOx edges closer than TGO.e without merging them.
+
+## Device zones
+
+| zone | Activ | gates | widest one-finger device |
+|---|---|---|---|
+| NMOS | y = 0.30 to 2.21 | end at or below y = 2.12 | 1.82 |
+| PMOS | y = 2.83 to the VDD rail | start at or above y = 2.92 | about 2.58 |
+
+The zone edges follow from the NWell and pSD edges at y = 2.52.
+
+- NMOS Activ keeps NW.d1 (0.31) from the NWell, so it ends at 2.21.
+- PMOS Activ keeps NW.c1 (0.31) inside the NWell, so it starts at 2.83. The P/N gap between the zones is therefore 0.62.
+- An NMOS gate keeps pSD.j1 (0.40) from the pSD edge, so it ends at 2.12.
+- A PMOS gate is enclosed by pSD.i1 (0.40), so it starts at 2.92.
+
+The gate contacts of both zones sit on track 6 (y = 2.52), in the gap between the zones.
+
+## Pins
+
+Every pin is a Metal1 shape with a Metal1 pin shape (8/2) and a Metal1 label (8/25) on it. Each signal pin crosses at least one Metal2 track with room for a Via1 landing, so the router can always reach it from Metal2.
+
+## Second-supply islands
+
+A PMOS whose source is on VDDL has its body on VDDL as well, in an NWell island of its own. With the body on VDD instead, a 1 um hv PMOS with its source at 1.2 V and its gate at 0 V carries 0.7 nA at tt and -40 C, against 14 uA with the body on its source, and the cell would not switch.
+
+- An island is at least 1.8 from every VDD NWell (NW.b1, SG13G2 Layout Rules, section 5.1).
+- Every cell keeps the VDD NWell at its side edges and, in island cells, over y = 4.62 to 6.72. An island therefore lies at least 2.42 from both side edges and ends at y = 2.82 or lower.
+- VDD PMOS of an island cell are placed in full-height VDD NWell sections at least 1.8 from the island. The band above the island is too thin for a contacted PMOS.
+- The island has its own N+ tie. Its connection to VDDL crosses the VDD rail in Metal2.
+- The p-substrate beside an island may hold NMOS devices.
+
+## Taps and fill
+
+`ahv_tap_1` (2 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (Activ from y = 0.19, pSD from y = 0.16) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
+
+Taps are placed at most 36 um apart, so every Activ lies within the 20 um of LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on Metal5 or TopMetal1 over the tap columns only.
+
+The fill cells `ahv_fill_1`, `_2`, `_4` and `_8` contain the rails, the VDD NWell band, ThickGateOx, DigiBnd and prBoundary, and nothing else.

@@ -1,0 +1,155 @@
+# across-hyst specification
+
+across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built only from `sg13_hv_nmos` and `sg13_hv_pmos`, and its central cell is a wide-swing input receiver with hysteresis for a receiver test chip. The receiver front end is the circuit of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3), moved to the kit's hv devices and re-sized for pad swings from 1.08 V to 3.3 V. Every cell is drawn by our generator on one row template (`doc/row_template.md`), signed off with the kit's DRC and LVS, characterised on its extracted netlist and placed and routed by OpenROAD in a block.
+
+## Supplies
+
+| pin | nominal | use |
+|---|---|---|
+| VDD | 3.3 V | main supply of every cell, the receiver's fixed supply |
+| VDDL | 1.2 V, or the pad swing | second supply, on its own rail. Low side of both level shifters, and the pad-swing supply of the receiver (1.08 V to 3.3 V) |
+| VSS | 0 V | ground and substrate |
+
+Every cell has all three ports. The paper names the supplies the other way round (its VCC is our VDD and its VDD is our VDDL). Where we quote one of its formulas, we write our name and give the paper's in parentheses.
+
+## Library corners
+
+The corners follow the kit's I/O library, whose Liberty files pair a 3.3 V and a 1.2 V supply.
+
+| corner | process | VDD | VDDL | temp | Liberty |
+|---|---|---|---|---|---|
+| typ | tt | 3.3 V | 1.2 V | 25 C | `ahv_typ_3p3V_1p2V_25C.lib` |
+| slow | ss | 3.0 V | 1.08 V | 125 C | `ahv_slow_3p0V_1p08V_125C.lib` |
+| fast | ff | 3.6 V | 1.32 V | -40 C | `ahv_fast_3p6V_1p32V_m40C.lib` |
+
+The Liberty holds NLDM delay and slew tables on a 7 x 7 grid of input slew and load, pin capacitance, leakage per state and internal energy, and for the flip-flop setup, hold and clock-to-Q. Delays are measured at 50 % and slews from 20 to 80 %, with a straight input ramp.
+
+## Cells
+
+| cell | function | pins | uses VDDL | step |
+|---|---|---|---|---|
+| ahv_inv_1 | Y = !A | A, Y | no | 1 |
+| ahv_tap_1 | well and substrate ties | none | no | 1 |
+| ahv_fill_1, _2, _4, _8 | filler | none | no | 1 |
+| ahv_lsup_1 | Y = A, A on VDDL, Y on VDD | A, Y | yes, island | 3 |
+| ahv_lsdn_1 | Y = A, A on VDD, Y on VDDL | A, Y | yes, island | 3 |
+| ahv_rx_1 | Y = PAD, Schmitt, PAD swing VDDL, Y on VDD | PAD, Y | yes, island | 4 |
+| ahv_dff_1 | Q <= D on CLK rising | D, CLK, Q | no | 7 |
+| ahv_buf_1, _2, _4 | Y = A | A, Y | no | 8 |
+| ahv_inv_2, _4 | Y = !A | A, Y | no | 8 |
+| ahv_tiehi_1, ahv_tielo_1 | constant 1, 0 | Y | no | 8 |
+| ahv_isoand_1 | Y = A & EN, isolation cell | A, EN, Y | no | 8 |
+| ahv_rxdt_1 | receiver with delayed threshold control | PAD, Y | yes, island | 9 |
+
+The first release contains the receiver, both level shifters and the inverter, placed and routed in one block. The delayed-threshold receiver of step 9 follows "Low-Voltage-Signaling CMOS Receiver with Dynamic Threshold Control".
+
+## Level shifters
+
+`ahv_lsup_1` takes A on the VDDL swing and gives Y on VDD. An input inverter on VDDL (its PMOS in an island) makes INB from IN = A. IN and INB drive two hv NMOS pull-downs under cross-coupled hv PMOS loads on VDD, and an output inverter on VDD gives Y. Sign-off states the swing of A in `levels`, as it does for PAD of `ahv_rx_1`.
+
+`ahv_lsdn_1` takes A on the VDD swing and gives Y on VDDL. An hv inverter on VDDL makes INB from A, and a second inverter on VDDL gives Y. Both PMOS sit in one island, and the internal nets are also named IN and INB. Y swings to VDDL only. Its Liberty pin is related to VDDL, the characteriser measures it against VDDL, sign-off states its swing in `levels` in terms of `vddl`, and in a block it drives only inputs on the VDDL swing.
+
+### Up shifter at VDD = 3.6 V, VDDL = 1.08 V
+
+`ahv_lsup_1` must switch with VDD = 3.6 V and VDDL = 1.08 V at every process corner (tt, ss, ff, sf, fs) and at -40, 25 and 125 C. The three library corners never pair these two supplies, yet this pair is the hardest case for the shifter. At sf and -40 C the pull-downs, with 1.08 V of gate drive, are at their weakest while the PMOS loads, with 3.6 V of gate drive, are at their strongest, so a shifter that passes the library corners can still stick.
+
+The binding rows run on the extracted netlist at this supply pair, for all five process corners at the three temperatures (15 points). At every point Y must reach both output levels, within 10 % of VDD from each rail, and both delays (A rising to Y rising, A falling to Y falling) must be measured. A missing crossing fails the row.
+
+## Receiver
+
+### Front end
+
+The front end is the paper's circuit, with its device names.
+
+| device | type | drain | gate | source | body |
+|---|---|---|---|---|---|
+| npass | hv nmos | PAD | VDD | in1 | VSS |
+| n2 | hv nmos | VDDL | VDD | s1 | VSS |
+| p1 | hv pmos | out1 | in1 | s1 | VDDL island |
+| n1 | hv nmos | out1 | in1 | VSS | VSS |
+| n4 | hv nmos | VDDL | VDD | s2 | VSS |
+| p3 | hv pmos | out2 | out1 | s2 | VDDL island |
+| n3 | hv nmos | out2 | out1 | VSS | VSS |
+| nhyst | hv nmos | out1 | out2 | VSS | VSS |
+
+npass clamps the inverter gate (in1), and n2 and n4 clamp the inverter supplies (s1, s2), to about VDD - Vtn. No gate oxide therefore sees more than VDD, and both inverters switch on the pad's own swing. nhyst lowers the falling threshold. It shares its VSS diffusion with n1 but has its own out1 drain and drain contact.
+
+### Restore stage
+
+The paper's second stage, an HBT comparator, is later work. In its place a differential stage restores the swing. Two hv NMOS driven by out1 and out2 pull down under cross-coupled hv PMOS loads on VDD, and an output inverter on VDD gives Y. Y swings rail to rail on VDD whatever the pad swing, so the receiver is an ordinary row cell for static timing. The stage uses the same core as `ahv_lsup_1` and is sized for the lowest out1 and out2 swing, about 1.0 V at VDDL = 1.08 V.
+
+## Receiver study
+
+### Figures
+
+We use the paper's definitions (section I, equations 3 and 4, and section III, Tables 3 to 7). The DC bench sweeps PAD from 0 to VDDL and back.
+
+| figure | definition |
+|---|---|
+| v01 | PAD voltage where Y crosses VDD/2 on the rising sweep |
+| v10 | PAD voltage where Y crosses VDD/2 on the falling sweep |
+| hysteresis | v01 - v10 |
+| nml | VIL - VOL, with VIL = v01 and VOL = 0 |
+| nmh | VOH - VIH, with VIH = v10 and VOH = VDDL |
+
+With these definitions the paper's 3.3 V figures agree with each other (1.285 - (3.3 - 3.06) = 1.045 V of hysteresis). A missing crossing is reported as a failed row, never as a zero.
+
+### Benches
+
+Every bench runs on the extracted netlist with 50 fF on Y and 100 ps input edges (10 to 90 %).
+
+| bench | figures |
+|---|---|
+| `bench/rx/dc.sp` | v01, v10, hysteresis, nml, nmh |
+| `bench/rx/tran.sp` | delays, rise and fall times of Y, average power from VDDL and from VDD, at 77 MHz |
+| `bench/rx/fmax.sp` | highest toggle rate at which Y still reaches both rails within 10 %, from one run with a burst of rising rate |
+| `bench/rx/impulse.sp` | an impulse of half the pad swing, 500 ps wide with 100 ps edges, on a steady 0 and on a steady 1, and the largest excursion of Y as a share of VDD |
+
+The paper sizes the impulse as half of its pad-swing supply in section III.3 and as half of its fixed supply in its abstract. The binding rows use half the pad swing, and a second run at 1.65 V (half of our VDD) is a stretch row.
+
+### Study points
+
+VDD is not tied to the process in the study. The dc and delay rows run at both VDD = 3.0 V and VDD = 3.6 V at every process corner, so that each process meets both ends of the supply range.
+
+| rows | process | VDD | temp | pad swing (VDDL) |
+|---|---|---|---|---|
+| dc, delay | tt, ss, ff, sf, fs | 3.0 V and 3.6 V, and 3.3 V at tt | -40, 25, 125 C | 1.08, 1.2, 1.5, 1.8, 2.5, 3.3 V |
+| rise and fall, power, fmax, impulse | tt, ss, ff, sf, fs | 3.3 V (tt, sf, fs), 3.0 V (ss), 3.6 V (ff) | -40, 25, 125 C | 1.2, 1.5, 1.8, 2.5, 3.3 V |
+| mismatch (30 samples) | tt | 3.3 V | 25 C | 1.2 and 3.3 V, dc rows only |
+
+Two cases need the wider dc and delay points.
+
+- At fs, -40 C, VDD = 3.0 V and a 3.3 V swing, p1 has little gate drive and is back-biased from its VDDL island, while nhyst is fast. The front end can then latch, with Y never returning on the falling sweep.
+- At sf, -40 C, VDD = 3.6 V and VDDL = 1.08 V, the slow NMOS of the restore stage, driven by about 1 V, must overcome fast PMOS loads with 3.6 V of gate drive.
+
+### Binding limits
+
+These hold at every study point of the row.
+
+| row | swings | limit |
+|---|---|---|
+| v01 | all | at most VIH of the JEDEC level for that swing (0.65 x VDDL up to 1.8 V, 1.7 V at 2.5 V, 2.0 V at 3.3 V) |
+| v10 | 1.08 to 1.8 V | at least VIL of that level (0.35 x VDDL) |
+| v10 | 2.5, 3.3 V | at least 0.5 V, raised to the floor set by the step-4 sizing sweep |
+| hysteresis | 1.08 to 1.8 V | at least 0.1 x VDDL |
+| hysteresis | 2.5, 3.3 V | at least 0.05 x VDDL, raised to the floor set by the step-4 sizing sweep |
+| impulse excursion on a steady 1 | all | at most 0.1 of VDD |
+| impulse excursion on a steady 0 | 1.2, 1.5, 1.8 V | at most 0.1 of VDD |
+| delay PAD to Y | all | at most 2 ns |
+| fmax | all | at least 100 MHz |
+
+The two fixed floors at 2.5 V and 3.3 V are set before the sizing sweep, and the sweep may only raise them. The v10 floor is a driver's 0.4 V low output level plus 0.1 V of margin, at every corner. The hysteresis floor of 0.05 x VDDL (0.125 V at 2.5 V, 0.165 V at 3.3 V) keeps a non-zero hysteresis at every swing.
+
+Stretch rows are printed and do not gate the result:
+
+- v10 at least 0.7 V at the 2.5 V swing and at least 0.8 V at the 3.3 V swing
+- the impulse on a steady 0 at the 2.5 V and 3.3 V swings
+- the 1.65 V impulse
+
+The stretch rows cannot bind yet. At 2.5 V and 3.3 V the clamp holds the first stage's supply near VDD - Vtn (about 2.0 V at ss, 3.0 V and -40 C), so v01 stays near 0.9 to 1.0 V whatever the p1/n1 ratio. A v10 of 0.8 V would then leave under 0.1 V of hysteresis, and an impulse of 1.25 V or 1.65 V on a steady 0 crosses v01. The delayed-threshold receiver of step 9 is meant to make the steady-0 impulse rows bind at every swing.
+
+### Sizing sweep
+
+Step 4 sweeps the receiver's sizing on the same points as the dc and delay rows, including p1 and p3 with their bodies on their own sources (own islands, about +0.2 V on v01 at 3.3 V). The sweep checks that Y returns on the falling sweep at every point, because an nhyst too strong for a back-biased p1 leaves the receiver latched. It sets the v10 and hysteresis floors at 2.5 V and 3.3 V, never below the fixed floors above, and the limits are locked only after it has run.
+
+The paper's own tables are printed beside our figures in `doc/receiver_study.md`. They are not pass marks. The paper's thresholds (v10 = 0.24 V at 3.3 V, from section III.2, Table 4) lie below the JEDEC VIL, so our sizing trades some hysteresis for standard input levels.
