@@ -58,7 +58,7 @@ Each row names the test or sign-off item that covers it. Where that belongs to a
      - An island cell had no VDD NWell low at its side edges. A neighbour's P+ Activ 0.11 from the shared edge then loses its NWell enclosure (NW.c1 inside DigiBnd, 0.31), and the island cell's NMOS near the edge face the neighbour's band (NW.d1 inside DigiBnd). The plan held that NW.c1 was in no deck, but sign-off also runs the kit's maximal deck, which tests both. Row ends fail the same way.
      - high
      - Every cell keeps the VDD NWell at both side edges from y = 2.52 up, at least 0.62 wide (NW.a). Islands lie at least 2.42 from both side edges. P+ Activ, and in our generator every Activ, keeps 0.31 from the side edges.
-     - Generator test of the side-edge profile of every cell, including an island test cell in ``tests/cases`` abutted to ``ahv_inv_1``, ``cargo test`` test ``side_edge_profile`` (step 1). The abutment item of ``signoff run signoff/ahv.toml``, which runs now for the six step-1 cells. Island cells join it in step 3, not built yet, listed in ``signoff/pending``.
+     - Generator tests in ``cargo test`` (step 1): ``side_edge_profile`` checks every cell and the island test cell ``tests/cases/ahv_test_island.toml``, and ``island_cell_abuts_the_inverter`` abuts that cell to ``ahv_inv_1`` in both orders and mirrorings and checks NW.c1, NW.d1 (inside DigiBnd) and NW.b1 across the shared edge. The abutment item of ``signoff run signoff/ahv.toml``, which runs now for the six step-1 cells. Island cells join it in step 3, not built yet, listed in ``signoff/pending``.
    * - DR-10
      - The three library corners never pair VDDL = 1.08 V with VDD = 3.6 V. At sf and -40 C the pull-downs of ``ahv_lsup_1``, with 1.08 V of gate drive, are at their weakest while its PMOS loads, with 3.6 V of gate drive, are at their strongest. A shifter that passes the three library corners can therefore stick.
      - high

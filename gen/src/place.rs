@@ -176,9 +176,10 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
         for band in 0..2 {
             let Some(finger) = &bands[band][c] else { continue };
             let device = &spec.devices[finger.device];
+            x = x.max(left_margin(tech, device.zone) + end + column_l(c) / 2);
             let previous = (0..c).rev().find(|&p| bands[band][p].is_some());
             x = x.max(match previous {
-                None => left_margin(tech, device.zone) + end + column_l(c) / 2,
+                None => 0,
                 Some(p) => {
                     let before = &spec.devices[bands[band][p].as_ref().unwrap().device];
                     if p + 1 == c && shared[band][p] {
@@ -193,9 +194,11 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
     }
     let mut used: Nm = 0;
     for band in 0..2 {
-        if let Some(last) = (0..columns).rev().find(|&c| bands[band][c].is_some()) {
-            let device = &spec.devices[bands[band][last].as_ref().unwrap().device];
-            used = used.max(gate_x[last] + column_l(last) / 2 + end + right_margin(tech, device.zone));
+        for c in 0..columns {
+            if let Some(finger) = &bands[band][c] {
+                let device = &spec.devices[finger.device];
+                used = used.max(gate_x[c] + column_l(c) / 2 + end + right_margin(tech, device.zone));
+            }
         }
     }
 

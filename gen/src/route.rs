@@ -1,6 +1,6 @@
 use crate::draw::Terminal;
 use crate::error::{GenError, Result};
-use crate::geom::{Nm, Rect};
+use crate::geom::{pieces, snap_up, union_area, Nm, Rect};
 use crate::layout::{Layer, Role, Shape};
 use crate::tech::Tech;
 use std::cmp::Reverse;
@@ -81,7 +81,7 @@ impl Sizes {
             via_half: via / 2,
             m1_pad: (via / 2 + tech.r("V1.c1"), tech.m1_wire / 2),
             m2_pad: (tech.m2_wire / 2, via / 2 + tech.r("M2.c1") + tech.r("M2.c")),
-            access_pad: (via / 2 + tech.r("M2.c1"), via / 2 + tech.r("M2.c")),
+            access_pad: (tech.m2_wire / 2, via / 2 + tech.r("M2.c1")),
             m1_space: tech.r("M1.b"),
             m1_wide_space: tech.r("M1.e"),
             m2_space: tech.r("M2.b"),
@@ -173,6 +173,10 @@ fn edge_pieces(grid: &Grid, sizes: &Sizes, a: Node, b: Node) -> Vec<Piece> {
             let h = sizes.m1_vertical_half;
             vec![(Layer::Metal1, Rect::new(x0 - h, y0 - h, x1 + h, y1 + h))]
         }
+        _ if ya == yb => {
+            let h = sizes.m2_half;
+            vec![(Layer::Metal2, Rect::new(x0 - h, y0 - h, x1 + h, y1 + h))]
+        }
         _ => {
             let h = sizes.m2_half;
             let top = if grid.is_access(a) || grid.is_access(b) { y1 } else { y1 + h };
@@ -211,6 +215,14 @@ fn neighbours(grid: &Grid, node: Node, reach_rail: bool) -> Vec<Node> {
             }
             if !grid.is_access(node) {
                 out.push(Node { layer: M1, ..node });
+                let columns: Vec<usize> = (0..grid.xs.len()).filter(|&i| grid.m2[i]).collect();
+                let at = columns.iter().position(|&i| i == node.xi).unwrap();
+                if at > 0 {
+                    out.push(Node { xi: columns[at - 1], ..node });
+                }
+                if at + 1 < columns.len() {
+                    out.push(Node { xi: columns[at + 1], ..node });
+                }
             }
         }
     }
@@ -221,8 +233,8 @@ fn cost(grid: &Grid, a: Node, b: Node) -> i64 {
     let dx = (grid.xs[a.xi] - grid.xs[b.xi]).abs();
     let dy = (grid.y(a.yi) - grid.y(b.yi)).abs();
     match (a.layer, b.layer) {
-        (M1, M1) => dx + dy,
-        (M2, M2) => 2 * dy,
+        (M1, M1) => dx + 2 * dy,
+        (M2, M2) => 2 * dy + 3 * dx,
         _ => 400,
     }
 }
@@ -290,8 +302,47 @@ fn commit(world: &mut World, net: &str, pieces: Vec<Piece>) {
     }
 }
 
-/// Connects every routable net's terminals on the Metal1/Metal2 grid, nets in a fixed order,
-/// and gives each pin a Via1 landing on a Metal2 track.
+/// Lengthens every piece of a net's Metal1 or Metal2 that is under the minimum area, along its
+/// widest rectangle, to the right, left, top or bottom, whichever is legal first.
+fn fix_areas(world: &mut World, m1_area: i128, m2_area: i128, grid: Nm) -> Result<()> {
+    let nets: BTreeSet<String> = world.shapes.iter().filter_map(|s| s.net.clone()).collect();
+    for net in nets {
+        for (layer, least) in [(Layer::Metal1, m1_area), (Layer::Metal2, m2_area)] {
+            let mine: Vec<Rect> = world
+                .shapes
+                .iter()
+                .filter(|s| s.layer == layer && s.on_net(&net) && s.role != Role::Rail)
+                .map(|s| s.rect)
+                .collect();
+            let rails: Vec<Rect> =
+                world.shapes.iter().filter(|s| s.layer == layer && s.on_net(&net) && s.role == Role::Rail).map(|s| s.rect).collect();
+            for group in pieces(&mine) {
+                let piece: Vec<Rect> = group.iter().map(|&i| mine[i]).collect();
+                if piece.iter().any(|r| rails.iter().any(|rail| rail.joins(r))) {
+                    continue;
+                }
+                let area = union_area(&piece);
+                if area >= least {
+                    continue;
+                }
+                let base = *piece.iter().max_by_key(|r| (r.width(), r.height(), r.x0, r.y0)).unwrap();
+                let along = |side: Nm| -> Nm { snap_up(((least - area) / side as i128) as Nm + 1, grid) };
+                let candidates = [
+                    Rect::new(base.x1, base.y0, base.x1 + along(base.height()), base.y1),
+                    Rect::new(base.x0 - along(base.height()), base.y0, base.x0, base.y1),
+                    Rect::new(base.x0, base.y1, base.x1, base.y1 + along(base.width())),
+                    Rect::new(base.x0, base.y0 - along(base.width()), base.x1, base.y0),
+                ];
+                let Some(extension) = candidates.into_iter().find(|c| world.legal(&net, &[(layer, *c)])) else {
+                    return Err(GenError::new("", format!("net {net}"), format!("a {} piece under its minimum area cannot be lengthened", layer.key())));
+                };
+                world.shapes.push(Shape::new(layer, extension, Some(&net)));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// The two rectangles overlap in their x or y projection.
 fn faces(a: &Rect, b: &Rect) -> bool {
     a.x0.max(b.x0) < a.x1.min(b.x1) || a.y0.max(b.y0) < a.y1.min(b.y1)
@@ -333,6 +384,9 @@ fn bridge(world: &mut World) -> Result<()> {
     }
 }
 
+/// Connects every routable net's terminals on the Metal1/Metal2 grid and gives each pin a Via1
+/// landing on a Metal2 track. Nets go in a fixed order; when one fails, the whole cell is routed
+/// again with that net moved to the front, once for each net at most.
 pub fn route(
     tech: &Tech,
     cell: &str,
@@ -342,6 +396,32 @@ pub fn route(
     pins: &[String],
     rail_net: Option<&str>,
 ) -> Result<Routed> {
+    let nets: BTreeSet<&str> = terminals.iter().map(|t| t.net.as_str()).collect();
+    let mut first: Vec<String> = Vec::new();
+    loop {
+        match route_in_order(tech, cell, width, fixed, terminals, pins, rail_net, &first) {
+            Ok(routed) => return Ok(routed),
+            Err((error, net)) => {
+                if first.contains(&net) || first.len() >= nets.len() {
+                    return Err(error);
+                }
+                first.insert(0, net);
+            }
+        }
+    }
+}
+
+#[allow(clippy::too_many_arguments)]
+fn route_in_order(
+    tech: &Tech,
+    cell: &str,
+    width: Nm,
+    fixed: &[Shape],
+    terminals: &[Terminal],
+    pins: &[String],
+    rail_net: Option<&str>,
+    first: &[String],
+) -> std::result::Result<Routed, (GenError, String)> {
     let sizes = Sizes::new(tech);
     let m2_columns = tech.m2_columns(width);
     let mut xs: Vec<Nm> = m2_columns.clone();
@@ -350,10 +430,9 @@ pub fn route(
     xs.dedup();
     let m2: Vec<bool> = xs.iter().map(|x| m2_columns.contains(x)).collect();
     let ys: Vec<Nm> = tech.signal_tracks().iter().map(|&t| tech.track_y(t)).collect();
-    let access_y = rail_net.map(|net| {
-        let rail = tech.rail(net).unwrap();
-        rail.y - rail.width / 2 + tech.r("V1.c") + sizes.via_half
-    });
+    // The rail's Via1 sits on the row edge, where the mirrored cell's lands on it exactly;
+    // any spot inside the cell would come within V1.b of the mirrored one.
+    let access_y = rail_net.map(|net| tech.rail(net).unwrap().y);
     let grid = Grid { xs, m2, ys, access_y };
     let mut world = World { shapes: fixed.to_vec(), width, sizes: &sizes };
     let mut access = BTreeMap::new();
@@ -369,7 +448,10 @@ pub fn route(
         x1 - x0
     };
     let mut order: Vec<(&String, &Vec<&Terminal>)> = nets.iter().collect();
-    order.sort_by_key(|(name, ts)| (Some(name.as_str()) != rail_net, span(ts), (*name).clone()));
+    order.sort_by_key(|(name, ts)| {
+        let rank = first.iter().position(|f| f == *name).unwrap_or(first.len());
+        (rank, Some(name.as_str()) != rail_net, span(ts), (*name).clone())
+    });
 
     for (net, ts) in order {
         let nodes_of = |t: &Terminal| -> BTreeSet<Node> {
@@ -388,7 +470,7 @@ pub fn route(
             let nodes = nodes_of(t);
             if nodes.is_empty() {
                 groups.push(stub(&grid, &sizes, &mut world, net, t).ok_or_else(|| {
-                    GenError::new(cell, format!("net {net}"), "a terminal reaches no signal track and cannot be extended to one")
+                    (GenError::new(cell, format!("net {net}"), "a terminal reaches no signal track and cannot be extended to one"), net.clone())
                 })?);
             } else {
                 groups.push(nodes);
@@ -404,7 +486,7 @@ pub fn route(
         while !groups.is_empty() {
             let targets: BTreeSet<Node> = groups.iter().flatten().copied().collect();
             let path = search(&grid, &sizes, &world, net, &tree, to_rail, &|n| targets.contains(&n)).ok_or_else(|| {
-                GenError::new(cell, format!("net {net}"), "cannot be routed: no legal path joins all its terminals")
+                (GenError::new(cell, format!("net {net}"), "cannot be routed: no legal path joins all its terminals"), net.clone())
             })?;
             for pair in path.windows(2) {
                 commit(&mut world, net, edge_pieces(&grid, &sizes, pair[0], pair[1]));
@@ -429,7 +511,7 @@ pub fn route(
             };
             let fits = |node: Node| node.layer == M1 && grid.m2[node.xi] && world.legal(net, &landing(node));
             let path = search(&grid, &sizes, &world, net, &tree, false, &fits).ok_or_else(|| {
-                GenError::new(cell, format!("pin {net}"), "cannot be routed to a Metal2 track for its pin access")
+                (GenError::new(cell, format!("pin {net}"), "cannot be routed to a Metal2 track for its pin access"), net.clone())
             })?;
             for pair in path.windows(2) {
                 commit(&mut world, net, edge_pieces(&grid, &sizes, pair[0], pair[1]));
@@ -440,7 +522,9 @@ pub fn route(
         }
     }
 
-    bridge(&mut world).map_err(|e| GenError::new(cell, e.item, e.message))?;
+    bridge(&mut world).map_err(|e| (GenError::new(cell, e.item.clone(), e.message), e.item))?;
+    fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid())
+        .map_err(|e| (GenError::new(cell, e.item.clone(), e.message), e.item))?;
     let fresh: Vec<Shape> = world.shapes[fixed.len()..].to_vec();
     Ok(Routed { shapes: fresh, access })
 }

@@ -1,0 +1,82 @@
+#![allow(dead_code)]
+use ahvgen::geom::{union_area, Nm, Rect};
+use ahvgen::layout::{Layer, Layout};
+use ahvgen::symbolic::CellSpec;
+use ahvgen::tech::Tech;
+use std::path::PathBuf;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
+}
+
+pub fn tech() -> Tech {
+    Tech::load(&root().join("tech/ahv_template.toml")).expect("the row template loads")
+}
+
+pub fn inverter_text() -> String {
+    std::fs::read_to_string(root().join("cells/ahv_inv_1/ahv_inv_1.toml")).unwrap()
+}
+
+pub fn build_text(tech: &Tech, text: &str) -> Result<Layout, ahvgen::error::GenError> {
+    let spec = CellSpec::parse("case", text, tech)?;
+    ahvgen::build(tech, &spec)
+}
+
+/// Every library cell and every symbolic test cell, built.
+pub fn all_cells(tech: &Tech) -> Vec<Layout> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(root().join("cells"))
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .map(|p| p.join(format!("{}.toml", p.file_name().unwrap().to_string_lossy())))
+        .collect();
+    files.push(root().join("tests/cases/ahv_test_island.toml"));
+    files.sort();
+    files
+        .iter()
+        .map(|f| {
+            let spec = CellSpec::load(f, tech).unwrap_or_else(|e| panic!("{e}"));
+            ahvgen::build(tech, &spec).unwrap_or_else(|e| panic!("{e}"))
+        })
+        .collect()
+}
+
+pub fn rects(layout: &Layout, layer: Layer) -> Vec<Rect> {
+    layout.on_layer(layer).map(|s| s.rect).collect()
+}
+
+/// Rectangles of a layout placed at x offset `dx`, mirrored about its own vertical axis if `flip`.
+pub fn placed(layout: &Layout, layer: Layer, dx: Nm, flip: bool) -> Vec<Rect> {
+    rects(layout, layer)
+        .into_iter()
+        .map(|r| {
+            let r = if flip { Rect::new(layout.width - r.x1, r.y0, layout.width - r.x0, r.y1) } else { r };
+            r.translate(dx, 0)
+        })
+        .collect()
+}
+
+/// True when `rect` lies wholly inside the union of `cover`.
+pub fn covered(rect: &Rect, cover: &[Rect]) -> bool {
+    let clipped: Vec<Rect> = cover
+        .iter()
+        .filter(|c| c.overlaps(rect))
+        .map(|c| Rect::new(c.x0.max(rect.x0), c.y0.max(rect.y0), c.x1.min(rect.x1), c.y1.min(rect.y1)))
+        .collect();
+    union_area(&clipped) == rect.area()
+}
+
+/// P+ Activ: Activ inside pSD. N+ Activ: Activ outside every pSD.
+pub fn split_activ(activ: &[Rect], psd: &[Rect]) -> (Vec<Rect>, Vec<Rect>) {
+    let mut p = Vec::new();
+    let mut n = Vec::new();
+    for a in activ {
+        if covered(a, psd) {
+            p.push(*a);
+        } else if !psd.iter().any(|s| s.overlaps(a)) {
+            n.push(*a);
+        } else {
+            panic!("Activ {a:?} is partly under pSD");
+        }
+    }
+    (p, n)
+}

@@ -1,0 +1,34 @@
+[cell]
+name = "ahv_test_island"
+
+[[pin]]
+name = "A"
+direction = "input"
+
+[[pin]]
+name = "Y"
+direction = "output"
+function = "!A"
+
+[[device]]
+name = "MN"
+type = "sg13_hv_nmos"
+w = 1.0
+l = 0.45
+drain = "Y"
+gate = "A"
+source = "VSS"
+zone = "n"
+
+[[device]]
+name = "MPI"
+type = "sg13_hv_pmos"
+w = 1.0
+l = 0.40
+drain = "Y"
+gate = "A"
+source = "VDDL"
+zone = "island"
+
+[placement]
+columns = [["MN"], ["MPI"]]

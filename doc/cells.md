@@ -63,7 +63,7 @@ To repeat the run, set `PDK_ROOT` and call `bench/kit/inv_sizing.sh`. Each corne
 
 ## ahv_tap_1
 
-The tap is 2 sites wide and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a P+ tie near the VSS rail. The P+ tie is raised above the rail's centre line (Activ from y = 0.19, pSD from y = 0.16) and reaches the rail through a Metal1 tab. Its pSD then stays at least pSD.b (0.31) from the pSD of the mirrored tap in the row below, and at least pSD.j1 (0.40) from NMOS gates of the mirrored row.
+The tap is 2 sites wide and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a P+ tie near the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and reaches the rail through a Metal1 tab. Its pSD then stays at least pSD.b (0.31) from the pSD of the mirrored tap in the row below, and at least pSD.j1 (0.40) from NMOS gates of the mirrored row.
 
 Taps are placed at most 36 um apart in every row, which keeps every Activ within 20 um of a tie (LU.a, LU.b). The schematic has no devices, because the ties are connections for LVS.
 

@@ -83,7 +83,7 @@ A PMOS whose source is on VDDL has its body on VDDL as well, in an NWell island 
 
 ## Taps and fill
 
-`ahv_tap_1` (2 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (Activ from y = 0.19, pSD from y = 0.16) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
+`ahv_tap_1` (2 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
 
 Taps are placed at most 36 um apart, so every Activ lies within the 20 um of LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on Metal5 or TopMetal1 over the tap columns only.
 
