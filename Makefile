@@ -28,7 +28,7 @@ helpers = \
 		$(SIGNOFF) run signoff/$$1.toml 2>&1 | tee $$log || status=$$?; \
 		verdict=$$(tail -n 1 $$log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS "*|"SIGNOFF OPEN "*) return $$status ;; \
+			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) return $$status ;; \
 			*) echo "signoff/$$1.toml is not signed off: '$$verdict', exit $$status"; return 1 ;; \
 		esac; \
 	};
