@@ -35,6 +35,7 @@ struct PinFile {
     name: String,
     direction: String,
     function: Option<String>,
+    supply: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -84,6 +85,8 @@ pub struct Pin {
     pub name: String,
     pub direction: Direction,
     pub function: Option<String>,
+    /// The supply the pin swings to, VDD unless the symbolic file names VDDL.
+    pub supply: String,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -204,7 +207,14 @@ impl CellSpec {
             if !known.insert(pin.name.clone()) {
                 return Err(err(format!("pin {}", pin.name), "is declared twice or names a supply".into()));
             }
-            pins.push(Pin { name: pin.name.clone(), direction, function: pin.function.clone() });
+            let supply = pin.supply.clone().unwrap_or_else(|| "VDD".to_string());
+            if supply != "VDD" && supply != "VDDL" {
+                return Err(err(format!("pin {}", pin.name), format!("supply {supply} is neither VDD nor VDDL")));
+            }
+            if (direction == Direction::Output) != pin.function.is_some() {
+                return Err(err(format!("pin {}", pin.name), "an output needs a function and an input has none".into()));
+            }
+            pins.push(Pin { name: pin.name.clone(), direction, function: pin.function.clone(), supply });
         }
         for net in &file.cell.nets {
             if !known.insert(net.clone()) {

@@ -116,6 +116,7 @@ direction = "input"
 [[pin]]
 name = "Y"
 direction = "output"
+function = "!(A & B)"
 [[device]]
 name = "MA"
 type = "sg13_hv_nmos"
