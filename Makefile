@@ -1,6 +1,7 @@
 CARGO ?= cargo
 SIGNOFF ?= signoff
 AHVGEN = target/release/ahvgen
+AHVCHAR = target/release/ahvchar
 LOG = build/log
 
 # The machine's default kit is sky130A, so PDK is set here and not taken from the environment.
@@ -33,10 +34,10 @@ helpers = \
 		esac; \
 	};
 
-.PHONY: all build cells views test clean
+.PHONY: all build cells extract lib verilog views test clean
 
 # LIBRARY
-all: cells
+all: verilog
 
 build:
 	@$(helpers) stage "cargo build" $(CARGO) build --release --locked
@@ -44,9 +45,21 @@ build:
 cells: build
 	@$(helpers) stage "ahvgen" $(AHVGEN)
 
-# Run after a deliberate layout change, then commit lef/.
-views: cells
+# Only the netlists that signoff extract writes are characterised.
+extract: cells
+	@$(helpers) stage "extract" $(SIGNOFF) extract signoff/ahv.toml
+
+lib: extract
+	@$(helpers) stage "ahvchar" $(AHVCHAR)
+
+verilog: lib
+	@$(helpers) stage "verilog" $(AHVCHAR) verilog --out build/verilog
+
+# Run after a deliberate change of a layout or a table, then commit lef/, lib/ and the cells' Verilog.
+views: all
 	cp build/lef/ahv_*.lef lef/
+	cp build/lib/ahv_*.lib lib/
+	for v in build/verilog/*/*.v; do cp $$v cells/$$(basename $$(dirname $$v))/; done
 
 # TESTS AND SIGN-OFF
 # The receiver study (signoff/rx.toml) and the block run go after signoff ahv.

@@ -1,0 +1,328 @@
+use crate::bench::{ramp_ns, Setup};
+use crate::cell::Cell;
+use crate::corner::Corner;
+use crate::error::{CharError, Result};
+use crate::function::{arcs, Sense};
+use crate::ngspice;
+use crate::table::Table;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::time::Instant;
+
+/// Index values of every table: input slew (20 to 80 %, ns) and load (pF).
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// The point at which pin capacitance is measured.
+    pub cap_slew: f64,
+    pub cap_load: f64,
+    /// No output slew may exceed this: a cell's output is the next cell's input slew.
+    pub max_transition: f64,
+}
+
+impl Grid {
+    /// The library's grid, stated with its reasons in doc/characterisation.md.
+    pub fn library() -> Grid {
+        Grid {
+            slews: vec![0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 2.0],
+            loads: vec![0.001, 0.003, 0.01, 0.02, 0.05, 0.1, 0.2],
+            cap_slew: 0.08,
+            cap_load: 0.01,
+            max_transition: 2.0,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct ArcResult {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+    pub rise_energy: Table,
+    pub fall_energy: Table,
+}
+
+#[derive(Clone, Debug)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Leakage {
+    pub state: BTreeMap<String, bool>,
+    pub watts: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellResult {
+    pub cell: Cell,
+    pub area: f64,
+    pub arcs: Vec<ArcResult>,
+    pub caps: Vec<PinCap>,
+    pub leakage: Vec<Leakage>,
+}
+
+pub struct Environment {
+    pub netlists: PathBuf,
+    pub lef: PathBuf,
+    pub work: PathBuf,
+    pub models: PathBuf,
+    pub osdi: Vec<PathBuf>,
+    pub jobs: usize,
+}
+
+impl Environment {
+    /// The kit's HV MOS corner library and the Verilog-A models it needs, under PDK_ROOT.
+    pub fn kit_files(pdk_root: &Path, kit: &str) -> (PathBuf, Vec<PathBuf>) {
+        let tech = pdk_root.join(kit).join("libs.tech/ngspice");
+        let models = tech.join("models/cornerMOShv.lib");
+        let osdi = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"].iter().map(|f| tech.join("osdi").join(f)).collect();
+        (models, osdi)
+    }
+}
+
+enum Kind {
+    Transition { arc: usize, state: usize, output_rises: bool, slew: usize },
+    Capacitance { pin: String },
+    Leakage,
+}
+
+struct Job {
+    cell: usize,
+    dir: PathBuf,
+    deck: String,
+    kind: Kind,
+    item: String,
+}
+
+pub fn subckt_ports(netlist: &Path, cell: &str) -> std::result::Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("missing netlist {}: {e}", netlist.display()))?;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell) {
+            return Ok(words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()).collect());
+        }
+    }
+    Err(format!("{} has no .subckt {cell}", netlist.display()))
+}
+
+pub fn lef_area(lef: &Path, cell: &str) -> std::result::Result<f64, String> {
+    let text = std::fs::read_to_string(lef).map_err(|e| format!("missing LEF {}: {e}", lef.display()))?;
+    let size = text
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .find(|w| w.len() >= 4 && w[0] == "SIZE" && w[2] == "BY")
+        .ok_or_else(|| format!("{} gives no SIZE for {cell}", lef.display()))?;
+    let w: f64 = size[1].parse().map_err(|_| format!("{}: unreadable SIZE", lef.display()))?;
+    let h: f64 = size[3].parse().map_err(|_| format!("{}: unreadable SIZE", lef.display()))?;
+    Ok(w * h)
+}
+
+fn states_of(names: &[String]) -> Vec<BTreeMap<String, bool>> {
+    (0u32..(1 << names.len())).map(|code| names.iter().enumerate().map(|(i, n)| (n.clone(), code >> i & 1 == 1)).collect()).collect()
+}
+
+/// The Liberty `when` of a state, e.g. "!A & B".
+pub fn when(state: &BTreeMap<String, bool>) -> String {
+    state.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect::<Vec<_>>().join(" & ")
+}
+
+/// Runs the jobs on up to `threads` workers; results keep the jobs' order whatever the count.
+fn run_all(jobs: &[Job], threads: usize, osdi: &[PathBuf]) -> std::result::Result<Vec<Vec<BTreeMap<String, f64>>>, (usize, String)> {
+    let next = AtomicUsize::new(0);
+    let stop = AtomicBool::new(false);
+    let results: Mutex<Vec<Option<std::result::Result<Vec<BTreeMap<String, f64>>, String>>>> = Mutex::new(vec![None; jobs.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..threads.max(1) {
+            scope.spawn(|| loop {
+                let i = next.fetch_add(1, Ordering::SeqCst);
+                if i >= jobs.len() || stop.load(Ordering::SeqCst) {
+                    break;
+                }
+                let outcome = ngspice::run(&jobs[i].dir, &jobs[i].deck, osdi);
+                if outcome.is_err() {
+                    stop.store(true, Ordering::SeqCst);
+                }
+                results.lock().unwrap()[i] = Some(outcome);
+            });
+        }
+    });
+    let results = results.into_inner().unwrap();
+    let mut out = Vec::new();
+    for (i, r) in results.into_iter().enumerate() {
+        match r {
+            Some(Ok(rows)) => out.push(rows),
+            Some(Err(message)) => return Err((i, message)),
+            None => {
+                let failed = out.len();
+                return Err((failed, "not run, because an earlier job failed".into()));
+            }
+        }
+    }
+    Ok(out)
+}
+
+fn expect(rows: &[BTreeMap<String, f64>], count: usize, keys: &[&str]) -> std::result::Result<(), String> {
+    if rows.len() != count {
+        return Err(format!("ngspice gave {} result lines, {count} expected", rows.len()));
+    }
+    for row in rows {
+        for key in keys {
+            if !row.contains_key(*key) {
+                return Err(format!("measure {key} is missing"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Characterises every cell at one corner; an error names the cell, the arc and the corner.
+pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -> Result<(Vec<CellResult>, f64)> {
+    let start = Instant::now();
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut plans = Vec::new();
+    for (ci, cell) in cells.iter().enumerate() {
+        let fail = |item: &str, m: String| CharError::new(&cell.name, item, &corner.name, m);
+        let netlist = env.netlists.join(format!("{}.spice", cell.name));
+        let ports = subckt_ports(&netlist, &cell.name).map_err(|m| fail("netlist", m))?;
+        let netlist = std::fs::canonicalize(&netlist).map_err(|e| fail("netlist", e.to_string()))?;
+        let area = lef_area(&env.lef.join(format!("{}.lef", cell.name)), &cell.name).map_err(|m| fail("LEF", m))?;
+        let setup = Setup { corner, cell, models: env.models.clone(), netlist, ports };
+        let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
+        let base = env.work.join(&corner.name).join(&cell.name);
+
+        let mut cell_arcs = Vec::new();
+        for output in cell.outputs() {
+            for (input, sense, states) in arcs(output.function.as_ref().unwrap(), &inputs) {
+                let arc = cell_arcs.len();
+                for (si, state) in states.iter().enumerate() {
+                    for output_rises in [true, false] {
+                        let input_rises = output_rises == (sense == Sense::Positive);
+                        for (k, slew) in grid.slews.iter().enumerate() {
+                            let edge = if output_rises { "rise" } else { "fall" };
+                            jobs.push(Job {
+                                cell: ci,
+                                dir: base.join(format!("{input}_{}_{edge}_s{si}_{k}", output.name)),
+                                deck: setup.transition(&input, &output.name, input_rises, output_rises, state, *slew, &grid.loads),
+                                kind: Kind::Transition { arc, state: si, output_rises, slew: k },
+                                item: format!("arc {input} to {} ({edge}, {}, slew {slew} ns)", output.name, if state.is_empty() { "no side input".into() } else { when(state) }),
+                            });
+                        }
+                    }
+                }
+                cell_arcs.push((input, output.name.clone(), sense, states.len()));
+            }
+        }
+        for input in &inputs {
+            let arc = cell_arcs.iter().position(|a| &a.0 == input);
+            let (side, out) = match arc {
+                Some(a) => {
+                    let output = &cell_arcs[a].1;
+                    let f = cell.pin(output).function.as_ref().unwrap();
+                    let states = arcs(f, &inputs).into_iter().find(|x| &x.0 == input).unwrap().2;
+                    (states[0].clone(), Some(output.clone()))
+                }
+                None => (inputs.iter().filter(|i| *i != input).map(|i| (i.clone(), false)).collect(), None),
+            };
+            jobs.push(Job {
+                cell: ci,
+                dir: base.join(format!("{input}_capacitance")),
+                deck: setup.capacitance(input, &side, grid.cap_slew, grid.cap_load, out.as_deref()),
+                kind: Kind::Capacitance { pin: input.clone() },
+                item: format!("pin {input} capacitance"),
+            });
+        }
+        if inputs.len() > 8 {
+            return Err(fail("leakage", "more than 8 inputs".into()));
+        }
+        let states = states_of(&inputs);
+        jobs.push(Job { cell: ci, dir: base.join("leakage"), deck: setup.leakage(&states), kind: Kind::Leakage, item: "leakage".into() });
+        plans.push((area, cell_arcs, states));
+    }
+
+    let results = run_all(&jobs, env.jobs, &env.osdi).map_err(|(i, m)| CharError::new(&cells[jobs[i].cell].name, &jobs[i].item, &corner.name, m))?;
+
+    // ASSEMBLY
+    let max_slew = grid.max_transition;
+    let mut out = Vec::new();
+    for (ci, cell) in cells.iter().enumerate() {
+        let (area, cell_arcs, states) = &plans[ci];
+        let blank = || Table::new(grid.slews.clone(), grid.loads.clone());
+        let mut tables: Vec<BTreeMap<(usize, bool), [Table; 3]>> = cell_arcs.iter().map(|_| BTreeMap::new()).collect();
+        let mut caps = Vec::new();
+        let mut leakage = Vec::new();
+        for (job, rows) in jobs.iter().zip(&results).filter(|(j, _)| j.cell == ci) {
+            let fail = |m: String| CharError::new(&cell.name, &job.item, &corner.name, m);
+            match &job.kind {
+                Kind::Transition { arc, state, output_rises, slew } => {
+                    expect(rows, grid.loads.len(), &["d", "s", "e", "p0", "p1", "t"]).map_err(fail)?;
+                    let vout = corner.supply(&cell.pin(&cell_arcs[*arc].1).supply).unwrap();
+                    let entry = tables[*arc].entry((*state, *output_rises)).or_insert_with(|| [blank(), blank(), blank()]);
+                    for (j, row) in rows.iter().enumerate() {
+                        let slew_ns = row["s"] * 1e9;
+                        if !(slew_ns > 0.0 && slew_ns <= max_slew) {
+                            return Err(fail(format!(
+                                "output slew {slew_ns:.4} ns at load {} pF lies outside the table's slews (up to {max_slew} ns)",
+                                grid.loads[j]
+                            )));
+                        }
+                        let window = row["t"] * 1e-9;
+                        let leak = 0.5 * (row["p0"] + row["p1"]) * window;
+                        let load = if *output_rises { grid.loads[j] * 1e-12 * vout * vout } else { 0.0 };
+                        entry[0].values[*slew][j] = row["d"] * 1e9;
+                        entry[1].values[*slew][j] = slew_ns;
+                        entry[2].values[*slew][j] = (row["e"] - leak - load) * 1e12;
+                    }
+                }
+                Kind::Capacitance { pin } => {
+                    expect(rows, 1, &["qr", "qf", "v"]).map_err(fail)?;
+                    let r = &rows[0];
+                    let (rise, fall) = (r["qr"] / r["v"] * 1e12, -r["qf"] / r["v"] * 1e12);
+                    if !(rise > 0.0 && fall > 0.0) {
+                        return Err(fail(format!("charge over swing gives {rise:.6} and {fall:.6} pF, which are not positive")));
+                    }
+                    caps.push(PinCap { pin: pin.clone(), rise, fall });
+                }
+                Kind::Leakage => {
+                    expect(rows, states.len(), &["p"]).map_err(fail)?;
+                    for (state, row) in states.iter().zip(rows) {
+                        leakage.push(Leakage { state: state.clone(), watts: row["p"] });
+                    }
+                }
+            }
+        }
+        let mut arcs_out = Vec::new();
+        for (a, (input, output, sense, count)) in cell_arcs.iter().enumerate() {
+            let worst = |rises: bool, k: usize| -> Table {
+                (0..*count).map(|s| tables[a][&(s, rises)][k].clone()).reduce(|x, y| x.worst(&y)).unwrap()
+            };
+            arcs_out.push(ArcResult {
+                input: input.clone(),
+                output: output.clone(),
+                sense: *sense,
+                cell_rise: worst(true, 0),
+                rise_transition: worst(true, 1),
+                rise_energy: worst(true, 2),
+                cell_fall: worst(false, 0),
+                fall_transition: worst(false, 1),
+                fall_energy: worst(false, 2),
+            });
+        }
+        out.push(CellResult { cell: cell.clone(), area: *area, arcs: arcs_out, caps, leakage });
+    }
+    Ok((out, start.elapsed().as_secs_f64()))
+}
+
+/// The input edge that a job drives, for tests of the bench alone.
+pub fn full_ramp(slew: f64) -> f64 {
+    ramp_ns(slew)
+}

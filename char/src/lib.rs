@@ -1,0 +1,11 @@
+pub mod bench;
+pub mod cell;
+pub mod characterise;
+pub mod corner;
+pub mod error;
+pub mod function;
+pub mod liberty;
+pub mod libparse;
+pub mod ngspice;
+pub mod table;
+pub mod verilog;

@@ -1,0 +1,117 @@
+use ahvchar::cell::Cell;
+use ahvchar::characterise::{self, Environment, Grid};
+use ahvchar::error::CharError;
+use ahvchar::{corner, liberty, libparse, verilog};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: ahvchar [--limits FILE] [--cells DIR] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N] [CELL ...]
+       ahvchar verilog [--lib FILE] [--out DIR] [--slew NS] [--load PF]";
+
+fn value(args: &mut impl Iterator<Item = String>, flag: &str) -> Result<String, String> {
+    args.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))
+}
+
+fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
+    let mut limits = PathBuf::from("signoff/ahv.limits.toml");
+    let mut cells_dir = PathBuf::from("cells");
+    let mut netlists = PathBuf::from("build/extracted");
+    let mut lef = PathBuf::from("build/lef");
+    let mut out = PathBuf::from("build/lib");
+    let mut work = PathBuf::from("build/char");
+    let mut jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let mut names = Vec::new();
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--limits" => limits = value(&mut args, &arg)?.into(),
+            "--cells" => cells_dir = value(&mut args, &arg)?.into(),
+            "--netlists" => netlists = value(&mut args, &arg)?.into(),
+            "--lef" => lef = value(&mut args, &arg)?.into(),
+            "--out" => out = value(&mut args, &arg)?.into(),
+            "--work" => work = value(&mut args, &arg)?.into(),
+            "--jobs" => jobs = value(&mut args, &arg)?.parse().map_err(|_| format!("--jobs takes a count\n{USAGE}"))?,
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            _ => names.push(arg),
+        }
+    }
+    let corners = corner::load(&limits).map_err(|e| e.to_string())?;
+    if names.is_empty() {
+        let listing = std::fs::read_dir(&cells_dir).map_err(|e| format!("cannot list {}: {e}", cells_dir.display()))?;
+        names = listing.filter_map(|e| e.ok()).filter(|e| e.path().is_dir()).map(|e| e.file_name().to_string_lossy().to_string()).collect();
+        names.sort();
+    }
+    let cells: Vec<Cell> = names.iter().map(|n| Cell::load(&cells_dir.join(n).join(format!("{n}.toml")))).collect::<Result<_, CharError>>().map_err(|e| e.to_string())?;
+    let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+    let (models, osdi) = Environment::kit_files(&pdk_root, &corners.kit);
+    for file in std::iter::once(&models).chain(osdi.iter()) {
+        if !file.exists() {
+            return Err(format!("the kit file {} is missing", file.display()));
+        }
+    }
+    let env = Environment { netlists: netlists.clone(), lef, work, models, osdi, jobs };
+    let grid = Grid::library();
+
+    // A failed run leaves no Liberty behind, not even an older one.
+    for c in &corners.corners {
+        let _ = std::fs::remove_file(out.join(format!("{}.lib", c.library_name())));
+    }
+    let mut libraries = Vec::new();
+    for c in &corners.corners {
+        let (results, seconds) = characterise::corner(&env, c, &cells, &grid).map_err(|e| e.to_string())?;
+        println!("ahvchar: {} ({}): {} cells in {seconds:.1} s on {jobs} jobs", c.name, c.library_name(), cells.len());
+        let source = format!("the netlists in {} at corner {}", netlists.display(), c.name);
+        libraries.push((c.library_name(), liberty::write(c, &grid, &results, &source)));
+    }
+    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
+    for (name, text) in libraries {
+        std::fs::write(out.join(format!("{name}.lib")), text).map_err(|e| e.to_string())?;
+    }
+    Ok(())
+}
+
+fn write_verilog(mut args: impl Iterator<Item = String>) -> Result<(), String> {
+    let mut lib = PathBuf::from("build/lib/ahv_typ_3p3V_1p2V_25C.lib");
+    let mut out = PathBuf::from("cells");
+    let mut point = verilog::Point { slew: 0.08, load: 0.01 };
+    while let Some(arg) = args.next() {
+        match arg.as_str() {
+            "--lib" => lib = value(&mut args, &arg)?.into(),
+            "--out" => out = value(&mut args, &arg)?.into(),
+            "--slew" => point.slew = value(&mut args, &arg)?.parse().map_err(|_| "--slew takes ns".to_string())?,
+            "--load" => point.load = value(&mut args, &arg)?.parse().map_err(|_| "--load takes pF".to_string())?,
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let text = std::fs::read_to_string(&lib).map_err(|e| format!("cannot read {}: {e}", lib.display()))?;
+    let library = libparse::parse(&text).map_err(|m| format!("{}: {m}", lib.display()))?;
+    let mut modules = Vec::new();
+    for cell in library.children("cell") {
+        let name = cell.args.first().cloned().unwrap_or_default();
+        modules.push((name, verilog::module(cell, point, &lib.display().to_string())?));
+    }
+    for (name, text) in modules {
+        let dir = out.join(&name);
+        std::fs::create_dir_all(&dir).map_err(|e| e.to_string())?;
+        std::fs::write(dir.join(format!("{name}.v")), text).map_err(|e| e.to_string())?;
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let mut args = std::env::args().skip(1).peekable();
+    let outcome = if args.peek().map(|a| a.as_str()) == Some("verilog") {
+        args.next();
+        write_verilog(args)
+    } else if matches!(args.peek().map(|a| a.as_str()), Some("-h") | Some("--help")) {
+        Err(USAGE.to_string())
+    } else {
+        characterise(args)
+    };
+    match outcome {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("ahvchar: stopped: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,100 @@
+use ahvchar::cell::Cell;
+use ahvchar::characterise::{self, Environment, Grid};
+use ahvchar::corner::Corner;
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
+}
+
+fn typ() -> Corner {
+    Corner { name: "typ".into(), process: "tt".into(), vdd: 3.3, vddl: 1.2, temp: 25.0 }
+}
+
+fn env(work: &str, jobs: usize) -> Environment {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
+    let (models, osdi) = Environment::kit_files(&pdk, "ihp-sg13g2");
+    let work = std::env::temp_dir().join(format!("ahvchar_{work}_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    Environment { netlists: root().join("tests/cases"), lef: root().join("tests/cases"), work, models, osdi, jobs }
+}
+
+fn rc_cell(input_supply: &str, output_supply: &str) -> Cell {
+    let text = std::fs::read_to_string(root().join("tests/cases/rc_stage.toml")).unwrap();
+    let text = text
+        .replacen("direction = \"input\"", &format!("direction = \"input\"\nsupply = \"{input_supply}\""), 1)
+        .replacen("direction = \"output\"", &format!("direction = \"output\"\nsupply = \"{output_supply}\""), 1);
+    Cell::parse("rc_stage", &text).unwrap()
+}
+
+/// A near step into RC: 50 % delay 0.69 RC and 20 to 80 % slew 1.39 RC, on both edges.
+fn check_rc(supply: &str) {
+    let grid = Grid { slews: vec![0.001, 2.0], loads: vec![0.001], cap_slew: 0.001, cap_load: 0.001, max_transition: 5.0 };
+    let e = env(&format!("rc_{supply}"), 2);
+    let (cells, _) = characterise::corner(&e, &typ(), &[rc_cell(supply, supply)], &grid).unwrap();
+    let arc = &cells[0].arcs[0];
+    let rc = 10e3 * (100e-15 + 1e-15) * 1e9;
+    let ramp_half = characterise::full_ramp(0.001) / 2.0;
+    for (name, delay, slew) in [("rise", &arc.cell_rise, &arc.rise_transition), ("fall", &arc.cell_fall, &arc.fall_transition)] {
+        let d = delay.values[0][0];
+        let s = slew.values[0][0];
+        assert!((d - (0.693 * rc + ramp_half)).abs() < 0.02 * rc, "{supply} {name}: delay {d} ns against {} ns", 0.693 * rc);
+        assert!((s - 1.386 * rc).abs() < 0.02 * rc, "{supply} {name}: slew {s} ns against {} ns", 1.386 * rc);
+    }
+    // The input sees the whole capacitance through R over a slow edge: about 101 fF.
+    let cap = &cells[0].caps[0];
+    assert!(cap.rise > 0.05 && cap.rise < 0.2, "{supply}: input capacitance {} pF", cap.rise);
+}
+
+#[test]
+fn rc_stage_against_hand_calculation() {
+    check_rc("VDD");
+}
+
+/// DR-1: a pin on VDDL is driven to VDDL and measured at thresholds of VDDL.
+#[test]
+fn rc_stage_on_vddl_is_measured_against_vddl() {
+    check_rc("VDDL");
+}
+
+/// An output declared on VDD but swinging to VDDL never reaches 80 % of VDD: the run must stop,
+/// naming the cell, the arc and the corner.
+#[test]
+fn a_failed_measure_stops_the_run() {
+    let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
+    let e = env("fail", 1);
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDDL", "VDD")], &grid).unwrap_err();
+    assert_eq!(err.cell, "rc_stage");
+    assert_eq!(err.corner, "typ");
+    assert!(err.item.starts_with("arc A to Y"), "{err}");
+    assert!(err.message.contains("measure") || err.message.contains("ngspice"), "{err}");
+}
+
+#[test]
+fn a_missing_netlist_fails() {
+    let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
+    let mut e = env("missing", 1);
+    e.netlists = root().join("tests/nocases");
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid).unwrap_err();
+    assert_eq!((err.cell.as_str(), err.item.as_str()), ("rc_stage", "netlist"));
+    assert!(err.message.contains("missing netlist"), "{err}");
+}
+
+/// An output slew past the ceiling is a value outside its table: the RC stage's 1.40 ns against 1.40
+/// passes only in the hand calculation; here the ceiling is just under it.
+#[test]
+fn an_output_slew_past_the_table_fails() {
+    let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 1.39 };
+    let e = env("past", 1);
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid).unwrap_err();
+    assert!(err.message.contains("lies outside the table's slews"), "{err}");
+}
+
+#[test]
+fn results_do_not_depend_on_the_job_count() {
+    let grid = Grid { slews: vec![0.01, 2.0], loads: vec![0.001, 0.01], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
+    let one = characterise::corner(&env("one", 1), &typ(), &[rc_cell("VDD", "VDD")], &grid).unwrap().0;
+    let three = characterise::corner(&env("three", 3), &typ(), &[rc_cell("VDD", "VDD")], &grid).unwrap().0;
+    assert_eq!(one[0].arcs[0].cell_rise, three[0].arcs[0].cell_rise);
+    assert_eq!(one[0].arcs[0].fall_energy, three[0].arcs[0].fall_energy);
+}

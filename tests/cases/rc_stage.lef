@@ -1,0 +1,4 @@
+# Hand-written abstract of the RC stage, for its area only.
+MACRO rc_stage
+  SIZE 0.960 BY 6.720 ;
+END rc_stage

@@ -1,0 +1,11 @@
+[cell]
+name = "rc_stage"
+
+[[pin]]
+name = "A"
+direction = "input"
+
+[[pin]]
+name = "Y"
+direction = "output"
+function = "A"
