@@ -43,7 +43,8 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
     shapes.extend(drawn.shapes);
     let pins: Vec<String> = spec.pins.iter().map(|p| p.name.clone()).collect();
     let rail_net = if spec.has_island() { Some("VDDL") } else { None };
-    let routed = route::route(tech, &spec.name, width, &shapes, &drawn.terminals, &pins, rail_net)?;
+    let request = route::Request { tech, cell: &spec.name, width, fixed: &shapes, terminals: &drawn.terminals, pins: &pins, rail_net };
+    let routed = route::route(&request)?;
     shapes.extend(routed.shapes);
 
     check_areas(tech, &spec.name, &shapes)?;

@@ -384,22 +384,26 @@ fn bridge(world: &mut World) -> Result<()> {
     }
 }
 
+/// What the router is asked to connect in one cell.
+pub struct Request<'a> {
+    pub tech: &'a Tech,
+    pub cell: &'a str,
+    pub width: Nm,
+    pub fixed: &'a [Shape],
+    pub terminals: &'a [Terminal],
+    pub pins: &'a [String],
+    /// The supply net that reaches its rail through the router, if any (VDDL in island cells).
+    pub rail_net: Option<&'a str>,
+}
+
 /// Connects every routable net's terminals on the Metal1/Metal2 grid and gives each pin a Via1
 /// landing on a Metal2 track. Nets go in a fixed order; when one fails, the whole cell is routed
 /// again with that net moved to the front, once for each net at most.
-pub fn route(
-    tech: &Tech,
-    cell: &str,
-    width: Nm,
-    fixed: &[Shape],
-    terminals: &[Terminal],
-    pins: &[String],
-    rail_net: Option<&str>,
-) -> Result<Routed> {
-    let nets: BTreeSet<&str> = terminals.iter().map(|t| t.net.as_str()).collect();
+pub fn route(request: &Request) -> Result<Routed> {
+    let nets: BTreeSet<&str> = request.terminals.iter().map(|t| t.net.as_str()).collect();
     let mut first: Vec<String> = Vec::new();
     loop {
-        match route_in_order(tech, cell, width, fixed, terminals, pins, rail_net, &first) {
+        match route_in_order(request, &first) {
             Ok(routed) => return Ok(routed),
             Err((error, net)) => {
                 if first.contains(&net) || first.len() >= nets.len() {
@@ -411,17 +415,8 @@ pub fn route(
     }
 }
 
-#[allow(clippy::too_many_arguments)]
-fn route_in_order(
-    tech: &Tech,
-    cell: &str,
-    width: Nm,
-    fixed: &[Shape],
-    terminals: &[Terminal],
-    pins: &[String],
-    rail_net: Option<&str>,
-    first: &[String],
-) -> std::result::Result<Routed, (GenError, String)> {
+fn route_in_order(request: &Request, first: &[String]) -> std::result::Result<Routed, (GenError, String)> {
+    let Request { tech, cell, width, fixed, terminals, pins, rail_net } = *request;
     let sizes = Sizes::new(tech);
     let m2_columns = tech.m2_columns(width);
     let mut xs: Vec<Nm> = m2_columns.clone();

@@ -18,7 +18,7 @@ Note that the machine's default `PDK` is sky130A. The Makefile sets `PDK=ihp-sg1
 ## Running
 
 ```
-make          # build ahvgen, then write every cell's GDS and LEF
+make          # build ahvgen and ahvchar, write every cell's GDS and LEF, extract, characterise three corners, write the Verilog
 make test     # the above, then cargo test and signoff run signoff/ahv.toml
 ```
 
@@ -26,7 +26,7 @@ On a fresh machine, `bash .ci/run` installs the Debian packages that are missing
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, where each row gives its reason. `make test` prints that list, and both `make test` and CI fail on any other last line, `SIGNOFF PARTIAL` included. The full report of a run is in `build/signoff/ahv/`.
 
-After a deliberate layout change, `make views` copies the rebuilt `build/lef/ahv_*.lef` to `lef/` for the commit, because sign-off compares the committed LEF with the rebuilt one. `make clean` removes `build/` and `target/`.
+After a deliberate change of a layout or a table, `make views` copies the rebuilt LEF, Liberty and Verilog to `lef/`, `lib/` and `cells/CELL/CELL.v` for the commit, because sign-off compares the committed views with the rebuilt ones. `make clean` removes `build/` and `target/`.
 
 ## Repository
 
@@ -35,7 +35,7 @@ After a deliberate layout change, `make views` copies the rebuilt `build/lef/ahv
 | `gen/` | `ahvgen`, the layout generator (GDS through gds21, and LEF) |
 | `char/` | `ahvchar`, the characteriser |
 | `tech/ahv_template.toml` | row template and rule values |
-| `cells/CELL/` | symbolic layout and pins (`CELL.toml`), hand-written schematic (`CELL.spice`), Verilog (`CELL.v`) |
+| `cells/CELL/` | symbolic layout and pins (`CELL.toml`), hand-written schematic (`CELL.spice`), Verilog generated from the typical Liberty (`CELL.v`) |
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `block/` | OpenROAD and KLayout scripts of the test block |
 | `bench/` | SPICE testbenches |

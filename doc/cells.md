@@ -57,7 +57,7 @@ The same run at three ratios (NMOS fixed at 1.0 um):
 
 At 2.2 the two delays stay within 6 % of each other at every corner, and VM lies between 0.47 and 0.49 of VDD. A ratio of 2.6 would bring VM a little closer to VDD/2, but it makes the rise 6 to 9 % faster than the fall, and a 2.6 um PMOS no longer fits the PMOS zone as one finger. At 1.8 the rise is 15 to 24 % slower than the fall.
 
-These are pre-layout figures for choosing the sizes. The library's delays come from the extracted netlist in step 2. Until the characteriser writes the Liberty, `cells/ahv_inv_1/ahv_inv_1.v` is a functional model (Y = ~A) without delays. The Verilog then gets its specify block from the typical Liberty.
+These are pre-layout figures for choosing the sizes. The library's delays come from the extracted netlist (`doc/characterisation.md`), and `cells/ahv_inv_1/ahv_inv_1.v` carries the typical Liberty's delays in its specify block.
 
 To repeat the run, set `PDK_ROOT` and call `bench/kit/inv_sizing.sh`. Each corner and ratio runs ngspice in batch mode, single-threaded, in its own folder `build/sizing/CORNER_pnRATIO`, and the table is written to `build/sizing/summary.txt`.
 
@@ -71,4 +71,4 @@ Taps are placed at most 36 um apart in every row, which keeps every Activ within
 
 `ahv_fill_1`, `_2`, `_4` and `_8` contain the three rails, the VDD NWell band from y = 2.52 up, ThickGateOx, DigiBnd and prBoundary. They fill every gap in a row so that the rails, the NWell and the ThickGateOx stay continuous. Note that `ahv_fill_1` is narrower (0.48) than the minimum NWell width of NW.a (0.62), so its band is legal only where it merges with the bands of its neighbours.
 
-The tap and fill cells have no logic, and their Verilog modules are empty.
+The tap and fill cells have no logic. Their Liberty entries give area and supply pins only, marked `dont_use` and `dont_touch`, and their Verilog modules are empty.

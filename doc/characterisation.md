@@ -1,0 +1,72 @@
+# Characterisation
+
+`ahvchar` writes the library's timing and power views. It simulates each cell's extracted netlist in ngspice at the three library corners and writes one Liberty file per corner. A second command writes each cell's Verilog model from the typical Liberty.
+
+## Inputs and outputs
+
+| input | source |
+|---|---|
+| pins, output functions, related supply of each pin | `cells/CELL/CELL.toml` |
+| corners (process, VDD, temperature, `vddl`) | the `[[corner]]` entries of `signoff/ahv.limits.toml` |
+| netlist | `build/extracted/CELL.spice`, written by `signoff extract signoff/ahv.toml`, the only netlist we characterise |
+| area | the SIZE of `build/lef/CELL.lef` |
+| device models | the kit's HV MOS corner library (`cornerMOShv.lib`, section `mos_tt`, `mos_ss` or `mos_ff` after the corner's process) with the kit's PSP Verilog-A models |
+
+| output | content |
+|---|---|
+| `build/lib/ahv_typ_3p3V_1p2V_25C.lib` | typ: tt, VDD 3.3 V, VDDL 1.2 V, 25 C |
+| `build/lib/ahv_slow_3p0V_1p08V_125C.lib` | slow: ss, 3.0 V, 1.08 V, 125 C |
+| `build/lib/ahv_fast_3p6V_1p32V_m40C.lib` | fast: ff, 3.6 V, 1.32 V, -40 C |
+| `build/verilog/CELL/CELL.v` | functional model with a specify block |
+
+The committed copies live in `lib/` and `cells/CELL/CELL.v`. `make views` refreshes them, and the `[[rebuilt]]` entries of `signoff/ahv.toml` hold them to the rebuilt ones. Generated files name their generator in their first line.
+
+## Table grid
+
+Every delay, slew and energy table is 7 x 7, on one grid for the whole library.
+
+| index | values |
+|---|---|
+| input slew, 20 to 80 % (ns) | 0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 2.0 |
+| output load (pF) | 0.001, 0.003, 0.01, 0.02, 0.05, 0.1, 0.2 |
+
+The grid was chosen from a sweep of the extracted ahv_inv_1 at the three corners. Its output slew runs from about 11 ps (fast, 1 fF) to 1.6 ns (slow, 200 fF), so the slew index covers every output slew the library produces, and a path of our cells never looks a table up beyond its last slew. One inverter input is 5.2 to 5.7 fF, so the loads run from a bare output through one to ten fanouts up to a long wire, where the delay has become linear in the load. Neighbouring points are 2 to 3 times apart, which keeps the tables close to linear between points. The library sets `default_max_transition` to 2 ns and every output's `max_capacitance` to 0.2 pF.
+
+## Measurements
+
+- **Drive.** The switching input is a straight ramp whose 20 to 80 % time is the slew index, so its full length is the slew divided by 0.6. Side inputs sit at their levels.
+- **Thresholds.** Delays are taken at 50 % and slews from 20 to 80 %, as the Liberty header declares. Every threshold is taken against the supply the pin is related to. A pin on VDDL (A of the up shifter, Y of the down shifter, PAD of the receiver) is driven to VDDL and measured against it, and its Liberty pin has `related_power_pin : VDDL` (DR-1).
+- **Arcs and side states.** Each output's function gives, for each input, the side states under which the output follows it, and whether it follows positively or negatively. Each state is simulated, and the tables keep the slowest state entry by entry.
+- **Energy.** The internal energy of an edge is the energy drawn from VDD and VDDL over the whole edge, less the leakage over the same time, and less C_load x V^2 on a rising output, whose supply charges the load. It is written in pJ as `rise_power` and `fall_power`. On a falling output it can be negative, because the rising input pushes charge into VDD through the PMOS gate.
+- **Pin capacitance.** Charge over swing of the input source, on a rising and a falling edge at 80 ps and 10 fF. `capacitance` is the larger of the two.
+- **Leakage.** The power from all supplies at DC in every input state, with `when` for each, and its mean as `cell_leakage_power`, in pW.
+
+Each simulation job is one corner, cell, arc, side state, edge and input slew, with the seven loads run in turn. It has its own folder under `build/char/CORNER/CELL/` with its deck, log and a `.spiceinit` that loads the Verilog-A models and keeps ngspice on one thread. Jobs run in parallel up to the core count, and the results are put together in job order, so they do not depend on the job count. A failed or missing measure, an ngspice error, an unreadable result line or an output slew beyond 2 ns stops the run with the cell, arc and corner named. No Liberty is then written, and older ones are removed.
+
+## Verilog
+
+`ahvchar verilog` reads the typical Liberty and writes, for each cell, the function as continuous assignments and a specify block. The delays are the Liberty's at an input slew of 80 ps and a load of 0.01 pF, which are grid points, so each delay is a table entry. Where a path has more than one timing group, its specify delay takes the larger rise and the larger fall of them. A point outside a table is refused.
+
+## Checks of the measurement
+
+The measurement was compared with a hand calculation on an RC stage (`tests/cases/rc_stage.spice`: 10 kohm and 100 fF, with 1 fF of load, so RC = 1.01 ns), driven by a 1.7 ps ramp (`cargo test`, tests `rc_stage_against_hand_calculation` and `rc_stage_on_vddl_is_measured_against_vddl`).
+
+| figure | hand calculation | ahvchar, rising and falling edge, pins on VDD and on VDDL |
+|---|---|---|
+| 50 % delay | 0.69 RC plus half the ramp = 0.701 ns | 0.700 ns |
+| 20 to 80 % slew | 1.39 RC = 1.400 ns | 1.400 ns |
+
+The test allows 2 % of RC, so a doubled time, a wrong threshold or a swapped edge fails it. The same stage with its input on VDDL and its output declared on VDD must stop the run with a failed measure, and it does.
+
+Sign-off re-simulates delays, slews, pin capacitance, leakage and energy (the arcs item of `signoff run signoff/ahv.toml`). In the CI run of this step every item passed, and the largest difference was the slow-corner fall slew of ahv_inv_1 at 80 ps and 1 fF, 29.74 ps in the table against 29.44 ps in sign-off's simulation (1.0 %, 0.3 ps).
+
+## ahv_inv_1 against the kit's inverter
+
+At typ, with an input slew of 100 ps and a load of 10 fF, interpolated in the Liberty files (`bench/kit/inv_compare.sh`, which also simulates the same point again as a check):
+
+| cell | supply | rise (ps) | fall (ps) | simulated again, rise / fall (ps) |
+|---|---|---|---|---|
+| ahv_inv_1 | 3.3 V | 77.4 | 71.2 | 78.7 / 72.4 |
+| sg13g2_inv_1 (kit, `sg13g2_stdcell_typ_1p20V_25C.lib`) | 1.2 V | 75.9 | 72.0 | 79.8 / 74.5 |
+
+The check of the kit's cell uses its plain schematic netlist, without wiring capacitance. The two inverters are about equally fast into 10 fF. Ours has 2.4 times the area and an input capacitance of 5.4 fF at typ.
