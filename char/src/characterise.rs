@@ -157,15 +157,14 @@ fn run_all(jobs: &[Job], threads: usize, osdi: &[PathBuf]) -> std::result::Resul
         }
     });
     let results = results.into_inner().unwrap();
+    if let Some((i, Some(Err(message)))) = results.iter().enumerate().find(|(_, r)| matches!(r, Some(Err(_)))) {
+        return Err((i, message.clone()));
+    }
     let mut out = Vec::new();
     for (i, r) in results.into_iter().enumerate() {
         match r {
             Some(Ok(rows)) => out.push(rows),
-            Some(Err(message)) => return Err((i, message)),
-            None => {
-                let failed = out.len();
-                return Err((failed, "not run, because an earlier job failed".into()));
-            }
+            _ => return Err((i, "the job was not run".into())),
         }
     }
     Ok(out)
