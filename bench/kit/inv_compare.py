@@ -1,4 +1,3 @@
-"""Delay of ahv_inv_1 and the kit's sg13g2_inv_1 at one point, read from each typical Liberty."""
 import argparse
 import re
 import sys

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Liberty figures of both inverters at 100 ps and 10 fF, then the same point simulated again.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 : "${PDK_ROOT:=/opt/pdk}"

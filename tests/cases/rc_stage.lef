@@ -1,4 +1,3 @@
-# Hand-written abstract of the RC stage, for its area only.
 MACRO rc_stage
   SIZE 0.960 BY 6.720 ;
 END rc_stage
