@@ -11,9 +11,7 @@ pub mod symbolic;
 pub mod tech;
 
 use error::{GenError, Result};
-use geom::{pieces, union_area, Rect};
-use layout::{CellClass, Label, Layer, Layout, PinView, Role, Shape};
-use std::collections::BTreeSet;
+use layout::{CellClass, Label, Layout, PinView};
 use symbolic::CellSpec;
 use tech::Tech;
 
@@ -47,8 +45,6 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
     let routed = route::route(&request)?;
     shapes.extend(routed.shapes);
 
-    check_areas(tech, &spec.name, &shapes)?;
-
     let mut labels = Vec::new();
     for rail in &tech.rails {
         labels.push(Label { text: rail.net.clone(), x: geom::snap_down(width / 2, tech.grid()), y: rail.y });
@@ -74,27 +70,4 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
         pins: spec.pins.iter().map(|p| PinView { name: p.name.clone(), direction: p.direction }).collect(),
         supplies: tech.rails.iter().map(|r| r.net.clone()).collect(),
     })
-}
-
-/// Every joined piece of a net's Metal1 or Metal2 must meet the kit's minimum area.
-fn check_areas(tech: &Tech, cell: &str, shapes: &[Shape]) -> Result<()> {
-    let nets: BTreeSet<&str> = shapes.iter().filter_map(|s| s.net.as_deref()).collect();
-    for (layer, rule) in [(Layer::Metal1, "M1.d"), (Layer::Metal2, "M2.d")] {
-        for net in &nets {
-            let rects: Vec<Rect> =
-                shapes.iter().filter(|s| s.layer == layer && s.on_net(net) && s.role != Role::Rail).map(|s| s.rect).collect();
-            let rails: Vec<Rect> =
-                shapes.iter().filter(|s| s.layer == layer && s.on_net(net) && s.role == Role::Rail).map(|s| s.rect).collect();
-            for group in pieces(&rects) {
-                let piece: Vec<Rect> = group.iter().map(|&i| rects[i]).collect();
-                if piece.iter().any(|r| rails.iter().any(|rail| rail.joins(r))) {
-                    continue;
-                }
-                if union_area(&piece) < tech.area_rule(rule) {
-                    return Err(GenError::new(cell, format!("net {net}"), format!("a {} piece is under {rule}", layer.key())));
-                }
-            }
-        }
-    }
-    Ok(())
 }

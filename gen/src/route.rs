@@ -517,9 +517,12 @@ fn route_in_order(request: &Request, first: &[String]) -> std::result::Result<Ro
         }
     }
 
-    bridge(&mut world).map_err(|e| (GenError::new(cell, e.item.clone(), e.message), e.item))?;
-    fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid())
-        .map_err(|e| (GenError::new(cell, e.item.clone(), e.message), e.item))?;
+    let named = |e: GenError| {
+        let net = e.item.trim_start_matches("net ").to_string();
+        (GenError::new(cell, e.item, e.message), net)
+    };
+    bridge(&mut world).map_err(named)?;
+    fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid()).map_err(named)?;
     let fresh: Vec<Shape> = world.shapes[fixed.len()..].to_vec();
     Ok(Routed { shapes: fresh, access })
 }
