@@ -58,11 +58,19 @@ impl Cell {
                 "output" => true,
                 other => return Err(CharError::new(&name, &format!("pin {}", p.name), "", format!("direction {other} is not input or output"))),
             };
+            let item = format!("pin {}", p.name);
+            let supply = p.supply.unwrap_or_else(|| "VDD".into());
+            if supply != "VDD" && supply != "VDDL" {
+                return Err(CharError::new(&name, &item, "", format!("supply {supply} is neither VDD nor VDDL")));
+            }
+            if output != p.function.is_some() {
+                return Err(CharError::new(&name, &item, "", "an output needs a function and an input has none"));
+            }
             let function = match &p.function {
                 Some(text) => Some(Expr::parse(text).map_err(|m| CharError::new(&name, &format!("pin {}", p.name), "", m))?),
                 None => None,
             };
-            pins.push(Pin { name: p.name, output, function, function_text: p.function, supply: p.supply.unwrap_or_else(|| "VDD".into()) });
+            pins.push(Pin { name: p.name, output, function, function_text: p.function, supply });
         }
         let cell = Cell { name, pins };
         for pin in cell.outputs() {
@@ -85,5 +93,38 @@ impl Cell {
 
     pub fn pin(&self, name: &str) -> &Pin {
         self.pins.iter().find(|p| p.name == name).unwrap()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const INVERTER: &str = "[cell]\nname = \"c\"\n[[pin]]\nname = \"A\"\ndirection = \"input\"\n[[pin]]\nname = \"Y\"\ndirection = \"output\"\nfunction = \"!A\"\n";
+
+    #[test]
+    fn reads_pins_and_supplies() {
+        let cell = Cell::parse("c", INVERTER).unwrap();
+        assert_eq!(cell.inputs().len(), 1);
+        assert_eq!(cell.pin("Y").supply, "VDD");
+    }
+
+    #[test]
+    fn an_unknown_supply_fails() {
+        let e = Cell::parse("c", &INVERTER.replace("direction = \"input\"", "direction = \"input\"\nsupply = \"VDDX\"")).unwrap_err();
+        assert_eq!(e.item, "pin A");
+        assert!(e.message.contains("VDDX"), "{e}");
+    }
+
+    #[test]
+    fn an_output_without_a_function_fails() {
+        let e = Cell::parse("c", &INVERTER.replace("function = \"!A\"\n", "")).unwrap_err();
+        assert_eq!(e.item, "pin Y");
+    }
+
+    #[test]
+    fn garbled_and_missing_files_fail() {
+        assert!(Cell::parse("c", "[cell\nname = ").unwrap_err().message.starts_with("garbled"));
+        assert!(Cell::load(std::path::Path::new("cells/ahv_nocell_1/ahv_nocell_1.toml")).is_err());
     }
 }

@@ -177,18 +177,14 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
             let Some(finger) = &bands[band][c] else { continue };
             let device = &spec.devices[finger.device];
             x = x.max(left_margin(tech, device.zone) + end + column_l(c) / 2);
-            let previous = (0..c).rev().find(|&p| bands[band][p].is_some());
-            x = x.max(match previous {
-                None => 0,
-                Some(p) => {
-                    let before = &spec.devices[bands[band][p].as_ref().unwrap().device];
-                    if p + 1 == c && shared[band][p] {
-                        gate_x[p] + column_l(p) / 2 + shared_gap + column_l(c) / 2
-                    } else {
-                        gate_x[p] + column_l(p) / 2 + end + activ_space(tech, before.zone, device.zone) + end + column_l(c) / 2
-                    }
-                }
-            });
+            if let Some(p) = (0..c).rev().find(|&p| bands[band][p].is_some()) {
+                let before = &spec.devices[bands[band][p].as_ref().unwrap().device];
+                x = x.max(if p + 1 == c && shared[band][p] {
+                    gate_x[p] + column_l(p) / 2 + shared_gap + column_l(c) / 2
+                } else {
+                    gate_x[p] + column_l(p) / 2 + end + activ_space(tech, before.zone, device.zone) + end + column_l(c) / 2
+                });
+            }
         }
         gate_x[c] = x;
     }
