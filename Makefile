@@ -34,7 +34,7 @@ helpers = \
 		esac; \
 	};
 
-.PHONY: all build cells extract lib verilog views test clean
+.PHONY: all build cells extract lib verilog island views test clean
 
 # LIBRARY
 all: verilog
@@ -53,7 +53,19 @@ lib: extract
 	@$(helpers) stage "ahvchar" $(AHVCHAR)
 
 verilog: lib
-	@$(helpers) stage "verilog" $(AHVCHAR) verilog --out build/verilog
+	@$(helpers) stage "verilog" $(AHVCHAR) verilog
+
+# ISLAND TEST CELL
+# It is no library cell, so its views and its own Liberty stay under build/test.
+ISLAND = tests/cases/ahv_test_island
+ISLAND_LIB = build/test/lib/ahv_island_typ_3p3V_1p2V_25C.lib
+
+island: lib
+	@$(helpers) stage "island ahvgen" $(AHVGEN) --out build/test $(ISLAND)/ahv_test_island.toml
+	@$(helpers) stage "island extract" $(SIGNOFF) extract signoff/island.toml ahv_test_island
+	@$(helpers) stage "island ahvchar" $(AHVCHAR) --limits signoff/island.limits.toml --cells tests/cases \
+		--lef build/test/lef --out build/test/lib --work build/test/char ahv_test_island
+	@$(helpers) stage "island verilog" $(AHVCHAR) verilog --lib $(ISLAND_LIB) --out build/test/verilog
 
 # Run after a deliberate change of a layout or a table, then commit lef/, lib/ and the cells' Verilog.
 views: all
@@ -62,10 +74,10 @@ views: all
 	for v in build/verilog/*/*.v; do cp $$v cells/$$(basename $$(dirname $$v))/; done
 
 # TESTS AND SIGN-OFF
-# The receiver study (signoff/rx.toml) and the block run go after signoff ahv.
-test: all
+test: all island
 	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
 	@$(helpers) stage "signoff ahv" signoff_run ahv
+	@$(helpers) stage "signoff island" signoff_run island
 	@echo "== signoff/pending"
 	@cat signoff/pending 2>/dev/null || echo "no signoff/pending"
 

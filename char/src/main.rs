@@ -71,7 +71,7 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
 
 fn write_verilog(mut args: impl Iterator<Item = String>) -> Result<(), String> {
     let mut lib = PathBuf::from("build/lib/ahv_typ_3p3V_1p2V_25C.lib");
-    let mut out = PathBuf::from("cells");
+    let mut out = PathBuf::from("build/verilog");
     let mut point = verilog::Point { slew: 0.08, load: 0.01 };
     while let Some(arg) = args.next() {
         match arg.as_str() {

@@ -32,7 +32,7 @@ pub fn frame(tech: &Tech, width: Nm, wells: &WellPlan) -> Vec<Shape> {
         }
     }
     if wells.psd_band {
-        shapes.push(Shape::new(Layer::PSD, Rect::new(0, tech.psd_bottom, width, height), None));
+        shapes.push(Shape::new(Layer::PSD, Rect::new(0, tech.psd_bottom, width, tech.psd_top), None));
     }
 
     // MARKERS

@@ -1,4 +1,5 @@
 pub mod draw;
+pub mod edge;
 pub mod error;
 pub mod frame;
 pub mod gds;
@@ -15,7 +16,7 @@ use layout::{CellClass, Label, Layout, PinView};
 use symbolic::CellSpec;
 use tech::Tech;
 
-/// Symbolic cell to finished layout: place, draw, frame, route, then the generator's own area check.
+/// Symbolic cell to finished layout: place, draw, frame and route, then the row-edge check.
 pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
     for net in &spec.internal_nets {
         if !spec.devices.iter().any(|d| [&d.drain, &d.gate, &d.source].contains(&net)) {
@@ -60,7 +61,7 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
     } else {
         CellClass::Core
     };
-    Ok(Layout {
+    let layout = Layout {
         name: spec.name.clone(),
         width,
         height: tech.height,
@@ -69,5 +70,7 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
         labels,
         pins: spec.pins.iter().map(|p| PinView { name: p.name.clone(), direction: p.direction }).collect(),
         supplies: tech.rails.iter().map(|r| r.net.clone()).collect(),
-    })
+    };
+    edge::check(tech, &layout)?;
+    Ok(layout)
 }

@@ -6,13 +6,12 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "usage: ahvgen [--tech FILE] [--cells DIR] [--out DIR] [--site-lef FILE] [CELL | FILE.toml ...]";
+const USAGE: &str = "usage: ahvgen [--tech FILE] [--cells DIR] [--out DIR] [CELL | FILE.toml ...]";
 
 struct Options {
     tech: PathBuf,
     cells: PathBuf,
     out: PathBuf,
-    site_lef: PathBuf,
     targets: Vec<String>,
 }
 
@@ -21,7 +20,6 @@ fn options() -> Result<Options, String> {
         tech: "tech/ahv_template.toml".into(),
         cells: "cells".into(),
         out: "build".into(),
-        site_lef: "lef/ahv_site.lef".into(),
         targets: Vec::new(),
     };
     let mut args = std::env::args().skip(1);
@@ -31,7 +29,6 @@ fn options() -> Result<Options, String> {
             "--tech" => o.tech = value("--tech")?.into(),
             "--cells" => o.cells = value("--cells")?.into(),
             "--out" => o.out = value("--out")?.into(),
-            "--site-lef" => o.site_lef = value("--site-lef")?.into(),
             "-h" | "--help" => return Err(USAGE.into()),
             flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
             _ => o.targets.push(arg),
@@ -105,7 +102,6 @@ fn run(o: &Options) -> Result<usize, GenError> {
     }
     let site = lef::site(&tech);
     write_text(&lef_dir.join(format!("{}.lef", tech.site_name)), &site, &tech.site_name)?;
-    write_text(&o.site_lef, &site, &tech.site_name)?;
     println!("ahvgen: {} cells in {:.3} s", layouts.len(), start.elapsed().as_secs_f64());
     Ok(layouts.len())
 }

@@ -15,7 +15,14 @@ struct Grid {
     xs: Vec<Nm>,
     m2: Vec<bool>,
     ys: Vec<Nm>,
-    access_y: Option<Nm>,
+    access: Option<Access>,
+}
+
+/// Where a rail net's Via1 lands, and the rail it widens.
+#[derive(Clone, Copy)]
+struct Access {
+    y: Nm,
+    rail_y: Nm,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -27,14 +34,14 @@ struct Node {
 
 impl Grid {
     fn rows(&self) -> usize {
-        self.ys.len() + self.access_y.is_some() as usize
+        self.ys.len() + self.access.is_some() as usize
     }
 
     fn y(&self, yi: usize) -> Nm {
         if yi < self.ys.len() {
             self.ys[yi]
         } else {
-            self.access_y.unwrap()
+            self.access.unwrap().y
         }
     }
 
@@ -63,12 +70,14 @@ struct Sizes {
     m1_pad: (Nm, Nm),
     m2_pad: (Nm, Nm),
     access_pad: (Nm, Nm),
+    access_m1: (Nm, Nm),
     m1_space: Nm,
     m1_wide_space: Nm,
     m2_space: Nm,
     via_space: Nm,
     edge_m1: Nm,
     edge_m2: Nm,
+    edge_via: Nm,
 }
 
 impl Sizes {
@@ -81,13 +90,17 @@ impl Sizes {
             via_half: via / 2,
             m1_pad: (via / 2 + tech.r("V1.c1"), tech.m1_wire / 2),
             m2_pad: (tech.m2_wire / 2, via / 2 + tech.r("M2.c1") + tech.r("M2.c")),
-            access_pad: (tech.m2_wire / 2, via / 2 + tech.r("M2.c1")),
+            // The rail's landing keeps its Metal2 and Via1 half their space rules below the row
+            // edge, so its ends take the narrow enclosures and its sides the endcap ones.
+            access_pad: (via / 2 + tech.r("M2.c1"), via / 2 + tech.r("M2.c")),
+            access_m1: (via / 2 + tech.r("V1.c1"), tech.r("V1.c")),
             m1_space: tech.r("M1.b"),
             m1_wide_space: tech.r("M1.e"),
             m2_space: tech.r("M2.b"),
             via_space: tech.r("V1.b"),
             edge_m1: tech.r("M1.b") / 2,
             edge_m2: tech.r("M2.b") / 2,
+            edge_via: tech.edge_clearance("Via1").unwrap_or(tech.r("V1.b") / 2),
         }
     }
 }
@@ -103,6 +116,7 @@ pub struct Routed {
 struct World<'a> {
     shapes: Vec<Shape>,
     width: Nm,
+    height: Nm,
     sizes: &'a Sizes,
 }
 
@@ -114,9 +128,14 @@ impl World<'_> {
             let edge = match layer {
                 Layer::Metal1 => self.sizes.edge_m1,
                 Layer::Metal2 => self.sizes.edge_m2,
+                Layer::Via1 => self.sizes.edge_via,
                 _ => 0,
             };
             if edge > 0 && (rect.x0 < edge || rect.x1 > self.width - edge) {
+                return false;
+            }
+            // Metal1 meets the top and bottom edges only in the rails, which the router never draws.
+            if matches!(layer, Layer::Metal2 | Layer::Via1) && (rect.y0 < edge || rect.y1 > self.height - edge) {
                 return false;
             }
             for shape in self.shapes.iter().filter(|s| s.layer == *layer) {
@@ -146,9 +165,12 @@ fn via_pieces(grid: &Grid, sizes: &Sizes, node: Node) -> Vec<Piece> {
     let (x, y) = (grid.xs[node.xi], grid.y(node.yi));
     let h = sizes.via_half;
     if grid.is_access(node) {
+        let rail_y = grid.access.unwrap().rail_y;
+        let (m1_half, m1_below) = sizes.access_m1;
         return vec![
             (Layer::Via1, Rect::new(x - h, y - h, x + h, y + h)),
             (Layer::Metal2, Rect::new(x - sizes.access_pad.0, y - sizes.access_pad.1, x + sizes.access_pad.0, y + sizes.access_pad.1)),
+            (Layer::Metal1, Rect::new(x - m1_half, y - h - m1_below, x + m1_half, rail_y)),
         ];
     }
     vec![
@@ -425,11 +447,14 @@ fn route_in_order(request: &Request, first: &[String]) -> std::result::Result<Ro
     xs.dedup();
     let m2: Vec<bool> = xs.iter().map(|x| m2_columns.contains(x)).collect();
     let ys: Vec<Nm> = tech.signal_tracks().iter().map(|&t| tech.track_y(t)).collect();
-    // The rail's Via1 sits on the row edge, where the mirrored cell's lands on it exactly;
-    // any spot inside the cell would come within V1.b of the mirrored one.
-    let access_y = rail_net.map(|net| tech.rail(net).unwrap().y);
-    let grid = Grid { xs, m2, ys, access_y };
-    let mut world = World { shapes: fixed.to_vec(), width, sizes: &sizes };
+    // A rail on the row edge is reached by a local widening below it, so that the Via1 stays
+    // half of V1.b inside the cell whatever the next row holds.
+    let access = rail_net.map(|net| {
+        let rail_y = tech.rail(net).unwrap().y;
+        Access { y: rail_y.min(tech.height - sizes.edge_via - sizes.via_half), rail_y }
+    });
+    let grid = Grid { xs, m2, ys, access };
+    let mut world = World { shapes: fixed.to_vec(), width, height: tech.height, sizes: &sizes };
     let mut access = BTreeMap::new();
 
     // NET ORDER

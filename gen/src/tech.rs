@@ -1,5 +1,5 @@
 use crate::error::{GenError, Result};
-use crate::geom::{um, Nm};
+use crate::geom::{snap_up, um, Nm};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -31,6 +31,7 @@ struct TechFile {
     wells: WellsFile,
     zones: ZonesFile,
     island: IslandFile,
+    edges: EdgesFile,
     taps: TapsFile,
 }
 
@@ -73,6 +74,7 @@ struct WellsFile {
     nwell_bottom: f64,
     side_nwell: f64,
     psd_bottom: f64,
+    psd_top: f64,
     side_margin: f64,
     thick_gate_grow: f64,
 }
@@ -96,8 +98,26 @@ struct IslandFile {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct EdgesFile {
+    space: BTreeMap<String, String>,
+    top_bands: Vec<String>,
+    bottom_bands: Vec<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct TapsFile {
     max_pitch: f64,
+}
+
+/// The rule for shapes near the shared top and bottom edges: a layer's space rule, and the
+/// layers drawn as full-width bands at each edge.
+#[derive(Clone, Debug)]
+pub struct EdgeRule {
+    /// Layer key to the name and value of its space rule.
+    pub space: BTreeMap<String, (String, Nm)>,
+    pub top_bands: Vec<String>,
+    pub bottom_bands: Vec<String>,
 }
 
 #[derive(Clone, Debug)]
@@ -127,6 +147,7 @@ pub struct Tech {
     pub nwell_bottom: Nm,
     pub side_nwell: Nm,
     pub psd_bottom: Nm,
+    pub psd_top: Nm,
     pub side_margin: Nm,
     pub thick_gate_grow: Nm,
     pub nmos_zone: (Nm, Nm),
@@ -136,6 +157,7 @@ pub struct Tech {
     pub island_band_bottom: Nm,
     pub island_side_clearance: Nm,
     pub island_top_max: Nm,
+    pub edges: EdgeRule,
     pub tap_pitch: Nm,
 }
 
@@ -171,6 +193,22 @@ impl Tech {
                 return Err(GenError::new(name, format!("rail {supply}"), "missing from the [[rail]] list"));
             }
         }
+        let mut space = BTreeMap::new();
+        for (layer, rule) in &file.edges.space {
+            if !LAYERS_USED.contains(&layer.as_str()) {
+                return Err(GenError::new(name, format!("edges layer {layer}"), "is not a layer of [layers]"));
+            }
+            let Some(value) = rules.get(rule) else {
+                return Err(GenError::new(name, format!("edges layer {layer}"), format!("names rule {rule}, which [rules] lacks")));
+            };
+            space.insert(layer.clone(), (rule.clone(), *value));
+        }
+        for layer in file.edges.top_bands.iter().chain(&file.edges.bottom_bands) {
+            if !LAYERS_USED.contains(&layer.as_str()) {
+                return Err(GenError::new(name, format!("edges band {layer}"), "is not a layer of [layers]"));
+            }
+        }
+        let edges = EdgeRule { space, top_bands: file.edges.top_bands, bottom_bands: file.edges.bottom_bands };
         let tech = Tech {
             kit: file.kit,
             layers: file.layers.iter().map(|(k, v)| (k.clone(), (v[0], v[1]))).collect(),
@@ -189,6 +227,7 @@ impl Tech {
             nwell_bottom: um(file.wells.nwell_bottom),
             side_nwell: um(file.wells.side_nwell),
             psd_bottom: um(file.wells.psd_bottom),
+            psd_top: um(file.wells.psd_top),
             side_margin: um(file.wells.side_margin),
             thick_gate_grow: um(file.wells.thick_gate_grow),
             nmos_zone: (um(file.zones.nmos[0]), um(file.zones.nmos[1])),
@@ -198,11 +237,12 @@ impl Tech {
             island_band_bottom: um(file.island.vdd_band_bottom),
             island_side_clearance: um(file.island.side_clearance),
             island_top_max: um(file.island.top_max),
+            edges,
             tap_pitch: um(file.taps.max_pitch),
         };
         let lengths = [
             tech.site_width, tech.height, tech.m1_pitch, tech.m1_wire, tech.m2_pitch, tech.m2_offset, tech.m2_wire,
-            tech.nwell_bottom, tech.side_nwell, tech.psd_bottom, tech.side_margin, tech.thick_gate_grow,
+            tech.nwell_bottom, tech.side_nwell, tech.psd_bottom, tech.psd_top, tech.side_margin, tech.thick_gate_grow,
         ];
         if grid <= 0 || lengths.iter().any(|v| v.rem_euclid(grid) != 0) {
             return Err(GenError::new(name, "template", "a length is off the manufacturing grid"));
@@ -232,6 +272,12 @@ impl Tech {
 
     pub fn grid(&self) -> Nm {
         self.r("grid")
+    }
+
+    /// How far a layer that is no band keeps from the top and bottom edges: half its space rule,
+    /// on the grid.
+    pub fn edge_clearance(&self, layer: &str) -> Option<Nm> {
+        self.edges.space.get(layer).map(|(_, space)| snap_up(space / 2, self.grid()))
     }
 
     pub fn layer(&self, name: &str) -> (i16, i16) {

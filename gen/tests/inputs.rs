@@ -45,6 +45,19 @@ fn garbled_and_missing_templates_fail() {
 }
 
 #[test]
+fn an_edge_rule_naming_an_unknown_rule_or_layer_fails() {
+    let text = std::fs::read_to_string(root().join("tech/ahv_template.toml")).unwrap();
+    let e = ahvgen::tech::Tech::parse("template", &text.replacen("pSD = \"pSD.b\"", "pSD = \"pSD.q\"", 1)).unwrap_err();
+    assert!(e.item == "edges layer pSD" && e.message.contains("names rule pSD.q"), "{e}");
+    let e = ahvgen::tech::Tech::parse("template", &text.replacen("\"ThickGateOx\", \"DigiBnd\"", "\"ThickOx\", \"DigiBnd\"", 1)).unwrap_err();
+    assert_eq!(e.item, "edges band ThickOx");
+    let start = text.find("[edges]").unwrap();
+    let end = text.find("[taps]").unwrap();
+    let e = ahvgen::tech::Tech::parse("template", &format!("{}{}", &text[..start], &text[end..])).unwrap_err();
+    assert!(e.message.contains("garbled") && e.message.contains("edges"), "{e}");
+}
+
+#[test]
 fn a_device_missing_from_the_columns_fails() {
     let tech = tech();
     let e = build_text(&tech, &inverter_text().replace("columns = [[\"MN\", \"MP\"]]", "columns = [[\"MN\"]]")).unwrap_err();
@@ -68,7 +81,6 @@ fn a_bad_cell_writes_no_gds() {
         .args(["--tech", root().join("tech/ahv_template.toml").to_str().unwrap()])
         .args(["--cells", work.join("cells").to_str().unwrap()])
         .args(["--out", work.join("out").to_str().unwrap()])
-        .args(["--site-lef", work.join("site.lef").to_str().unwrap()])
         .output()
         .unwrap();
     let stderr = String::from_utf8_lossy(&out.stderr);
@@ -76,5 +88,25 @@ fn a_bad_cell_writes_no_gds() {
     assert!(stderr.contains("ahv_bad_1: device MN: gate is on unknown net Q"), "{stderr}");
     let left: Vec<_> = std::fs::read_dir(work.join("out/gds")).unwrap().collect();
     assert!(left.is_empty(), "GDS left behind: {left:?}");
+    let _ = std::fs::remove_dir_all(&work);
+}
+
+/// A run writes under its output folder and nowhere else, the site LEF included.
+#[test]
+fn views_are_written_only_under_the_output_folder() {
+    let work = std::env::temp_dir().join(format!("ahvgen_out_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(work.join("cells/ahv_inv_1")).unwrap();
+    std::fs::write(work.join("cells/ahv_inv_1/ahv_inv_1.toml"), inverter_text()).unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_ahvgen"))
+        .current_dir(&work)
+        .args(["--tech", root().join("tech/ahv_template.toml").to_str().unwrap()])
+        .output()
+        .unwrap();
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let mut top: Vec<String> = std::fs::read_dir(&work).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    top.sort();
+    assert_eq!(top, ["build", "cells"]);
+    assert!(work.join("build/lef/ahv_site.lef").exists() && work.join("build/lef/ahv_inv_1.lef").exists());
     let _ = std::fs::remove_dir_all(&work);
 }

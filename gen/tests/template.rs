@@ -117,6 +117,7 @@ fn template_numbers_agree_with_the_rules() {
     assert!(2 * tech.thick_gate_grow >= tech.r("TGO.e"));
     assert_eq!(tech.height, 16 * tech.m1_pitch);
     assert!(2 * tech.r("LU.a") >= tech.tap_pitch);
+    assert_eq!(tech.psd_top, tech.height - tech.r("pSD.b") / 2);
     for rail in &tech.rails {
         assert_eq!(rail.y % tech.m1_pitch, 0, "rail {} is off the track grid", rail.net);
     }

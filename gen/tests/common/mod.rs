@@ -29,7 +29,7 @@ pub fn all_cells(tech: &Tech) -> Vec<Layout> {
         .map(|e| e.unwrap().path())
         .map(|p| p.join(format!("{}.toml", p.file_name().unwrap().to_string_lossy())))
         .collect();
-    files.push(root().join("tests/cases/ahv_test_island.toml"));
+    files.push(root().join("tests/cases/ahv_test_island/ahv_test_island.toml"));
     files.sort();
     files
         .iter()

@@ -9,6 +9,7 @@ direction = "input"
 name = "Y"
 direction = "output"
 function = "!A"
+supply = "VDDL"
 
 [[device]]
 name = "MN"
@@ -23,12 +24,13 @@ zone = "n"
 [[device]]
 name = "MPI"
 type = "sg13_hv_pmos"
-w = 1.0
+w = 9.0
 l = 0.40
+fingers = 5
 drain = "Y"
 gate = "A"
 source = "VDDL"
 zone = "island"
 
 [placement]
-columns = [["MN"], ["MPI"]]
+columns = [["MN"], ["MPI"], ["MPI"], ["MPI"], ["MPI"], ["MPI"]]

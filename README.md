@@ -1,6 +1,6 @@
 # across-hyst
 
-across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built from `sg13_hv_nmos` and `sg13_hv_pmos` on one row template with three supplies (VDD, VDDL and VSS). Its central cell is ahv_rx_1, a wide-swing input receiver with hysteresis for pad swings from 1.2 V to 3.3 V, with level shifters between VDDL and VDD beside it. Every cell is drawn by our own generator and signed off with the kit's DRC and LVS.
+across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built from `sg13_hv_nmos` and `sg13_hv_pmos` on one row template with three supplies (VDD, VDDL and VSS). Its central cell is ahv_rx_1, a wide-swing input receiver with hysteresis, with level shifters between VDDL and VDD beside it. The specification gives the supplies, corners and limits. Every cell is drawn by our own generator and signed off with the kit's DRC and LVS.
 
 ## Tools
 
@@ -19,14 +19,17 @@ Note that the machine's default `PDK` is sky130A. The Makefile sets `PDK=ihp-sg1
 
 ```
 make          # build ahvgen and ahvchar, write every cell's GDS and LEF, extract, characterise three corners, write the Verilog
-make test     # the above, then cargo test and signoff run signoff/ahv.toml
+make island   # the island test cell's views and its own Liberty, under build/test
+make test     # all of the above, then cargo test, signoff run signoff/ahv.toml and signoff run signoff/island.toml
 ```
 
 On a fresh machine, `bash .ci/run` installs the Debian packages that are missing and runs `make test` with an empty HOME, the Rust toolchain from `/root/.rustup` and Cargo's own files in `build/cargo`. Each stage prints its elapsed time.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, where each row gives its reason. `make test` prints that list, and both `make test` and CI fail on any other last line, `SIGNOFF PARTIAL` included. The full report of a run is in `build/signoff/ahv/`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, where each row gives its reason. `make test` prints that list, and both `make test` and CI fail on any other last line, `SIGNOFF PARTIAL` included. The full report of a run is in `build/signoff/NAME/`.
 
-After a deliberate change of a layout or a table, `make views` copies the rebuilt LEF, Liberty and Verilog to `lef/`, `lib/` and `cells/CELL/CELL.v` for the commit, because sign-off compares the committed views with the rebuilt ones. `make clean` removes `build/` and `target/`.
+`signoff/ahv.toml` holds the library cells. `signoff/island.toml` holds the island test cell (`tests/cases/ahv_test_island`) beside the library cells, so that its drawing of an NWell island and its VDDL jumper are signed off too. The test cell is no library cell. Its views and a Liberty of its own stay under `build/test/`.
+
+Every view is written under `build/`. After a deliberate change of a layout or a table, `make views` copies the rebuilt LEF (the site's included), Liberty and Verilog to `lef/`, `lib/` and `cells/CELL/CELL.v` for the commit, because sign-off compares the committed views with the rebuilt ones. `make clean` removes `build/` and `target/`.
 
 ## Repository
 
@@ -37,12 +40,10 @@ After a deliberate change of a layout or a table, `make views` copies the rebuil
 | `tech/ahv_template.toml` | row template and rule values |
 | `cells/CELL/` | symbolic layout and pins (`CELL.toml`), hand-written schematic (`CELL.spice`), Verilog generated from the typical Liberty (`CELL.v`) |
 | `lef/`, `lib/` | committed LEF and Liberty |
-| `block/` | OpenROAD and KLayout scripts of the test block |
-| `bench/` | SPICE testbenches |
-| `study/` | tables and plots of the receiver study |
+| `bench/` | SPICE testbenches of the tap and fill cells (`cells/`) and comparisons with the kit's cells (`kit/`) |
 | `signoff/` | sign-off configurations, limits and the pending list |
-| `doc/` | specification, row template, receiver study, design review |
-| `tests/` | own test cases, fixtures and fault patches |
+| `doc/` | specification, row template, cells, characterisation, design review |
+| `tests/cases/` | own test inputs: the island test cell and the RC stage of the characteriser's tests |
 | `.ci/run` | CI entry point |
 
 Built files go to `build/` and are never committed.

@@ -1,6 +1,6 @@
 # Step-1 cells
 
-The first step of the library contains the inverter, the tap and four fill cells. None of them uses VDDL, whose rail runs through each cell as a feed-through. Every cell has the supply ports VDD, VDDL and VSS, and every cell is drawn on the row template described in `doc/row_template.md`.
+The first step of the library contains the inverter, the tap and four fill cells. None of them uses VDDL, whose rail runs through each cell as a feed-through. Every cell has the supply ports VDD, VDDL and VSS, and every cell is drawn on the row template (Row template).
 
 | cell | sites | size (um) | area (um2) | contents |
 |---|---|---|---|---|
@@ -57,15 +57,13 @@ The same run at three ratios (NMOS fixed at 1.0 um):
 
 At 2.2 the two delays stay within 6 % of each other at every corner, and VM lies between 0.47 and 0.49 of VDD. A ratio of 2.6 would bring VM a little closer to VDD/2, but it makes the rise 6 to 9 % faster than the fall, and a 2.6 um PMOS no longer fits the PMOS zone as one finger. At 1.8 the rise is 15 to 24 % slower than the fall.
 
-These are pre-layout figures for choosing the sizes. The library's delays come from the extracted netlist (`doc/characterisation.md`), and `cells/ahv_inv_1/ahv_inv_1.v` carries the typical Liberty's delays in its specify block.
+These are pre-layout figures for choosing the sizes. The library's delays come from the extracted netlist (Characterisation), and `cells/ahv_inv_1/ahv_inv_1.v` carries the typical Liberty's delays in its specify block.
 
 To repeat the run, set `PDK_ROOT` and call `bench/kit/inv_sizing.sh`. Each corner and ratio runs ngspice in batch mode, single-threaded, in its own folder `build/sizing/CORNER_pnRATIO`, and the table is written to `build/sizing/summary.txt`.
 
 ## ahv_tap_1
 
-The tap is 2 sites wide and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a P+ tie near the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and reaches the rail through a Metal1 tab. Its pSD then stays at least pSD.b (0.31) from the pSD of the mirrored tap in the row below, and at least pSD.j1 (0.40) from NMOS gates of the mirrored row.
-
-Taps are placed at most 36 um apart in every row, which keeps every Activ within 20 um of a tie (LU.a, LU.b). The schematic has no devices, because the ties are connections for LVS.
+The tap is 2 sites wide and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a raised P+ tie joined to the VSS rail by a Metal1 tab. The tie positions and the tap spacing are given in the row template note (Row template, section "Taps and fill"). The schematic has no devices, because the ties are connections for LVS.
 
 ## Fill cells
 

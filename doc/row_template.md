@@ -42,7 +42,7 @@ Metal2 tracks are vertical at a pitch of 0.48 with an offset of 0.24, which puts
 | NWell (VDD) | y = 2.52 to 6.72, full width, in plain cells | merges across the top edge with the mirrored row above |
 | NWell (VDD) | at both side edges from y = 2.52 up, at least 0.62 wide, in every cell | NW.a, and a neighbour's P+ Activ stays enclosed |
 | NWell (VDD) | full width from y = 4.62 up, in island cells | keeps the band continuous under the VDD rail |
-| pSD | y = 2.52 up, full width, in cells with VDD PMOS | PMOS source and drain implant |
+| pSD | y = 2.52 to 6.565, full width, in cells with VDD PMOS | PMOS source and drain implant. It ends half of pSD.b below the top edge |
 | ThickGateOx | the cell outline grown by 0.43 on every side | abutted cells merge it (TGO.e is 0.86) |
 | DigiBnd | the cell outline | selects the digital well rules |
 | prBoundary (189/4) | the cell outline | the purpose the kit's own cells use |
@@ -50,6 +50,21 @@ Metal2 tracks are vertical at a pitch of 0.48 with an offset of 0.24, which puts
 DigiBnd on every cell brings in the digital variants of the thick-oxide well rules (SG13G2 Layout Rules, section 8.1.1). Inside DigiBnd, NW.c1 and NW.d1 are 0.31 and NW.e1 and NW.f1 are 0.24. Every Activ in our cells is kept at least 0.31 from both side edges. For P+ Activ this is NW.c1, so the enclosure still holds at a row end where no neighbour extends the well. The generator keeps the same margin for N+ Activ.
 
 Rows must be filled end to end with cells. A bare gap of two or three sites would leave two ThickGateOx edges closer than TGO.e without merging them.
+
+## Shared top and bottom edges
+
+The rows alternate R0 and MX, so the top edge (VDDL) and the bottom edge (VSS) of a cell are shared with cells of the next row, and those can start or end anywhere along the edge. Side edges meet only in the pairs that abutment checks, but the top and bottom edges meet every cell at every offset. Near these two edges every layer therefore follows one rule. Within half of its own space rule of the edge, a layer is either a band that every cell draws identically over its full width, or it is absent.
+
+| edge | bands | kept out |
+|---|---|---|
+| top | VDDL rail (Metal1), VDD NWell, ThickGateOx, DigiBnd, prBoundary | Activ 0.105 (Act.b), GatPoly 0.09 (Gat.b), Cont 0.09 (Cnt.b), Via1 0.11 (V1.b), Metal2 0.105 (M2.b), pSD 0.155 (pSD.b) |
+| bottom | VSS rail (Metal1), ThickGateOx, DigiBnd, prBoundary | the same, and NWell 0.31 (NW.b) |
+
+Two shapes of the same layer in neighbouring rows then lie at least their space rule apart, whatever their offset.
+
+Before this rule the pSD band of a PMOS cell reached the top edge over its full width. Where a cell of the next row ended exactly at the start of such a cell, the two bands met at one corner and broke pSD.a and pSD.b (DR-13). The band now ends at y = 6.565, and the pSD of the tap's P+ tie starts at y = 0.155, both exactly half of pSD.b from their edges. We chose this over a pSD band drawn by every cell, because the tap's N+ tie and the fill cells must stay free of pSD.
+
+`ahvgen` checks every cell against the rule before it writes any view, and the generator tests hold every cell, the island test cell included, to it with a case 0.005 past each limit.
 
 ## Device zones
 
@@ -78,7 +93,7 @@ A PMOS whose source is on VDDL has its body on VDDL as well, in an NWell island 
 - An island is at least 1.8 from every VDD NWell (NW.b1, SG13G2 Layout Rules, section 5.1).
 - Every cell keeps the VDD NWell at its side edges and, in island cells, over y = 4.62 to 6.72. An island therefore lies at least 2.42 from both side edges and ends at y = 2.82 or lower.
 - VDD PMOS of an island cell are placed in full-height VDD NWell sections at least 1.8 from the island. The band above the island is too thin for a contacted PMOS.
-- The island has its own N+ tie. Its connection to VDDL crosses the VDD rail in Metal2.
+- The island has its own N+ tie. Its connection to VDDL crosses the VDD rail in Metal2 and lands on a local widening of the VDDL rail inside the cell (DR-14). The Via1 lies at y = 6.42 to 6.61 and the Metal2 pad ends at y = 6.615, with the Metal2 enclosing the via by 0.05 at its sides (M2.c1) and by 0.005 at its ends (M2.c). The Metal1 widening reaches down to y = 6.41, 0.31 above the VDD rail. Both stay half their space rules below the top edge, so the LEF obstruction stays inside the outline.
 - The p-substrate beside an island may hold NMOS devices.
 
 ## Taps and fill

@@ -1,6 +1,6 @@
 # across-hyst specification
 
-across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built only from `sg13_hv_nmos` and `sg13_hv_pmos`, and its central cell is a wide-swing input receiver with hysteresis for a receiver test chip. The receiver front end is the circuit of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3), moved to the kit's hv devices and re-sized for pad swings from 1.08 V to 3.3 V. Every cell is drawn by our generator on one row template (`doc/row_template.md`), signed off with the kit's DRC and LVS, characterised on its extracted netlist and placed and routed by OpenROAD in a block.
+across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built only from `sg13_hv_nmos` and `sg13_hv_pmos`, and its central cell is a wide-swing input receiver with hysteresis for a receiver test chip. The receiver front end is the circuit of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3), moved to the kit's hv devices and re-sized for pad swings from 1.08 V to 3.3 V. Every cell is drawn by our generator on one row template (Row template), signed off with the kit's DRC and LVS, characterised on its extracted netlist and placed and routed by OpenROAD in a block.
 
 ## Supplies
 
@@ -22,7 +22,7 @@ The corners follow the kit's I/O library, whose Liberty files pair a 3.3 V and a
 | slow | ss | 3.0 V | 1.08 V | 125 C | `ahv_slow_3p0V_1p08V_125C.lib` |
 | fast | ff | 3.6 V | 1.32 V | -40 C | `ahv_fast_3p6V_1p32V_m40C.lib` |
 
-The Liberty holds NLDM delay and slew tables on a 7 x 7 grid of input slew and load, pin capacitance, leakage per state and internal energy, and for the flip-flop setup, hold and clock-to-Q. Delays are measured at 50 % and slews from 20 to 80 %, with a straight input ramp.
+The Liberty holds NLDM delay and slew tables on one grid of input slew and load for the whole library (Characterisation, section "Table grid"), pin capacitance, leakage per state and internal energy, and for the flip-flop setup, hold and clock-to-Q. Delays are measured at 50 % and slews from 20 to 80 %, with a straight input ramp.
 
 ## Cells
 
@@ -130,9 +130,9 @@ These hold at every study point of the row.
 |---|---|---|
 | v01 | all | at most VIH of the JEDEC level for that swing (0.65 x VDDL up to 1.8 V, 1.7 V at 2.5 V, 2.0 V at 3.3 V) |
 | v10 | 1.08 to 1.8 V | at least VIL of that level (0.35 x VDDL) |
-| v10 | 2.5, 3.3 V | at least 0.5 V, raised to the floor set by the step-4 sizing sweep |
+| v10 | 2.5, 3.3 V | at least 0.5 V, raised to the floor set by the sizing sweep |
 | hysteresis | 1.08 to 1.8 V | at least 0.1 x VDDL |
-| hysteresis | 2.5, 3.3 V | at least 0.05 x VDDL, raised to the floor set by the step-4 sizing sweep |
+| hysteresis | 2.5, 3.3 V | at least 0.05 x VDDL, raised to the floor set by the sizing sweep |
 | impulse excursion on a steady 1 | all | at most 0.1 of VDD |
 | impulse excursion on a steady 0 | 1.2, 1.5, 1.8 V | at most 0.1 of VDD |
 | delay PAD to Y | all | at most 2 ns |
@@ -150,6 +150,6 @@ The stretch rows cannot bind yet. At 2.5 V and 3.3 V the clamp holds the first s
 
 ### Sizing sweep
 
-Step 4 sweeps the receiver's sizing on the same points as the dc and delay rows, including p1 and p3 with their bodies on their own sources (own islands, about +0.2 V on v01 at 3.3 V). The sweep checks that Y returns on the falling sweep at every point, because an nhyst too strong for a back-biased p1 leaves the receiver latched. It sets the v10 and hysteresis floors at 2.5 V and 3.3 V, never below the fixed floors above, and the limits are locked only after it has run.
+The sizing sweep sizes the receiver on its schematic at the same points as the dc and delay rows, including p1 and p3 with their bodies on their own sources (own islands, about +0.2 V on v01 at 3.3 V). The sweep checks that Y returns on the falling sweep at every point, because an nhyst too strong for a back-biased p1 leaves the receiver latched. It sets the v10 and hysteresis floors at 2.5 V and 3.3 V, never below the fixed floors above, and the limits are locked only after it has run.
 
-The paper's own tables are printed beside our figures in `doc/receiver_study.md`. They are not pass marks. The paper's thresholds (v10 = 0.24 V at 3.3 V, from section III.2, Table 4) lie below the JEDEC VIL, so our sizing trades some hysteresis for standard input levels.
+The paper's own tables will be printed beside our figures in the receiver study note, which is later work. They are not pass marks. The paper's thresholds (v10 = 0.24 V at 3.3 V, from section III.2, Table 4) lie below the JEDEC VIL, so our sizing trades some hysteresis for standard input levels.
