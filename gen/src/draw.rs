@@ -18,6 +18,10 @@ pub struct Drawn {
     pub terminals: Vec<Terminal>,
     pub island: Option<Rect>,
     pub psd_band: bool,
+    /// Full-height VDD NWell sections over the VDD PMOS of an island cell, and where their pSD
+    /// ends below the sections' own well ties.
+    pub sections: Vec<Rect>,
+    pub section_psd_top: Nm,
 }
 
 /// Nets the router connects: pins, internal nets, and VDDL where an island needs it.
@@ -130,6 +134,7 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
     let (cnt, gat_c) = (tech.r("Cnt.a"), tech.r("Gat.c"));
     let columns = placement.columns();
     let mut island_activ: Vec<Rect> = Vec::new();
+    let mut pmos_activ: Vec<(Rect, String)> = Vec::new();
 
     // DIFFUSION RUNS
     for band in 0..2 {
@@ -161,6 +166,7 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
             }
             if device.zone == Zone::P {
                 drawn.psd_band = true;
+                pmos_activ.push((activ, owner.clone()));
             }
 
             let mut slots = vec![Column { x0: gate_left(start) - tech.r("Cnt.f") - cnt, net: first.left.clone() }];
@@ -253,8 +259,69 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
         }
         drawn.shapes.push(Shape::new(Layer::NWell, well, Some("VDDL")));
         drawn.island = Some(well);
+        let activ: Vec<Rect> = pmos_activ.iter().map(|(r, _)| *r).collect();
+        drawn.sections = sections(tech, &spec.name, placement.width, &activ, &well)?;
+        section_ties(tech, spec, &mut drawn, &pmos_activ)?;
     }
     Ok(drawn)
+}
+
+/// An N+ tie under the VDD rail in each VDD NWell section of an island cell, so that the cell
+/// ties its VDD PMOS bodies itself, as the island ties its own. The section's pSD stops pSD.d
+/// below the tie, and every PMOS in it keeps pSD.c and pSD.i1 inside that.
+fn section_ties(tech: &Tech, spec: &CellSpec, drawn: &mut Drawn, pmos_activ: &[(Rect, String)]) -> Result<()> {
+    let (cnt, enclose) = (tech.r("Cnt.a"), tech.r("Cnt.c"));
+    let tie_h = cnt + 2 * enclose;
+    let tie_w = snap_up(tech.area_rule("Act.d") as Nm / tie_h + 1, 2 * tech.grid()).max(tie_h);
+    let rail = tech.rail("VDD").unwrap();
+    let mut psd_top = tech.psd_top;
+    for section in drawn.sections.clone() {
+        let x = snap_down((section.x0 + section.x1) / 2, tech.grid());
+        let tie = Rect::centred(x, rail.y, tie_w, tie_h);
+        drawn.shapes.push(Shape::new(Layer::Activ, tie, None));
+        drawn.shapes.push(Shape::new(Layer::Cont, Rect::centred(x, rail.y, cnt, cnt), None));
+        psd_top = psd_top.min(tie.y0 - tech.r("pSD.d"));
+    }
+    for (activ, owner) in pmos_activ {
+        if activ.y1 + tech.r("pSD.c").max(tech.r("pSD.i1")) > psd_top {
+            return Err(GenError::new(&spec.name, owner, "reaches too high for its NWell section's well tie (pSD.d and pSD.i1)"));
+        }
+    }
+    drawn.section_psd_top = psd_top;
+    Ok(())
+}
+
+/// The VDD NWell sections over the PMOS of an island cell: each Activ enclosed by NW.c1.dig,
+/// full height from the NWell bottom, merged where two come within NW.b and run out to a side
+/// edge where they come within NW.b of its strip. Each keeps NW.b1 from the island and is at
+/// least NW.a wide.
+pub fn sections(tech: &Tech, cell: &str, width: Nm, pmos_activ: &[Rect], island: &Rect) -> Result<Vec<Rect>> {
+    let c1 = tech.r("NW.c1.dig");
+    let space = tech.r("NW.b");
+    let mut spans: Vec<(Nm, Nm)> = pmos_activ.iter().map(|a| (a.x0 - c1, a.x1 + c1)).collect();
+    spans.sort_unstable();
+    let mut merged: Vec<(Nm, Nm)> = Vec::new();
+    for (x0, x1) in spans {
+        match merged.last_mut() {
+            Some(last) if x0 - last.1 < space => last.1 = last.1.max(x1),
+            _ => merged.push((x0, x1)),
+        }
+    }
+    let strip = tech.side_nwell;
+    let mut out = Vec::new();
+    for (x0, x1) in merged {
+        let x0 = if x0 - strip < space { 0 } else { x0 };
+        let x1 = if width - strip - x1 < space { width } else { x1 };
+        let section = Rect::new(x0, tech.nwell_bottom, x1, tech.height);
+        if section.width() < tech.r("NW.a") {
+            return Err(GenError::new(cell, "VDD NWell section", format!("is {} wide, under NW.a", crate::geom::fmt_um(section.width()))));
+        }
+        if !section.spaced(island, tech.r("NW.b1")) {
+            return Err(GenError::new(cell, "VDD NWell section", "comes within NW.b1 of the island"));
+        }
+        out.push(section);
+    }
+    Ok(out)
 }
 
 /// The N+ tie under the VDD rail and the P+ tie at the VSS rail of a tap cell.

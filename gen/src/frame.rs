@@ -2,10 +2,12 @@ use crate::geom::{Nm, Rect};
 use crate::layout::{Layer, Role, Shape};
 use crate::tech::Tech;
 
-/// Island extents of a cell, if it has one: the NWell rectangle of the island.
+/// Island extents of a cell, if it has one, and what it needs of VDD NWell and pSD.
 pub struct WellPlan {
     pub island: Option<Rect>,
     pub psd_band: bool,
+    pub sections: Vec<Rect>,
+    pub section_psd_top: Nm,
 }
 
 /// Rails, VDD NWell, pSD band and the markers every cell of the template carries.
@@ -29,9 +31,13 @@ pub fn frame(tech: &Tech, width: Nm, wells: &WellPlan) -> Vec<Shape> {
             shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, side, height), Some("VDD")));
             shapes.push(Shape::new(Layer::NWell, Rect::new(width - side, tech.nwell_bottom, width, height), Some("VDD")));
             shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.island_band_bottom, width, height), Some("VDD")));
+            for section in &wells.sections {
+                shapes.push(Shape::new(Layer::NWell, *section, Some("VDD")));
+                shapes.push(Shape::new(Layer::PSD, Rect::new(section.x0, tech.psd_bottom, section.x1, wells.section_psd_top), None));
+            }
         }
     }
-    if wells.psd_band {
+    if wells.psd_band && wells.island.is_none() {
         shapes.push(Shape::new(Layer::PSD, Rect::new(0, tech.psd_bottom, width, tech.psd_top), None));
     }
 

@@ -37,7 +37,7 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
         (placement.width, draw::draw_devices(tech, spec, &placement)?)
     };
 
-    let wells = frame::WellPlan { island: drawn.island, psd_band: drawn.psd_band };
+    let wells = frame::WellPlan { island: drawn.island, psd_band: drawn.psd_band, sections: drawn.sections.clone(), section_psd_top: drawn.section_psd_top };
     let mut shapes = frame::frame(tech, width, &wells);
     shapes.extend(drawn.shapes);
     let pins: Vec<String> = spec.pins.iter().map(|p| p.name.clone()).collect();

@@ -54,6 +54,17 @@ fn right_margin(tech: &Tech, zone: Zone) -> Nm {
     }
 }
 
+/// Activ to Activ space, across the well gap, between an island PMOS and a VDD PMOS whose
+/// full-height NWell section keeps NW.b1 from the island; left zone first.
+fn well_gap(tech: &Tech, left: Zone, right: Zone) -> Option<Nm> {
+    let section = tech.r("NW.c1.dig");
+    match (left, right) {
+        (Zone::Island, Zone::P) => Some(island_right_extension(tech) + tech.r("NW.b1") + section),
+        (Zone::P, Zone::Island) => Some(section + tech.r("NW.b1") + tech.r("NW.c1.dig")),
+        _ => None,
+    }
+}
+
 /// Activ to Activ space between the ends of two diffusions of the given zones, left then right.
 fn activ_space(tech: &Tech, left: Zone, right: Zone) -> Nm {
     match (left, right) {
@@ -89,9 +100,6 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
         (0..columns).filter(|&c| matches!(occupant[0][c], Some((d, _)) if spec.devices[d].zone == Zone::Island)).collect();
     if island_columns.windows(2).any(|w| w[1] != w[0] + 1) {
         return Err(err("placement", "island devices must sit in consecutive columns, one island per cell".into()));
-    }
-    if !island_columns.is_empty() && spec.devices.iter().any(|d| d.zone == Zone::P) {
-        return Err(err("placement", "VDD PMOS beside an island are not supported by the generator yet".into()));
     }
 
     // SHARING AND ORIENTATION
@@ -177,6 +185,14 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
             let Some(finger) = &bands[band][c] else { continue };
             let device = &spec.devices[finger.device];
             x = x.max(left_margin(tech, device.zone) + end + column_l(c) / 2);
+            // Island and VDD PMOS sit in different bands, so their gap is kept across bands.
+            for p in 0..c {
+                let Some(other) = &bands[1 - band][p] else { continue };
+                let before = &spec.devices[other.device];
+                if let Some(gap) = well_gap(tech, before.zone, device.zone) {
+                    x = x.max(gate_x[p] + column_l(p) / 2 + end + gap + end + column_l(c) / 2);
+                }
+            }
             if let Some(p) = (0..c).rev().find(|&p| bands[band][p].is_some()) {
                 let before = &spec.devices[bands[band][p].as_ref().unwrap().device];
                 x = x.max(if p + 1 == c && shared[band][p] {

@@ -347,13 +347,16 @@ fn fix_areas(world: &mut World, m1_area: i128, m2_area: i128, grid: Nm) -> Resul
                 if area >= least {
                     continue;
                 }
+                // The widest rectangle is lengthened past the piece's own extent, so that every
+                // added nanometre is new area.
                 let base = *piece.iter().max_by_key(|r| (r.width(), r.height(), r.x0, r.y0)).unwrap();
+                let extent = piece.iter().fold(base, |a, r| a.bbox(r));
                 let along = |side: Nm| -> Nm { snap_up(((least - area) / side as i128) as Nm + 1, grid) };
                 let candidates = [
-                    Rect::new(base.x1, base.y0, base.x1 + along(base.height()), base.y1),
-                    Rect::new(base.x0 - along(base.height()), base.y0, base.x0, base.y1),
-                    Rect::new(base.x0, base.y1, base.x1, base.y1 + along(base.width())),
-                    Rect::new(base.x0, base.y0 - along(base.width()), base.x1, base.y0),
+                    Rect::new(base.x0, base.y0, extent.x1 + along(base.height()), base.y1),
+                    Rect::new(extent.x0 - along(base.height()), base.y0, base.x1, base.y1),
+                    Rect::new(base.x0, base.y0, base.x1, extent.y1 + along(base.width())),
+                    Rect::new(base.x0, extent.y0 - along(base.width()), base.x1, base.y1),
                 ];
                 let Some(extension) = candidates.into_iter().find(|c| world.legal(&net, &[(layer, *c)])) else {
                     return Err(GenError::new("", format!("net {net}"), format!("a {} piece under its minimum area cannot be lengthened", layer.key())));
@@ -573,4 +576,45 @@ fn stub(grid: &Grid, sizes: &Sizes, world: &mut World, net: &str, t: &Terminal) 
         }
     }
     None
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn world_with<'a>(sizes: &'a Sizes, rects: &[Rect]) -> World<'a> {
+        let shapes = rects.iter().map(|r| Shape::new(Layer::Metal1, *r, Some("N"))).collect();
+        World { shapes, width: 20000, height: 6720, sizes }
+    }
+
+    fn net_area(world: &World) -> i128 {
+        let rects: Vec<Rect> = world.shapes.iter().filter(|s| s.layer == Layer::Metal1).map(|s| s.rect).collect();
+        union_area(&rects)
+    }
+
+    /// A pad whose widest rectangle stops short of the piece's far end, as at the gate of
+    /// ahv_lsup_1's output inverter: the repair must add the whole shortfall beyond that end.
+    #[test]
+    fn area_repair_lengthens_past_the_whole_piece() {
+        let tech = Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/ahv_template.toml"))).unwrap();
+        let sizes = Sizes::new(&tech);
+        let mut world = world_with(&sizes, &[Rect::new(8735, 2415, 9025, 2625), Rect::new(8775, 2415, 9105, 2625), Rect::new(8870, 2415, 9130, 2625)]);
+        assert!(net_area(&world) < tech.area_rule("M1.d"));
+        fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid()).unwrap();
+        assert!(net_area(&world) >= tech.area_rule("M1.d"), "area {} after the repair", net_area(&world));
+    }
+
+    #[test]
+    fn a_piece_exactly_at_the_minimum_area_is_left_alone() {
+        let tech = Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/ahv_template.toml"))).unwrap();
+        let sizes = Sizes::new(&tech);
+        let mut world = world_with(&sizes, &[Rect::new(1000, 2415, 1000 + 450, 2415 + 200)]);
+        assert_eq!(net_area(&world), tech.area_rule("M1.d"));
+        fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid()).unwrap();
+        assert_eq!(world.shapes.len(), 1);
+        let mut short = world_with(&sizes, &[Rect::new(1000, 2415, 1000 + 445, 2415 + 200)]);
+        fix_areas(&mut short, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid()).unwrap();
+        assert_eq!(short.shapes.len(), 2);
+        assert!(net_area(&short) >= tech.area_rule("M1.d"));
+    }
 }

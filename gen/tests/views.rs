@@ -59,3 +59,23 @@ fn lef_covers_all_metal() {
         assert!(lef.contains(&format!("SIZE {} BY 6.720 ;", ahvgen::geom::fmt_um(layout.width))));
     }
 }
+
+/// Every piece of Metal1 and Metal2 that is not part of a rail meets its minimum area (M1.d, M2.d).
+#[test]
+fn every_metal_piece_meets_its_minimum_area() {
+    let tech = tech();
+    for layout in all_cells(&tech) {
+        for (layer, rule) in [(Layer::Metal1, "M1.d"), (Layer::Metal2, "M2.d")] {
+            let all: Vec<_> = layout.on_layer(layer).collect();
+            let rects: Vec<_> = all.iter().map(|s| s.rect).collect();
+            for group in ahvgen::geom::pieces(&rects) {
+                if group.iter().any(|&i| all[i].role == Role::Rail) {
+                    continue;
+                }
+                let piece: Vec<_> = group.iter().map(|&i| rects[i]).collect();
+                let area = ahvgen::geom::union_area(&piece);
+                assert!(area >= tech.area_rule(rule), "{}: a {} piece of {area} nm2 at {:?} is under {rule}", layout.name, layer.key(), piece[0]);
+            }
+        }
+    }
+}
