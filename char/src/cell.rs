@@ -73,6 +73,11 @@ impl Cell {
             pins.push(Pin { name: p.name, output, function, function_text: p.function, supply });
         }
         let cell = Cell { name, pins };
+        let supplies = |pins: Vec<&Pin>| -> std::collections::BTreeSet<String> { pins.iter().map(|p| p.supply.clone()).collect() };
+        let (ins, outs) = (supplies(cell.inputs()), supplies(cell.outputs()));
+        if ins != outs && (ins.len() > 1 || outs.len() > 1) {
+            return Err(CharError::new(&cell.name, "pins", "", "a level shifter must have its inputs on one supply and its outputs on one other"));
+        }
         for pin in cell.outputs() {
             for var in pin.function.as_ref().map(|f| f.vars()).unwrap_or_default() {
                 if !cell.inputs().iter().any(|i| i.name == var) {
@@ -93,6 +98,14 @@ impl Cell {
 
     pub fn pin(&self, name: &str) -> &Pin {
         self.pins.iter().find(|p| p.name == name).unwrap()
+    }
+
+    /// The input and the output supply of a level shifter, whose inputs and outputs sit on
+    /// different supplies; None for any other cell.
+    pub fn level_shift(&self) -> Option<(String, String)> {
+        let input = self.inputs().first()?.supply.clone();
+        let output = self.outputs().first()?.supply.clone();
+        (input != output).then_some((input, output))
     }
 }
 
@@ -120,6 +133,22 @@ mod tests {
     fn an_output_without_a_function_fails() {
         let e = Cell::parse("c", &INVERTER.replace("function = \"!A\"\n", "")).unwrap_err();
         assert_eq!(e.item, "pin Y");
+    }
+
+    #[test]
+    fn a_level_shifter_is_told_by_its_pin_supplies_in_either_direction() {
+        let up = Cell::parse("c", &INVERTER.replace("direction = \"input\"", "direction = \"input\"\nsupply = \"VDDL\"")).unwrap();
+        assert_eq!(up.level_shift(), Some(("VDDL".to_string(), "VDD".to_string())));
+        let down = Cell::parse("c", &INVERTER.replace("function = \"!A\"", "function = \"!A\"\nsupply = \"VDDL\"")).unwrap();
+        assert_eq!(down.level_shift(), Some(("VDD".to_string(), "VDDL".to_string())));
+        assert_eq!(Cell::parse("c", INVERTER).unwrap().level_shift(), None);
+    }
+
+    #[test]
+    fn inputs_on_two_supplies_in_a_level_shifter_fail() {
+        let text = format!("{INVERTER}[[pin]]\nname = \"B\"\ndirection = \"input\"\nsupply = \"VDDL\"\n").replace("function = \"!A\"", "function = \"!(A & B)\"");
+        let e = Cell::parse("c", &text).unwrap_err();
+        assert!(e.message.contains("level shifter"), "{e}");
     }
 
     #[test]

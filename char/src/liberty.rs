@@ -22,8 +22,24 @@ fn table(out: &mut String, indent: &str, kind: &str, template: &str, t: &Table) 
     let _ = writeln!(out, "{indent}}}");
 }
 
+/// The lowest and highest voltage of each supply over the library's corners, for the ranges of
+/// a level shifter.
+pub type Ranges = std::collections::BTreeMap<String, (f64, f64)>;
+
+pub fn ranges(corners: &[Corner]) -> Ranges {
+    let mut out = Ranges::new();
+    for c in corners {
+        for (net, v) in [("VDD", c.vdd), ("VDDL", c.vddl)] {
+            let entry = out.entry(net.to_string()).or_insert((v, v));
+            entry.0 = entry.0.min(v);
+            entry.1 = entry.1.max(v);
+        }
+    }
+    out
+}
+
 /// One corner's library. Times in ns, loads in pF, energy in pJ, leakage in pW.
-pub fn write(corner: &Corner, grid: &Grid, cells: &[CellResult], source: &str) -> String {
+pub fn write(corner: &Corner, grid: &Grid, cells: &[CellResult], ranges: &Ranges, source: &str) -> String {
     let name = corner.library_name();
     let conditions = name.trim_start_matches("ahv_").to_string();
     let mut s = String::new();
@@ -75,6 +91,17 @@ pub fn write(corner: &Corner, grid: &Grid, cells: &[CellResult], source: &str) -
         let cell = &c.cell;
         let _ = writeln!(s, "  cell ({}) {{", cell.name);
         let _ = writeln!(s, "    area : {:.4};", c.area);
+        let shift = cell.level_shift();
+        if let Some((input, output)) = &shift {
+            let kind = if corner.supply(input) < corner.supply(output) { "LH" } else { "HL" };
+            let _ = writeln!(s, "    is_level_shifter : true;");
+            let _ = writeln!(s, "    level_shifter_type : {kind};");
+            for (attribute, net) in [("input_voltage_range", input), ("output_voltage_range", output)] {
+                if let Some((low, high)) = ranges.get(net) {
+                    let _ = writeln!(s, "    {attribute} ({low}, {high});");
+                }
+            }
+        }
         if cell.pins.is_empty() {
             let _ = writeln!(s, "    dont_touch : true;");
             let _ = writeln!(s, "    dont_use : true;");
@@ -100,6 +127,9 @@ pub fn write(corner: &Corner, grid: &Grid, cells: &[CellResult], source: &str) -
             let _ = writeln!(s, "      direction : {};", if pin.output { "output" } else { "input" });
             let _ = writeln!(s, "      related_power_pin : {};", pin.supply);
             let _ = writeln!(s, "      related_ground_pin : VSS;");
+            if shift.is_some() && !pin.output {
+                let _ = writeln!(s, "      level_shifter_data_pin : true;");
+            }
             if let Some(cap) = c.caps.iter().find(|p| p.pin == pin.name) {
                 let _ = writeln!(s, "      capacitance : {:.6};", cap.rise.max(cap.fall));
                 let _ = writeln!(s, "      rise_capacitance : {:.6};", cap.rise);

@@ -50,6 +50,7 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
     }
     let env = Environment { netlists: netlists.clone(), lef, work, models, osdi, jobs };
     let grid = Grid::library();
+    let ranges = liberty::ranges(&corners.corners);
 
     // A failed run leaves no Liberty behind, not even an older one.
     for c in &corners.corners {
@@ -60,7 +61,7 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
         let (results, seconds) = characterise::corner(&env, c, &cells, &grid).map_err(|e| e.to_string())?;
         println!("ahvchar: {} ({}): {} cells in {seconds:.1} s on {jobs} jobs", c.name, c.library_name(), cells.len());
         let source = format!("the netlists in {} at corner {}", netlists.display(), c.name);
-        libraries.push((c.library_name(), liberty::write(c, &grid, &results, &source)));
+        libraries.push((c.library_name(), liberty::write(c, &grid, &results, &ranges, &source)));
     }
     std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
     for (name, text) in libraries {

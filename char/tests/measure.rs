@@ -57,6 +57,50 @@ fn rc_stage_on_vddl_is_measured_against_vddl() {
     check_rc("VDDL");
 }
 
+/// The level-shifting stage of the given direction, with its pins declared on `input` and `output`.
+fn ls_cell(direction: &str, input: &str, output: &str) -> Cell {
+    let text = std::fs::read_to_string(root().join("tests/cases/rc_stage.toml")).unwrap();
+    let text = text
+        .replacen("name = \"rc_stage\"", &format!("name = \"ls_stage_{direction}\""), 1)
+        .replacen("direction = \"input\"", &format!("direction = \"input\"\nsupply = \"{input}\""), 1)
+        .replacen("direction = \"output\"", &format!("direction = \"output\"\nsupply = \"{output}\""), 1);
+    Cell::parse(&format!("ls_stage_{direction}"), &text).unwrap()
+}
+
+/// A pin pair on different supplies: the input is driven to and timed at half of its own supply,
+/// the output at half of its own, so the stage gives the hand calculation of the RC stage in both
+/// directions.
+#[test]
+fn level_shifting_stage_against_hand_calculation_in_both_directions() {
+    let grid = Grid { slews: vec![0.001], loads: vec![0.001], cap_slew: 0.001, cap_load: 0.001, max_transition: 5.0 };
+    let rc = 10e3 * (100e-15 + 1e-15) * 1e9;
+    let ramp_half = characterise::full_ramp(0.001) / 2.0;
+    for (direction, input, output) in [("up", "VDDL", "VDD"), ("down", "VDD", "VDDL")] {
+        let e = env(&format!("ls_{direction}"), 2);
+        let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell(direction, input, output)], &grid).unwrap();
+        let arc = &cells[0].arcs[0];
+        for (edge, delay, slew) in [("rise", &arc.cell_rise, &arc.rise_transition), ("fall", &arc.cell_fall, &arc.fall_transition)] {
+            let (d, s) = (delay.values[0][0], slew.values[0][0]);
+            assert!((d - (0.693 * rc + ramp_half)).abs() < 0.02 * rc, "{direction} {edge}: delay {d} ns against {} ns", 0.693 * rc);
+            assert!((s - 1.386 * rc).abs() < 0.02 * rc, "{direction} {edge}: slew {s} ns against {} ns", 1.386 * rc);
+        }
+    }
+}
+
+/// The same stages with the supplies of their pins swapped: the output of the up stage, timed at
+/// half of VDDL, crosses far too early, and the down stage's output never reaches half of VDD.
+#[test]
+fn level_shifting_stage_with_swapped_supplies_fails_in_both_directions() {
+    let grid = Grid { slews: vec![0.001], loads: vec![0.001], cap_slew: 0.001, cap_load: 0.001, max_transition: 5.0 };
+    let rc = 10e3 * (100e-15 + 1e-15) * 1e9;
+    let e = env("ls_up_swapped", 1);
+    let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell("up", "VDDL", "VDDL")], &grid).unwrap();
+    let d = cells[0].arcs[0].cell_rise.values[0][0];
+    assert!(d < 0.4 * rc, "up, output timed at half of VDDL: delay {d} ns");
+    let e = env("ls_down_swapped", 1);
+    assert!(characterise::corner(&e, &typ(), &[ls_cell("down", "VDD", "VDD")], &grid).is_err(), "down, output timed at half of VDD");
+}
+
 /// An output declared on VDD but swinging to VDDL never reaches 80 % of VDD: the run must stop,
 /// naming the cell, the arc and the corner.
 #[test]

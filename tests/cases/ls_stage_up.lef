@@ -1,0 +1,3 @@
+MACRO ls_stage_up
+  SIZE 0.960 BY 6.720 ;
+END ls_stage_up
