@@ -1,0 +1,88 @@
+#!/bin/bash
+set -uo pipefail
+cd "$(dirname "$(readlink -f "${BASH_SOURCE[0]}")")/.."
+
+out=build/block/tests
+rm -rf "$out"
+mkdir -p "$out"
+failures=0
+
+report() {
+	echo "$1"
+	[[ $1 == pass* ]] || failures=$((failures + 1))
+}
+
+# flow NAME VAR=VALUE... runs the flow into its own folder.
+flow() {
+	local name=$1
+	shift
+	mkdir -p "$out/$name"
+	env "$@" BLOCK_OUT="$out/$name" openroad -no_init -no_splash -exit block/flow.tcl >"$out/$name/flow.log" 2>&1
+}
+
+passes() {
+	local name=$1
+	if flow "$@"; then
+		report "pass  $name"
+	else
+		report "FAIL  $name: $(grep '^block: ' "$out/$name/flow.log" | tail -n 1)"
+	fi
+}
+
+stops() {
+	local name=$1 message=$2
+	shift 2
+	if flow "$name" "$@"; then
+		report "FAIL  $name: the flow ran to its end"
+	elif grep -qF -- "$message" "$out/$name/flow.log"; then
+		report "pass  $name: $message"
+	else
+		report "FAIL  $name: the flow stopped without '$message': $(tail -n 1 "$out/$name/flow.log")"
+	fi
+}
+
+chain() {
+	BLOCK_CHAIN=$1 BLOCK_NETLIST_OUT=$2 openroad -no_init -no_splash -exit block/netlist.tcl >/dev/null 2>&1
+}
+
+# NETLISTS
+length=$(sed -n '1s/.*BLOCK_CHAIN=\([0-9]*\).*/\1/p' block/ahv_block.v)
+if [[ -n $length ]] && chain "$length" "$out/ahv_block.v" && cmp -s "$out/ahv_block.v" block/ahv_block.v; then
+	report "pass  netlist: block/ahv_block.v is what block/netlist.tcl writes"
+else
+	report "FAIL  netlist: block/ahv_block.v differs from what block/netlist.tcl writes, run make block-netlist"
+fi
+chain 8 "$out/chain_8.v" || report "FAIL  netlist: block/netlist.tcl did not run"
+chain 3 "$out/chain_3.v" || report "FAIL  netlist: block/netlist.tcl did not run"
+
+# TEMPLATES AND VIEWS WITH ONE FAULT EACH
+sed 's/^height = 6.72/height = "tall"/' tech/ahv_template.toml >"$out/height.toml"
+sed '/^\[\[rail\]\]/,/^$/{/net = "VDD"/,/^$/d}' tech/ahv_template.toml >"$out/no_vdd.toml"
+sed 's/^max_pitch = 36.0/max_pitch = 27.9/' tech/ahv_template.toml >"$out/latchup.toml"
+{ cat tech/ahv_template.toml; echo "this line is no entry"; } >"$out/garbled.toml"
+mkdir -p "$out/narrow_tap"
+cp lef/*.lef "$out/narrow_tap/"
+sed -i 's/SIZE 1.920 BY 6.720/SIZE 1.440 BY 6.720/' "$out/narrow_tap/ahv_tap_1.lef"
+
+# CASES
+# Three columns 11 sites apart, with a 4-site tap, need 26 sites (12.48 um), so 25 leave VDDL without a strap.
+narrow=(BLOCK_ROWS=3 BLOCK_NETLIST=$out/chain_3.v)
+passes narrow_block BLOCK_ROWS=3 BLOCK_WIDTH=20.16 BLOCK_NETLIST="$out/chain_8.v"
+passes three_columns "${narrow[@]}" BLOCK_WIDTH=12.48 BLOCK_STOP=power
+stops too_narrow "net VDDL would have no strap" "${narrow[@]}" BLOCK_WIDTH=12.0 BLOCK_STOP=power
+stops die_margin "the edge rails' stacks reach 0.63 um" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_MARGIN_ROWS=0
+stops tap_too_narrow "reaches past its tap" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_LEF_DIR="$out/narrow_tap" BLOCK_STOP=power
+stops latchup_pitch "beyond the template's taps.max_pitch" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/latchup.toml"
+stops template_height "site.height = tall is not a positive number" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/height.toml"
+stops template_rail "exactly one [[rail]] of net VDD" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/no_vdd.toml"
+stops template_garbled "is not a TOML entry" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/garbled.toml"
+stops template_missing "cannot read the template" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/none.toml"
+stops netlist_missing "cannot read $out/none.v" BLOCK_ROWS=3 BLOCK_WIDTH=20.16 BLOCK_NETLIST="$out/none.v"
+stops width_off_grid "is not a whole number of 0.48 um sites" "${narrow[@]}" BLOCK_WIDTH=20.0
+stops no_rows "BLOCK_ROWS must be a count of at least 1" "${narrow[@]}" BLOCK_ROWS=0 BLOCK_WIDTH=20.16
+
+if ((failures)); then
+	echo "block tests: $failures failed"
+	exit 1
+fi
+echo "block tests: all passed"
