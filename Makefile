@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 AHVGEN = target/release/ahvgen
 AHVCHAR = target/release/ahvchar
 LOG = build/log
+BLOCK = build/block
 
 # The machine's default kit is sky130A, so PDK is set here and not taken from the environment.
 export PDK_ROOT ?= /opt/pdk
@@ -13,6 +14,7 @@ SHELL := /bin/bash
 
 # SHELL HELPERS
 # stage NAME COMMAND... runs the command and prints its elapsed time.
+# logged LOG COMMAND... keeps a tool's output in LOG and prints only the flow's own lines.
 # signoff_run NAME runs signoff/NAME.toml into build/log. The exit code alone is
 # not enough, because PARTIAL also exits 0, so the last line must be PASS or OPEN.
 helpers = \
@@ -32,9 +34,17 @@ helpers = \
 			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) return $$status ;; \
 			*) echo "signoff/$$1.toml is not signed off: '$$verdict', exit $$status"; return 1 ;; \
 		esac; \
+	}; \
+	logged() { \
+		local log=$$1 status=0; shift; \
+		mkdir -p $$(dirname $$log); \
+		"$$@" > $$log 2>&1 || status=$$?; \
+		grep -E '^(block|stream): ' $$log || true; \
+		if (( status )); then tail -n 20 $$log; echo "see $$log"; fi; \
+		return $$status; \
 	};
 
-.PHONY: all build cells extract lib verilog views test clean
+.PHONY: all build cells extract lib verilog views block block-test block-netlist test clean
 
 # LIBRARY
 all: verilog
@@ -61,9 +71,30 @@ views: all
 	cp build/lib/ahv_*.lib lib/
 	for v in build/verilog/*/*.v; do cp $$v cells/$$(basename $$(dirname $$v))/; done
 
+# TEST BLOCK
+# The flow reads the committed LEF and Liberty, and the stream takes the cells' GDS from build/gds.
+KIT_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.map
+
+block: all
+	@rm -rf $(BLOCK)
+	@$(helpers) stage "block flow" logged $(BLOCK)/flow.log openroad -no_init -no_splash -exit block/flow.tcl
+	@$(helpers) stage "block stream" logged $(BLOCK)/stream.log klayout -zz -r block/stream.py \
+		-rd def_file=$(BLOCK)/ahv_block.def -rd gds_out=$(BLOCK)/ahv_block.gds -rd layer_map=$(LAYER_MAP) \
+		-rd "lef_files=$(KIT_LEF) lef/ahv_site.lef $(filter-out lef/ahv_site.lef,$(wildcard lef/ahv_*.lef))" \
+		-rd "cell_gds=$(wildcard build/gds/ahv_*.gds)"
+	@cat $(BLOCK)/stages.txt
+
+block-test: all
+	@$(helpers) stage "block tests" bash block/tests.sh
+
+# Run after a change of the chain, then commit block/ahv_block.v.
+block-netlist:
+	openroad -no_init -no_splash -exit block/netlist.tcl
+
 # TESTS AND SIGN-OFF
-# The receiver study (signoff/rx.toml) and the block run go after signoff ahv.
-test: all
+# The receiver study (signoff/rx.toml) goes after signoff ahv.
+test: all block block-test
 	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
 	@$(helpers) stage "signoff ahv" signoff_run ahv
 	@echo "== signoff/pending"
