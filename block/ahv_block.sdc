@@ -1,4 +1,3 @@
-# The chain is timed from port to port against a virtual clock.
 create_clock -name virtual -period 20
 set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
