@@ -1,0 +1,114 @@
+# Test block
+
+The test block places and routes the library's row cells with OpenROAD and streams the result to GDS with KLayout, so that sign-off can run the kit's DRC and LVS on the cells as they sit in rows. It is a chain of 80 `ahv_inv_1` from the input port `inv_a` to the output port `inv_y`. Every later row cell joins the chain in the step that draws it, with a port for each of its inputs and outputs. Taps and fill come from the flow, not from the netlist.
+
+`make block` runs the flow (`block/flow.tcl`) and the stream (`block/stream.py`) into `build/block/`, and `make block-test` runs the flow's own test cases. `make test` runs both before sign-off, whose routed item reads `build/block/ahv_block.odb` and `build/block/ahv_block.gds`. The netlist `block/ahv_block.v` is written by `block/netlist.tcl` (`make block-netlist`).
+
+## Floorplan
+
+The core is 60.00 um wide and holds 6 rows of 125 sites. Its origin lies on whole rows and sites (a multiple of 6.72 um in y and of 0.48 um in x), so the Metal1 and Metal2 tracks fall on the cells' own. The rows alternate R0 and MX from the bottom, and the VSS and VDDL rails pair up at the row boundaries.
+
+The flow reads the kit's technology LEF from the PDK, not a flow's copy, because the two differ in the TopMetal1 pitch. The kit's LEF puts the Metal2 tracks at offset 0, and `make_tracks` moves them to 0.24 um, on the site centres. The site, the Metal2 tracks and the rail positions are read from `tech/ahv_template.toml`, and numbers that only the flow uses are set once at the top of `block/flow.tcl`.
+
+The die leaves one row (6.72 um) above and below the core, because the stacks on the core's edge rails reach 0.63 um past it on TopMetal1 (half of TopVia1 and its TopMetal1 enclosure). At the sides it leaves 2.88 um for the signal ports, which are placed on Metal2 at the top and bottom edges and on Metal3 at the sides.
+
+## Taps
+
+The flow places `ahv_tap_1` in columns with its own odb loop, not with `tapcell`, which staggers the taps and left a 60 um stretch of one row untapped at a 30 um distance. The taps are locked and sit at the same sites in every row.
+
+- The first column is at the row start and the last at the row end, and the columns between them are spaced evenly.
+- Columns are at most 28 um apart, so every Activ lies within 14 um of a tie. The template's limit of 36 um (`taps.max_pitch`) is the latch-up bound of LU.a and LU.b (20 um), and the flow stops if its pitch ever exceeds it.
+- There are at least three columns, so that VSS, VDD and VDDL each get a strap. With one column every 28 um, a 2-row block 40 um wide would have two columns and no VDDL strap.
+- Columns are at least 5.28 um (11 sites) apart: the strap width and twice the TopMetal1 spacing. pdngen keeps that distance between the VDD straps of its second pass and the straps it has already drawn. Three columns therefore need a core of at least 12.48 um, and a narrower core stops the flow with "net VDDL would have no strap".
+
+`ahv_tap_1` is 4 sites (1.92 um) wide, so that the 1.64 um via stacks of the straps stay inside it on Metal2 to Metal5.
+
+| column | site | x from core start (um) | strap |
+|---|---|---|---|
+| 1 | 0 | 0.00 | VSS |
+| 2 | 40 | 19.20 | VDD |
+| 3 | 80 | 38.40 | VDDL |
+| 4 | 121 | 58.08 | VSS |
+
+## Power grid
+
+VSS and VDDL are followpins on Metal1, 0.44 um wide, with VDDL as the primary power. pdngen builds no Metal1 stripe beside the followpins (PDN-0213), so VDD runs on the cells' own inner rail (y = 5.88 um in an R0 row), continuous by abutment. The flow draws a VDD Metal1 wire over the VDD rail of each tap, where the VDD stacks land.
+
+Straps run on TopMetal1, 1.64 um wide, over the tap columns only, one net per column in turn. The cells use Metal2 inside (pin landings and island jumpers), so no power runs on Metal2 to Metal4 over the rows. Each of VDD, VDDL and VSS is a port on its TopMetal1 straps.
+
+pdngen runs twice. The first pass draws the followpins and the VSS and VDDL straps, and the second the VDD straps, after the flow has added the VDD wires. pdngen keeps a wide spacing to wires that already exist, and with the VDD wires drawn first it cut the VDDL followpins at every tap.
+
+After the grid is built, the flow stops unless:
+
+- every net has straps exactly over its own columns,
+- every stack shape on Metal2 to Metal5 lies within the width of a tap column,
+- every power shape lies inside the die,
+- every followpin lies on a rail of its own net.
+
+## Placement, fill and routing
+
+Global placement runs at a target density of 0.6, followed by detailed placement. The fill cells `ahv_fill_8`, `_4`, `_2` and `_1` then close every row, and the flow checks that each row is filled end to end, because a bare gap would leave ThickGateOx edges closer than TGO.e.
+
+Signal routing uses Metal2 to Metal5. The cell pins are on Metal1 and are reached with a Via1 from Metal2. The detailed router runs with a fixed seed and must finish with no violation.
+
+The flow writes the database, DEF and routed Verilog before parasitic extraction. `extract_parasitics` reorders the wires and drops the router's patches, which hold small Metal2 islands between stacked vias to the area rule (M2.d). A database written after extraction gave 20 M2.d markers in the kit's maximal deck.
+
+## Stream
+
+`block/stream.py` reads the DEF with the kit's layer map and takes every cell's layout from `build/gds`, because LVS on LEF views finds false opens. It stops if a placed cell has no layout.
+
+## Results
+
+Measured with `taskset -c 2,3` (2 cores) in a clean clone, on the CI run.
+
+| item | value |
+|---|---|
+| die | 65.76 x 53.76 um |
+| core | 60.00 x 40.32 um (2419 um2) |
+| rows | 6 |
+| cells | 80 `ahv_inv_1` |
+| taps | 24, in 4 columns |
+| straps | 4 (VSS 2, VDD 1, VDDL 1) |
+| utilisation | 42.7 % of the core for the chain, 55.5 % with the taps |
+| worst slack, typical corner | 16.52 ns against a 20 ns virtual clock |
+| routed item of sign-off | 8 of 8 items, LVS 160 devices match, no DRC marker |
+
+| stage | time (s) |
+|---|---|
+| floorplan | 0.01 |
+| taps | 0.00 |
+| power | 0.02 |
+| placement | 0.04 |
+| fill | 0.01 |
+| routing | 1.65 |
+| timing | 0.04 |
+| stream | 3 |
+| flow tests (`make block-test`) | 4 |
+
+The whole CI run took 206 s on 2 cores.
+
+## Timing
+
+OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times the chain from port to port against a 20 ns virtual clock, with an input transition of 0.08 ns and a 10 fF load on the output. The path from `inv_a` to `inv_y` arrives at 3.479 ns, of which 3.452 ns is in the 80 cells and 0.027 ns in the wires.
+
+We checked this against the Liberty tables by hand. In the middle of the chain, each inverter sees about 0.035 ns of input transition and 5.7 fF of load (5.4 fF of pin and the wire). Interpolating `cell_rise` and `cell_fall` there gives 0.0417 ns rising and 0.0414 ns falling, 3.32 ns for 80 stages. The first stage, driven by 0.08 ns, and the last, which drives 16.3 fF to the port, add 0.05 ns, for 3.37 ns. OpenSTA finds 3.45 ns in the cells, 2.3 % more, which is the longer wires of the stages that change rows.
+
+## Tests
+
+`block/tests.sh` runs each case into its own folder under `build/block/tests` and fails on any case that does not end as listed.
+
+| case | input | expected |
+|---|---|---|
+| netlist | `block/netlist.tcl` with the chain length of `block/ahv_block.v` | the same file |
+| narrow_block | 3 rows, 20.16 um | the whole flow runs |
+| three_columns | 3 rows, 12.48 um | the power grid is built with 3 columns |
+| too_narrow | 3 rows, 12.00 um | "net VDDL would have no strap" |
+| die_margin | no row beyond the core | the die is short of the stacks' 0.63 um |
+| tap_too_narrow | a 3-site tap | a stack reaches past its tap |
+| latchup_pitch | `taps.max_pitch` of 27.9 um | the 28 um column pitch is refused |
+| template_height, template_rail, template_garbled, template_missing | a broken template | the flow names the fault |
+| netlist_missing, width_off_grid, no_rows | a missing netlist, a width off the site grid, no rows | the flow names the fault |
+
+## Metal1 current
+
+Metal1 carries at most 1 mA/um, so a 0.44 um rail carries 0.44 mA each way from a stack. Each supply reaches a stack only in every third column, up to 84 um apart. The chain draws far less, but a densely switching row, such as the ring oscillators of the test die, must end at a tap column of each net or get a stack of its own at its end.
