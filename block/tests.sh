@@ -1,6 +1,7 @@
 #!/bin/bash
 set -uo pipefail
 cd "$(dirname "$(readlink -f "${BASH_SOURCE[0]}")")/.."
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 out=build/block/tests
 rm -rf "$out"
@@ -80,6 +81,30 @@ stops template_missing "cannot read the template" "${narrow[@]}" BLOCK_WIDTH=20.
 stops netlist_missing "cannot read $out/none.v" BLOCK_ROWS=3 BLOCK_WIDTH=20.16 BLOCK_NETLIST="$out/none.v"
 stops width_off_grid "is not a whole number of 0.48 um sites" "${narrow[@]}" BLOCK_WIDTH=20.0
 stops no_rows "BLOCK_ROWS must be a count of at least 1" "${narrow[@]}" BLOCK_ROWS=0 BLOCK_WIDTH=20.16
+
+# STREAM
+# stream NAME GDS... streams the narrow block with the given cell layouts.
+stream() {
+	local name=$1
+	shift
+	mkdir -p "$out/$name"
+	klayout -zz -r block/stream.py -rd def_file="$out/narrow_block/ahv_block.def" -rd gds_out="$out/$name/ahv_block.gds" \
+		-rd layer_map="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map" \
+		-rd lef_files="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(echo lef/*.lef)" \
+		-rd cell_gds="$*" >"$out/$name/stream.log" 2>&1
+}
+if stream stream_narrow build/gds/ahv_*.gds && [[ -s $out/stream_narrow/ahv_block.gds ]]; then
+	report "pass  stream_narrow"
+else
+	report "FAIL  stream_narrow: $(tail -n 1 "$out/stream_narrow/stream.log")"
+fi
+if stream stream_missing_cell $(ls build/gds/ahv_*.gds | grep -v ahv_inv_1); then
+	report "FAIL  stream_missing_cell: the stream ran without the inverter's layout"
+elif grep -qF "no layout for ahv_inv_1" "$out/stream_missing_cell/stream.log"; then
+	report "pass  stream_missing_cell: no layout for ahv_inv_1"
+else
+	report "FAIL  stream_missing_cell: $(tail -n 1 "$out/stream_missing_cell/stream.log")"
+fi
 
 if ((failures)); then
 	echo "block tests: $failures failed"

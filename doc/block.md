@@ -108,6 +108,8 @@ We checked this against the Liberty tables by hand. In the middle of the chain, 
 | latchup_pitch | `taps.max_pitch` of 27.9 um | the 28 um column pitch is refused |
 | template_height, template_rail, template_garbled, template_missing | a broken template | the flow names the fault |
 | netlist_missing, width_off_grid, no_rows | a missing netlist, a width off the site grid, no rows | the flow names the fault |
+| stream_narrow | the narrow block's DEF and every cell's GDS | a GDS |
+| stream_missing_cell | the same without the inverter's GDS | "no layout for ahv_inv_1" |
 
 ## Metal1 current
 
