@@ -83,9 +83,9 @@ Measured with `taskset -c 2,3` (2 cores) in a clean clone, on the CI run.
 | routing | 1.65 |
 | timing | 0.04 |
 | stream | 3 |
-| flow tests (`make block-test`) | 4 |
+| flow tests (`make block-test`) | 12 |
 
-The whole CI run took 206 s on 2 cores.
+The flow, the stream and the tests add 18 s to a CI run, and the routed item of sign-off runs for about 35 s beside the other items.
 
 ## Timing
 
