@@ -44,7 +44,7 @@ helpers = \
 		return $$status; \
 	};
 
-.PHONY: all build cells extract lib verilog island views block block-test block-netlist test clean
+.PHONY: all build cells extract lib verilog island views block island-block block-test block-netlist test clean
 
 # LIBRARY
 all: verilog
@@ -97,6 +97,21 @@ block: all
 		-rd "cell_gds=$(wildcard build/gds/ahv_*.gds)"
 	@cat $(BLOCK)/stages.txt
 
+# The island test cell's own block, for the routed item of signoff/island.toml.
+ISLAND_BLOCK = build/test/block
+
+island-block: all island
+	@rm -rf $(ISLAND_BLOCK)
+	@$(helpers) stage "island block flow" logged $(ISLAND_BLOCK)/flow.log env BLOCK_NETLIST=tests/cases/island_block.v \
+		BLOCK_TOP=ahv_island_block BLOCK_ROWS=3 BLOCK_WIDTH=36.0 BLOCK_OUT=$(ISLAND_BLOCK) \
+		BLOCK_EXTRA_LEFS=build/test/lef/ahv_test_island.lef BLOCK_EXTRA_LIBS=$(ISLAND_LIB) \
+		openroad -no_init -no_splash -exit block/flow.tcl
+	@$(helpers) stage "island block stream" logged $(ISLAND_BLOCK)/stream.log klayout -zz -r block/stream.py \
+		-rd def_file=$(ISLAND_BLOCK)/ahv_island_block.def -rd gds_out=$(ISLAND_BLOCK)/ahv_island_block.gds \
+		-rd layer_map=$(LAYER_MAP) \
+		-rd "lef_files=$(KIT_LEF) lef/ahv_site.lef $(filter-out lef/ahv_site.lef,$(wildcard lef/ahv_*.lef)) build/test/lef/ahv_test_island.lef" \
+		-rd "cell_gds=$(wildcard build/gds/ahv_*.gds) build/test/gds/ahv_test_island.gds"
+
 block-test: all
 	@$(helpers) stage "block tests" bash block/tests.sh
 
@@ -105,10 +120,11 @@ block-netlist:
 	openroad -no_init -no_splash -exit block/netlist.tcl
 
 # TESTS AND SIGN-OFF
-test: all island block block-test
+test: all island block island-block block-test
 	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
 	@$(helpers) stage "signoff ahv" signoff_run ahv
 	@$(helpers) stage "signoff island" signoff_run island
+	@$(helpers) stage "signoff ls" signoff_run ls
 	@echo "== signoff/pending"
 	@cat signoff/pending 2>/dev/null || echo "no signoff/pending"
 

@@ -29,9 +29,9 @@ set threads [setting BLOCK_THREADS [exec nproc]]
 set margin_rows [setting BLOCK_MARGIN_ROWS 1]
 set last_stage [setting BLOCK_STOP timing]
 set lef_dir [setting BLOCK_LEF_DIR lef]
-set liberty lib/ahv_typ_3p3V_1p2V_25C.lib
+set liberty [concat lib/ahv_typ_3p3V_1p2V_25C.lib [setting BLOCK_EXTRA_LIBS ""]]
 set site_lef $lef_dir/ahv_site.lef
-set cell_lefs [lsort [glob -nocomplain $lef_dir/ahv_*.lef]]
+set cell_lefs [concat [lsort [glob -nocomplain $lef_dir/ahv_*.lef]] [setting BLOCK_EXTRA_LEFS ""]]
 set tap_master ahv_tap_1
 set fill_masters {ahv_fill_8 ahv_fill_4 ahv_fill_2 ahv_fill_1}
 set supplies {VSS VDD VDDL}
@@ -234,7 +234,9 @@ foreach lef $cell_lefs {
     read_lef $lef
   }
 }
-read_liberty $liberty
+foreach lib $liberty {
+  read_liberty $lib
+}
 read_verilog $netlist
 link_design $top
 

@@ -42,19 +42,26 @@ stops() {
 	fi
 }
 
+# chain LENGTH SHIFTERS OUT writes an inverter chain, with or without the up shifter.
 chain() {
-	BLOCK_CHAIN=$1 BLOCK_NETLIST_OUT=$2 openroad -no_init -no_splash -exit block/netlist.tcl >/dev/null 2>&1
+	BLOCK_CHAIN=$1 BLOCK_SHIFTERS=$2 BLOCK_NETLIST_OUT=$3 openroad -no_init -no_splash -exit block/netlist.tcl >/dev/null 2>&1
 }
 
 # NETLISTS
 length=$(sed -n '1s/.*BLOCK_CHAIN=\([0-9]*\).*/\1/p' block/ahv_block.v)
-if [[ -n $length ]] && chain "$length" "$out/ahv_block.v" && cmp -s "$out/ahv_block.v" block/ahv_block.v; then
+shifters=$(sed -n '1s/.*BLOCK_SHIFTERS=\([0-9]*\).*/\1/p' block/ahv_block.v)
+if [[ -n $length && -n $shifters ]] && chain "$length" "$shifters" "$out/ahv_block.v" && cmp -s "$out/ahv_block.v" block/ahv_block.v; then
 	report "pass  netlist: block/ahv_block.v is what block/netlist.tcl writes"
 else
 	report "FAIL  netlist: block/ahv_block.v differs from what block/netlist.tcl writes, run make block-netlist"
 fi
-chain 8 "$out/chain_8.v" || report "FAIL  netlist: block/netlist.tcl did not run"
-chain 3 "$out/chain_3.v" || report "FAIL  netlist: block/netlist.tcl did not run"
+chain 8 0 "$out/chain_8.v" || report "FAIL  netlist: block/netlist.tcl did not run"
+chain 3 0 "$out/chain_3.v" || report "FAIL  netlist: block/netlist.tcl did not run"
+if chain 3 2 "$out/chain_bad.v"; then
+	report "FAIL  netlist: BLOCK_SHIFTERS=2 was taken"
+else
+	report "pass  netlist: BLOCK_SHIFTERS=2 is refused"
+fi
 
 # TEMPLATES AND VIEWS WITH ONE FAULT EACH
 sed 's/^height = 6.72/height = "tall"/' tech/ahv_template.toml >"$out/height.toml"

@@ -1,0 +1,16 @@
+// Island test cells among inverters, one feeding the up shifter, so that their VDDL jumpers meet other rows in a routed block.
+module ahv_island_block (isl_a, isl_y0, isl_y1);
+  input isl_a;
+  output isl_y0;
+  output isl_y1;
+
+  wire stage_1;
+  wire stage_2;
+  wire low_1;
+
+  ahv_inv_1 inv_0 (.A(isl_a), .Y(stage_1));
+  ahv_inv_1 inv_1 (.A(stage_1), .Y(stage_2));
+  ahv_test_island island_0 (.A(stage_1), .Y(isl_y0));
+  ahv_test_island island_1 (.A(stage_2), .Y(low_1));
+  ahv_lsup_1 lsup_0 (.A(low_1), .Y(isl_y1));
+endmodule
