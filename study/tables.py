@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""The paper's tables beside sign-off's values of ahv_rx_1, and the hysteresis loops at tt and 25 C."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from receiver import PAPER, PROCESSES, SWINGS, StudyError, loop_svg, one, point_folder, read_loop, read_values, select  # noqa: E402
+
+# THE PAPER'S FIGURES
+# Swings of Tables 1 to 4, and the swings of Tables 5 to 7.
+PAPER_SWINGS = (0.9, 1.2, 1.5, 1.8, 2.5, 3.3, 5.0)
+CORNER_SWINGS = (0.9, 3.3, 5.0)
+TABLE_1 = {"rise time (ps)": (447.82, 344.41, 260.05, 251.56, 244.05, 231.42, 223.16),
+           "fall time (ps)": (558.72, 378.86, 263.62, 244.72, 239.94, 224.63, 217.27),
+           "average power (mW)": (4.6, 7.9, 8.4, 8.6, 9.07, 9.2, 9.4)}
+TABLE_2 = (143, 344, 500, 500, 500, 500, 500)
+TABLE_3 = (0.37, 0.406, 0.459, 0.544, 0.98, 1.045, 1.06)
+TABLE_4 = {"NML (V)": (0.474, 0.622, 0.785, 0.958, 1.256, 1.285, 1.3), "NMH (V)": (0.796, 0.984, 1.174, 1.386, 2.224, 3.06, 4.76)}
+# Corners in the paper's order FF, FS, TT, SS, SF; NC is "not created" and X is no value.
+TABLE_5 = {0.9: (0.344, "NC", 0.37, 0.389, 0.303), 3.3: (0.892, 1.07, 1.045, 1.176, 0.995), 5.0: (0.828, 1.002, 1.06, 1.131, 0.951)}
+TABLE_6 = {0.9: (0.477, "X", 0.474, 0.474, 0.532), 3.3: (1.323, 1.23, 1.285, 1.26, 1.343), 5.0: (1.345, 1.248, 1.3, 1.271, 1.358)}
+TABLE_7 = {0.9: (0.767, "X", 0.796, 0.815, 0.671), 3.3: (2.869, 3.14, 3.06, 3.216, 2.952), 5.0: (4.483, 4.754, 4.76, 4.86, 4.593)}
+TABLE_8 = {"hysteresis (V)": 1.045, "NML (V)": 1.285, "NMH (V)": 3.06, "highest frequency (MHz)": 500, "average power (mW)": 9.2}
+
+
+# NEAREST POINTS
+def nearest_swing(rows, row, swing, **point):
+    """The swing nearest the paper's among those where the row has values."""
+    have = sorted({entry["vddl"] for entry in select(rows, row, **point)})
+    return min(have, key=lambda ours: (abs(ours - swing), ours))
+
+
+def corner_of(rows, row, process):
+    """The corner of a process nearest the paper's 3.3 V fixed supply, the lower VDD on a tie."""
+    corners = {(entry["vdd"], entry["corner"]) for entry in rows if entry["row"] == row and entry["process"] == process}
+    if not corners:
+        raise StudyError(f"no value of {row} at process {process}")
+    return min(corners, key=lambda pair: (abs(pair[0] - 3.3), pair[0]))[1]
+
+
+def swing_row(name, swing):
+    return f"{name}_{swing:g}".replace(".", "p")
+
+
+def figure(rows, row, swing, corner="tt_3p3", scale=1.0, digits=3):
+    ours = nearest_swing(rows, row, swing, corner=corner, temp=25.0)
+    return f"{one(rows, row, corner=corner, temp=25.0, vddl=ours) * scale:.{digits}g}", ours
+
+
+# TABLES
+def table(title, header, lines):
+    text = [f"### {title}", "", "| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(text) + "\n"
+
+
+def tables(rows):
+    parts = []
+    lines = []
+    for index, swing in enumerate(PAPER_SWINGS):
+        rise, ours = figure(rows, "rise_time", swing)
+        fall, _ = figure(rows, "fall_time", swing)
+        vdd, _ = figure(rows, "power_vdd", swing)
+        vddl, _ = figure(rows, "power_vddl", swing)
+        lines.append([swing, TABLE_1["rise time (ps)"][index], TABLE_1["fall time (ps)"][index], TABLE_1["average power (mW)"][index],
+                      ours, rise, fall, vdd, vddl])
+    parts.append(table("Table 1: rise and fall time and average power (77 MHz, 50 fF)",
+                       ["paper swing (V)", "paper rise (ps)", "paper fall (ps)", "paper power (mW)", "our swing (V)",
+                        "our rise (ps)", "our fall (ps)", "our power from VDD (uW)", "our power from VDDL (uW)"], lines))
+    lines = []
+    for index, swing in enumerate(PAPER_SWINGS):
+        fmax, ours = figure(rows, "fmax", swing)
+        lines.append([swing, TABLE_2[index], ours, fmax])
+    parts.append(table("Table 2: highest frequency", ["paper swing (V)", "paper (MHz)", "our swing (V)", "ours (MHz)"], lines))
+    lines = []
+    for index, swing in enumerate(PAPER_SWINGS):
+        ours = min(SWINGS, key=lambda candidate: (abs(candidate - swing), candidate))
+        hysteresis, _ = figure(rows, swing_row("hysteresis", ours), ours)
+        lines.append([swing, TABLE_3[index], ours, hysteresis])
+    parts.append(table("Table 3: hysteresis", ["paper swing (V)", "paper (V)", "our swing (V)", "ours (V)"], lines))
+    lines = []
+    for index, swing in enumerate(PAPER_SWINGS):
+        nml, ours = figure(rows, "nml", swing)
+        nmh, _ = figure(rows, "nmh", swing)
+        lines.append([swing, TABLE_4["NML (V)"][index], TABLE_4["NMH (V)"][index], ours, nml, nmh])
+    parts.append(table("Table 4: noise margins", ["paper swing (V)", "paper NML (V)", "paper NMH (V)", "our swing (V)", "our NML (V)", "our NMH (V)"], lines))
+    for number, name, paper in ((5, "hysteresis", TABLE_5), (6, "nml", TABLE_6), (7, "nmh", TABLE_7)):
+        lines = []
+        for swing in CORNER_SWINGS:
+            ours_swing = min(SWINGS, key=lambda candidate: (abs(candidate - swing), candidate))
+            row = swing_row(name, ours_swing) if name == "hysteresis" else name
+            cells = []
+            for process in PROCESSES:
+                corner = corner_of(rows, row, process)
+                cells.append(f"{one(rows, row, corner=corner, temp=25.0, vddl=ours_swing):.3g} ({corner})")
+            lines.append([swing, *paper[swing], ours_swing, *cells])
+        header = ["paper swing (V)", *(f"paper {process.upper()}" for process in PROCESSES), "our swing (V)", *(f"our {process.upper()}" for process in PROCESSES)]
+        parts.append(table(f"Table {number}: {'hysteresis' if name == 'hysteresis' else name.upper()} (V) at five corners, 25 C", header, lines))
+    hysteresis, _ = figure(rows, "hysteresis_3p3", 3.3)
+    nml, _ = figure(rows, "nml", 3.3)
+    nmh, _ = figure(rows, "nmh", 3.3)
+    fmax, _ = figure(rows, "fmax", 3.3)
+    vdd, _ = figure(rows, "power_vdd", 3.3)
+    vddl, _ = figure(rows, "power_vddl", 3.3)
+    lines = [["hysteresis (V)", TABLE_8["hysteresis (V)"], hysteresis], ["NML (V)", TABLE_8["NML (V)"], nml],
+             ["NMH (V)", TABLE_8["NMH (V)"], nmh], ["highest frequency (MHz)", TABLE_8["highest frequency (MHz)"], fmax],
+             ["average power", f"{TABLE_8['average power (mW)']} mW", f"{vdd} uW from VDD, {vddl} uW from VDDL"]]
+    parts.append(table("Table 8: the proposed receiver at the 3.3 V swing", ["figure", "paper", "ours (tt, 3.3 V, 25 C)"], lines))
+    return (f"Beside the tables of \"{PAPER}\". They are not pass marks. Our figures are at tt, VDD = 3.3 V and 25 C, at the swing "
+            "nearest the paper's, and Tables 5 to 7 take each process at the VDD nearest 3.3 V (the lower on a tie).\n\n" + "\n".join(parts))
+
+
+# LOOPS
+def loops(rows, runs, out):
+    written = []
+    for swing in SWINGS:
+        where = f"tt_3p3 temp=25 vddl={swing:g}"
+        folder = Path(runs) / "dc" / point_folder(where)
+        rising, falling = read_loop(folder / "loop_rising.txt"), read_loop(folder / "loop_falling.txt")
+        v01 = one(rows, swing_row("v01", swing), corner="tt_3p3", temp=25.0, vddl=swing)
+        v10 = one(rows, swing_row("v10", swing), corner="tt_3p3", temp=25.0, vddl=swing)
+        title = f"ahv_rx_1 at a {swing:g} V swing, tt, 3.3 V, 25 C: v01 {v01:.3f} V, v10 {v10:.3f} V"
+        path = Path(out) / f"loop_{swing_row('swing', swing)}.svg"
+        path.write_text(loop_svg(rising, falling, swing, 3.3, title))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default="build/signoff/rx/spec/values.csv")
+    parser.add_argument("--runs", default="build/signoff/rx/spec", help="the folder of sign-off's bench runs")
+    parser.add_argument("--out", default="build/study")
+    args = parser.parse_args(argv)
+    rows = read_values(args.values)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    text = tables(rows)
+    (Path(args.out) / "paper_tables.md").write_text(text)
+    written = loops(rows, args.runs, args.out)
+    print(f"study: wrote {Path(args.out) / 'paper_tables.md'} and {len(written)} loops")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except StudyError as error:
+        raise SystemExit(f"study: {error}")
