@@ -44,7 +44,7 @@ helpers = \
 		return $$status; \
 	};
 
-.PHONY: all build cells extract lib verilog island views block island-block block-test block-netlist test clean
+.PHONY: all build cells extract lib verilog island views block island-block block-test block-netlist study test clean
 
 # LIBRARY
 all: verilog
@@ -119,12 +119,20 @@ block-test: all
 block-netlist:
 	openroad -no_init -no_splash -exit block/netlist.tcl
 
+# RECEIVER STUDY
+# The paper's tables and the hysteresis loops are made from the last run of signoff/rx.toml.
+study:
+	@$(helpers) stage "study tests" python3 -m unittest discover -s study
+	@$(helpers) stage "study tables" python3 study/tables.py
+
 # TESTS AND SIGN-OFF
 test: all island block island-block block-test
 	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
 	@$(helpers) stage "signoff ahv" signoff_run ahv
 	@$(helpers) stage "signoff island" signoff_run island
 	@$(helpers) stage "signoff ls" signoff_run ls
+	@$(helpers) stage "signoff rx" signoff_run rx
+	@$(MAKE) --no-print-directory study
 	@echo "== signoff/pending"
 	@cat signoff/pending 2>/dev/null || echo "no signoff/pending"
 
