@@ -13,8 +13,8 @@ epad PAD 0 share 0 {vddl}
 
 .control
 * The falling sweep starts from the high state, so ngspice follows the upper branch of the loop down.
-dc vshare 0 1 0.0005
-dc vshare 1 0 -0.0005
+dc vshare 0 1 0.001
+dc vshare 1 0 -0.001
 
 * LOOP FOR THE STUDY PLOTS
 set wr_singlescale
