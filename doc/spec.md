@@ -130,7 +130,7 @@ These hold at every study point of the row.
 |---|---|---|
 | v01 | all | at most VIH of the JEDEC level for that swing (0.65 x VDDL up to 1.8 V, 1.7 V at 2.5 V, 2.0 V at 3.3 V) |
 | v10 | 1.08 to 1.8 V | at least VIL of that level (0.35 x VDDL) |
-| v10 | 2.5, 3.3 V | at least 0.5 V, raised to the floor set by the sizing sweep |
+| v10 | 2.5, 3.3 V | at least 0.7 V, the floor set by the sizing sweep over the fixed 0.5 V |
 | hysteresis | 1.08 to 1.8 V | at least 0.1 x VDDL |
 | hysteresis | 2.5, 3.3 V | at least 0.05 x VDDL, raised to the floor set by the sizing sweep |
 | impulse excursion on a steady 1 | all | at most 0.1 of VDD |
@@ -138,7 +138,7 @@ These hold at every study point of the row.
 | delay PAD to Y | all | at most 2 ns |
 | fmax | all | at least 100 MHz |
 
-The two fixed floors at 2.5 V and 3.3 V are set before the sizing sweep, and the sweep may only raise them. The v10 floor is a driver's 0.4 V low output level plus 0.1 V of margin, at every corner. The hysteresis floor of 0.05 x VDDL (0.125 V at 2.5 V, 0.165 V at 3.3 V) keeps a non-zero hysteresis at every swing.
+The two fixed floors at 2.5 V and 3.3 V are set before the sizing sweep, and the sweep may only raise them. The v10 floor is a driver's 0.4 V low output level plus 0.1 V of margin, at every corner. The hysteresis floor of 0.05 x VDDL (0.125 V at 2.5 V, 0.165 V at 3.3 V) keeps a non-zero hysteresis at every swing. The sizing sweep raised the v10 floor to 0.7 V at both swings and found no sizing that keeps the hysteresis floor together with v10, so the hysteresis floor stays at 0.05 x VDDL ("ahv_rx_1 receiver study", section "Floors").
 
 Stretch rows are printed and do not gate the result:
 
