@@ -1,5 +1,3 @@
-"""Receiver study: sign-off's values beside the paper's tables, loops as SVG, and the sizing sweep's summary."""
-
 import csv
 import math
 import re

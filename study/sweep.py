@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Sizing sweep of ahv_rx_1 on its schematic, at the points of the dc and delay rows."""
-
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -78,37 +77,33 @@ def collect(folder):
 
 
 def summary(found):
-    """For each swing: the worst v01, v10, hysteresis and delay with their points, and the falling sweeps that never returned."""
+    """For each swing: the worst v01, v10, hysteresis and delay with their points, Y's highest level at the end of a
+    falling sweep, and the falling sweeps that never crossed VDD/2."""
     table = {}
     for swing in SWINGS:
-        dc = {key: values for key, values in found.items() if key[0] == "dc" and abs(key[3] - swing) < 1e-9}
-        tran = {key: values for key, values in found.items() if key[0] == "tran" and abs(key[3] - swing) < 1e-9}
+        dc = [(values, f"{corner} {temp:g} C") for (bench, corner, temp, vddl), values in found.items() if bench == "dc" and math.isclose(vddl, swing)]
+        tran = [(values, f"{corner} {temp:g} C") for (bench, corner, temp, vddl), values in found.items() if bench == "tran" and math.isclose(vddl, swing)]
         if not dc or not tran:
             raise StudyError(f"no runs at the {swing} V swing")
-        latched = sorted(f"{key[1]} {key[2]:g} C" for key, values in dc.items() if "v10" not in values or "hysteresis" not in values)
-        returned = [values for values in dc.values() if "v10" in values and "hysteresis" in values]
-        where = {id(values): f"{key[1]} {key[2]:g} C" for key, values in {**dc, **tran}.items()}
+        if silent := [where for values, where in dc if "y_return_share" not in values]:
+            raise StudyError(f"the dc run at {silent[0]}, {swing} V printed no y_return_share")
+        returned = [(values, where) for values, where in dc if "v10" in values and "hysteresis" in values]
+        delays = [({"delay": max(values["delay_rise_ns"], values["delay_fall_ns"])}, where) for values, where in tran
+                  if "delay_rise_ns" in values and "delay_fall_ns" in values]
 
         def pick(entries, name, sense):
-            entries = [values for values in entries if name in values]
-            if not entries:
-                return None
-            chosen = (max if sense == "max" else min)(entries, key=lambda values: values[name])
-            return chosen[name], where[id(chosen)]
+            pairs = [(values[name], where) for values, where in entries if name in values]
+            return (max if sense == "max" else min)(pairs, key=lambda pair: pair[0]) if pairs else None
 
-        delays = [values | {"delay": max(values["delay_rise_ns"], values["delay_fall_ns"])} for values in tran.values()
-                  if "delay_rise_ns" in values and "delay_fall_ns" in values]
-        for values, original in zip(delays, [values for values in tran.values() if "delay_rise_ns" in values and "delay_fall_ns" in values]):
-            where[id(values)] = where[id(original)]
-        table[swing] = {"v01": pick(dc.values(), "v01", "max"), "v10": pick(returned, "v10", "min"),
-                        "hysteresis": pick(returned, "hysteresis", "min"), "delay": pick(delays, "delay", "max"),
-                        "latched": latched, "undelayed": len(tran) - len(delays), "points": len(dc),
-                        "returns": max((values.get("y_return_share", 0) for values in dc.values()), default=None)}
+        table[swing] = {"v01": pick(dc, "v01", "max"), "v10": pick(returned, "v10", "min"), "hysteresis": pick(returned, "hysteresis", "min"),
+                        "delay": pick(delays, "delay", "max"), "return": pick(dc, "y_return_share", "max"),
+                        "latched": sorted(where for values, where in dc if (values, where) not in returned), "points": len(dc)}
     return table
 
 
 def markdown(results):
-    lines = ["| variant | swing (V) | worst v01 (V) | worst v10 (V) | worst hysteresis (V) | worst delay (ns) | latched |", "|---" * 7 + "|"]
+    lines = ["| variant | swing (V) | worst v01 (V) | worst v10 (V) | worst hysteresis (V) | worst delay (ns) | Y after the falling sweep (of VDD) | latched |",
+             "|---" * 8 + "|"]
     for name, table in results.items():
         for swing, entry in table.items():
             cells = []
@@ -119,13 +114,14 @@ def markdown(results):
                 cells.append("none" if found is None else f"{found[0]:.3f} at {found[1]}" + " (miss)" * bad)
             delay = entry["delay"]
             cells.append("none" if delay is None else f"{delay[0]:.2f} at {delay[1]}" + " (miss)" * (delay[0] > 2.0))
+            cells.append(f"{entry['return'][0]:.2g} at {entry['return'][1]}")
             latched = f"{len(entry['latched'])} of {entry['points']}" if entry["latched"] else "0"
             lines.append(f"| {name} | {swing:g} | " + " | ".join(cells) + f" | {latched} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Sizing sweep of ahv_rx_1 on its schematic, at the points of the dc and delay rows.")
     parser.add_argument("variants", nargs="*", help="variants to run (default all)")
     parser.add_argument("--out", default="build/study/sweep")
     parser.add_argument("-j", dest="jobs", type=int, default=3)

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The paper's tables beside sign-off's values of ahv_rx_1, and the hysteresis loops at tt and 25 C."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -129,7 +127,7 @@ def loops(rows, runs, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="The paper's tables beside sign-off's values of ahv_rx_1, and the loops at tt and 25 C.")
     parser.add_argument("--values", default="build/signoff/rx/spec/values.csv")
     parser.add_argument("--runs", default="build/signoff/rx/spec", help="the folder of sign-off's bench runs")
     parser.add_argument("--out", default="build/study")

@@ -224,6 +224,11 @@ class Sweep(unittest.TestCase):
         self.assertEqual(entry["v10"], (0.4, "ss_3p0 -40 C"))
         self.assertIn("1 of 2", sweep.markdown({"x": {3.3: entry}}))
 
+    def test_a_dc_run_that_printed_no_return_fails(self):
+        found = self.found({"v01": 0.7, "v10": 0.4, "hysteresis": 0.3, "y_return_share": 0.0}, {"v01": 0.9})
+        with self.assertRaises(StudyError):
+            sweep.summary(found)
+
     def test_log_values_reads_printed_and_measured_lines(self):
         text = "v01                 =  6.639000e-01\nhysteresis = 3.7860000000e-01\nNo. of Data Rows : 2001\n"
         self.assertEqual(receiver.log_values(text), {"v01": 0.6639, "hysteresis": 0.3786})

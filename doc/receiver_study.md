@@ -51,7 +51,7 @@ At tt the two agree within 4.7 mV, and the ramp crosses upward on its rising hal
 
 ## Sizing sweep
 
-`python3 study/sweep.py` writes each variant of the schematic under `build/study/sweep/` and runs the dc and tran benches on it at all 198 points (`signoff sim ... --schematic --samples 0`). Every variant changes one thing against the chosen sizing. The table gives the worst v10 and the worst hysteresis at each swing in volts, then the worst delay. The sweep ran with 2000 dc steps each way, which changes no threshold by more than 1 mV against the signed-off run. No falling sweep of any variant failed to return.
+`python3 study/sweep.py` writes each variant of the schematic under `build/study/sweep/` and runs the dc and tran benches on it at all 198 points (`signoff sim ... --schematic --samples 0`). Every variant changes one thing against the chosen sizing. The table gives the worst v10 and the worst hysteresis at each swing in volts, then the worst delay. The sweep ran with 2000 dc steps each way, which changes no threshold by more than 1 mV against the signed-off run. Y returned on every falling sweep of every variant, to at most 2e-7 of VDD at PAD = 0, so none of them latched. The script's own table, with the point of each worst value and Y's level after each falling sweep, is `build/study/sweep/summary.md`.
 
 | variant | change | 1.08 V | 1.2 V | 1.5 V | 1.8 V | 2.5 V | 3.3 V | delay (ns) |
 |---|---|---|---|---|---|---|---|---|
