@@ -205,7 +205,7 @@ Table 8 of the paper, the proposed receiver at the 3.3 V swing:
 | highest frequency (MHz) | 500 | 592 |
 | average power | 9.2 mW | 70.3 uW from VDD, 33.6 uW from VDDL |
 
-Our hysteresis is far below the paper's because our v10 must stay above the JEDEC VIL (the paper's v10 at 3.3 V is 0.24 V, from its Table 4), and because the paper does not hold its loop over -40 C to 125 C at every process corner. Our v01 stays near 0.9 V to 1.06 V at the 2.5 V and 3.3 V swings, as the clamp holds s1 near VDD - Vtn.
+Our hysteresis is far below the paper's because our v10 must stay above the JEDEC VIL (the paper's v10 at 3.3 V is 0.24 V, from its Table 4), and because the paper gives its loops at its five process corners without the -40 C and 125 C extremes that set our worst cases. Our v01 stays near 0.9 V to 1.06 V at the 2.5 V and 3.3 V swings, as the clamp holds s1 near VDD - Vtn.
 
 ## Locking
 
