@@ -4,6 +4,8 @@ AHVGEN = target/release/ahvgen
 AHVCHAR = target/release/ahvchar
 LOG = build/log
 BLOCK = build/block
+# A cell's folder can hold its schematic before its symbolic layout exists, so only folders with a CELL.toml are drawn.
+DRAWN = $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.toml))))
 
 # The machine's default kit is sky130A, so PDK is set here and not taken from the environment.
 export PDK_ROOT ?= /opt/pdk
@@ -53,14 +55,14 @@ build:
 	@$(helpers) stage "cargo build" $(CARGO) build --release --locked
 
 cells: build
-	@$(helpers) stage "ahvgen" $(AHVGEN)
+	@$(helpers) stage "ahvgen" $(AHVGEN) $(DRAWN)
 
 # Only the netlists that signoff extract writes are characterised.
 extract: cells
 	@$(helpers) stage "extract" $(SIGNOFF) extract signoff/ahv.toml
 
 lib: extract
-	@$(helpers) stage "ahvchar" $(AHVCHAR)
+	@$(helpers) stage "ahvchar" $(AHVCHAR) $(DRAWN)
 
 verilog: lib
 	@$(helpers) stage "verilog" $(AHVCHAR) verilog
