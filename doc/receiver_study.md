@@ -105,6 +105,8 @@ From `signoff run signoff/rx.toml` on this commit (build/signoff/rx), schematic 
 
 The mismatch spread is small (sigma of 4 mV to 6 mV on v01 and v10), and the hysteresis rows miss in every sample because their nominal values already do (0.098 V and 0.046 V). Of the stretch rows, v10 at least 0.7 V at 2.5 V is met, and v10 at least 0.8 V at 3.3 V is missed at 5 points (0.764 V). The half-swing impulse on a steady 0 flips Y at 23 of the 30 points at 2.5 V and 3.3 V, as expected for an impulse above v01, and the 1.65 V impulse flips it at every swing on a steady 0 and at the low swings on a steady 1.
 
+The power from VDD was checked by hand at tt_3p3, 25 C and the 1.2 V swing. Charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 70 uW measured, and the rest charges rb, r, the output inverter's gates and the contention in the restore stage, so the figure is neither halved nor doubled.
+
 A burst check of fmax against a steady square wave at tt_3p3, 25 C and 1.2 V: the burst gives 788 MHz, and a steady wave keeps Y within 10 % of both rails at 750 MHz (low level 0.18 V) but not at 830 MHz (0.55 V).
 
 ### Rows not met
