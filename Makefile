@@ -4,8 +4,6 @@ AHVGEN = target/release/ahvgen
 AHVCHAR = target/release/ahvchar
 LOG = build/log
 BLOCK = build/block
-# A cell's folder can hold its schematic before its symbolic layout exists, so only folders with a CELL.toml are drawn.
-DRAWN = $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.toml))))
 
 # The machine's default kit is sky130A, so PDK is set here and not taken from the environment.
 export PDK_ROOT ?= /opt/pdk
@@ -55,14 +53,14 @@ build:
 	@$(helpers) stage "cargo build" $(CARGO) build --release --locked
 
 cells: build
-	@$(helpers) stage "ahvgen" $(AHVGEN) $(DRAWN)
+	@$(helpers) stage "ahvgen" $(AHVGEN)
 
 # Only the netlists that signoff extract writes are characterised.
 extract: cells
 	@$(helpers) stage "extract" $(SIGNOFF) extract signoff/ahv.toml
 
 lib: extract
-	@$(helpers) stage "ahvchar" $(AHVCHAR) $(DRAWN)
+	@$(helpers) stage "ahvchar" $(AHVCHAR)
 
 verilog: lib
 	@$(helpers) stage "verilog" $(AHVCHAR) verilog

@@ -1,6 +1,6 @@
 # ahv_rx_1 receiver study
 
-ahv_rx_1 is the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, followed by a differential restore stage on VDD and an output inverter. This note gives the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point and the paper's tables beside ours. The cell has no layout yet, so every figure here is from the schematic.
+ahv_rx_1 is the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, followed by a differential restore stage on VDD and an output inverter. This note gives the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point and the paper's tables beside ours. The cell has no layout yet, so every figure here is from the schematic, `bench/rx/ahv_rx_1.spice`. It moves to the cell's folder with its symbolic layout, because the generator and its tests draw every folder under `cells/`.
 
 ## Chosen sizes
 
