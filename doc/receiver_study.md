@@ -21,7 +21,7 @@ We chose these sizes for the following reasons:
 
 - p1 and p3 sit on their own sources. On the VDDL island, p1 is back-biased by VDDL - s1 (about 1.3 V at ss, VDD = 3.0 V and the 3.3 V swing), and v10 fell to 0.33 V at the 3.3 V swing (ss_3p0, -40 C). On its own source v10 stays at 0.76 V or more at every point, and the worst delay drops from 1.94 ns to 1.79 ns. The price is two own NWell islands in the layout, about 6 sites. Note that the "Front end" table of the specification still shows the VDDL island for p1 and p3.
 - p1 and n1 are sized for delay. The reviewers' first stage (p1 8/0.45, n1 0.5/1) gave a rising delay of 3.9 ns at the 1.08 V swing (tt, 125 C), mostly while n1 discharged out1. At low swings both devices are near threshold, so their ratio hardly moves v01 (p1 1.5 times wider raises the worst v01 at 1.08 V by 14 mV), and n1 could be made short and wide.
-- nhyst is the weakest of the swept feedback devices that still keeps v10 above VIL at 1.5 V and above. The section "Sizing sweep" gives the trade.
+- nhyst 0.3/1.5 balances two rows that no sizing holds together, v10 at -40 C and the hysteresis at 125 C. The section "Sizing sweep" gives the trade.
 - The restore stage has the up shifter's core with pull-downs 3.6 um instead of 2.4 um and loads 0.4 um instead of 0.3 um wide. This is 0.1 ns faster at the 1.08 V swing (ss, 125 C), and the pull-downs still win at sf, -40 C and VDD = 3.6 V.
 
 ## Benches
@@ -70,7 +70,7 @@ Counted over the 198 points against the final limits, v10 misses at 15 points an
 
 The worst v10 is always at -40 C (ss or fs) and the worst hysteresis always at 125 C (ff). On the falling sweep p1 works near its threshold, so its current grows steeply with temperature, while nhyst, with out2 at VDDL on its gate, is in strong inversion and changes little. The hysteresis at 125 C is therefore a small fraction of that at -40 C, and the feedback that gives 0.1 x VDDL at ff and 125 C pushes v10 far below VIL at ss and -40 C. No sizing in the sweep meets the v10 and hysteresis rows together. Taken alone, v10 at 1.08 V and the hysteresis at 1.5 V and 1.8 V were met by no variant at all (best 0.332 V, 0.133 V and 0.147 V).
 
-Among the sizings that leave at least 0.2 ns of the delay row for the layout's wiring, we chose the one with the smallest worst shortfall as a share of the swing. It misses v10 by 0.08 V at 1.08 V and the hysteresis by 0.15 V at 1.8 V (0.076 and 0.086 of the swing), where nhyst 0.6/1.5 misses v10 at 1.08 V by 0.14 V (0.13 of the swing). A weaker nhyst buys little v10 for half the hysteresis. This keeps the VIL side, because a v10 below VIL reads a valid low as a high, while a small hysteresis only narrows the noise margin. p1_n1_smaller has a slightly smaller worst shortfall (0.082 of the swing) but leaves only 0.13 ns of delay, and clamps_wider gives 0.1 ns less delay for wider clamps with the same shortfall. Neither changes which rows fail.
+Among the sizings that leave at least 0.2 ns of the delay row for the layout's wiring, we chose the one with the smallest worst shortfall as a share of the swing. It misses v10 by 0.08 V at 1.08 V and the hysteresis by 0.15 V at 1.8 V (0.076 and 0.086 of the swing), where nhyst 0.6/1.5 misses v10 at 1.08 V by 0.14 V (0.13 of the swing). A weaker nhyst buys little v10 for half the hysteresis. This keeps the VIL side, because a v10 below VIL reads a valid low as a high, while a small hysteresis only narrows the noise margin. p1_n1_smaller has a slightly smaller worst shortfall (0.082 of the swing) but leaves only 0.13 ns of delay, and clamps_wider gives 0.1 ns less delay for wider clamps with nearly the same shortfall (0.087). Neither changes which rows fail.
 
 ### Floors
 
