@@ -81,7 +81,7 @@ The fixed floors at the 2.5 V and 3.3 V swings were set before the sweep: v10 at
 
 ## Results at the study points
 
-From `signoff run signoff/rx.toml` on this commit (build/signoff/rx), schematic of ahv_rx_1.
+From `signoff run signoff/rx.toml` on the chosen schematic with the limits of this note (report in build/signoff/rx).
 
 | swing (V) | worst v01 (V) | worst v10 (V) | worst hysteresis (V) |
 |---|---|---|---|
@@ -103,7 +103,7 @@ From `signoff run signoff/rx.toml` on this commit (build/signoff/rx), schematic 
 | v10, 30 samples, 1.2 V and 3.3 V | 0.494 V and 0.879 V | tt_3p3, 25 C |
 | hysteresis, 30 samples, 1.2 V and 3.3 V | 0.086 V and 0.043 V (both miss) | tt_3p3, 25 C |
 
-The mismatch spread is small (sigma of 4 mV to 6 mV on v01 and v10), and the hysteresis rows miss in every sample because their nominal values already do (0.098 V and 0.046 V). Of the stretch rows, v10 at least 0.7 V at 2.5 V is met, and v10 at least 0.8 V at 3.3 V is missed at 5 points (0.764 V). The half-swing impulse on a steady 0 flips Y at 23 of the 30 points at 2.5 V and 3.3 V, as expected for an impulse above v01, and the 1.65 V impulse flips it at every swing on a steady 0 and at the low swings on a steady 1.
+The mismatch spread is small (sigma of 4 mV to 6 mV on v01 and v10), and the hysteresis rows miss in every sample because their nominal values already do (0.098 V and 0.046 V). Of the stretch rows, v10 at least 0.7 V at 2.5 V is met, and v10 at least 0.8 V at 3.3 V is missed at 5 points (0.764 V). The half-swing impulse on a steady 0 flips Y at 23 of the 30 points at 2.5 V and 3.3 V, as expected for an impulse above v01, and the 1.65 V impulse flips it at every point on a steady 0 and at 38 of the 75 points on a steady 1, all at the 1.8 V swing and below, where it takes PAD down to 0.15 V or under.
 
 The power from VDD was checked by hand at tt_3p3, 25 C and the 1.2 V swing. Charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 70 uW measured, and the rest charges rb, r, the output inverter's gates and the contention in the restore stage, so the figure is neither halved nor doubled.
 
@@ -119,7 +119,7 @@ Every binding row stands on the schematic and is listed in `signoff/pending` unt
 
 ## Run time
 
-`signoff run signoff/rx.toml` pinned to 2 cores (`taskset -c 0,1`) took 6 min 35 s, of which the spec check took 394 s and every other check under a second. A second run with another worker on the third core took 7 min 13 s (spec 432 s). The plan's budget is 8 minutes. The first version of the dc bench, with 2000 steps each way, took 9 min 14 s (spec 552 s), so the steps were halved, and no point was dropped. The run holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse and 75 burst runs. The burst runs cost about 3.3 s each, the dc runs about 1 s.
+`signoff run signoff/rx.toml` pinned to 2 cores (`taskset -c 0,1`) took 6 min 35 s, of which the spec check took 394 s and every other check under a second. A second run, with a sweep of ours running on a third core, took 7 min 13 s (spec 432 s). The plan's budget is 8 minutes. The first version of the dc bench, with 2000 steps each way, took 9 min 14 s (spec 552 s), so the steps were halved, and no point was dropped. The run holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse and 75 burst runs. The burst runs cost about 3.3 s each, the dc runs about 1 s.
 
 ## The paper beside ours
 
