@@ -3,7 +3,8 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 : "${PDK_ROOT:=/opt/pdk}"
 kit=$PDK_ROOT/ihp-sg13g2
-python3 bench/kit/inv_compare.py --kit "$kit/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+python3 bench/kit/liberty_delay.py --lib lib/ahv_typ_3p3V_1p2V_25C.lib --cell ahv_inv_1
+python3 bench/kit/liberty_delay.py --lib "$kit/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" --cell sg13g2_inv_1
 run=build/kit/inv_compare
 mkdir -p "$run"
 cp bench/kit/inv_compare.sp "$run/"

@@ -1,11 +1,12 @@
-# Step-1 cells
+# Cells
 
-The first step of the library contains the inverter, the tap and four fill cells. None of them uses VDDL, whose rail runs through each cell as a feed-through. Every cell has the supply ports VDD, VDDL and VSS, and every cell is drawn on the row template (Row template).
+The library holds the inverter, the up level shifter, the tap and four fill cells. Every cell has the supply ports VDD, VDDL and VSS and is drawn on the row template (Row template). Cells that do not use VDDL carry its rail as a feed-through.
 
 | cell | sites | size (um) | area (um2) | contents |
 |---|---|---|---|---|
 | ahv_inv_1 | 4 | 1.92 x 6.72 | 12.90 | one hv NMOS, one hv PMOS |
-| ahv_tap_1 | 2 | 0.96 x 6.72 | 6.45 | N+ well tie, P+ substrate tie |
+| ahv_lsup_1 | 26 | 12.48 x 6.72 | 83.87 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
+| ahv_tap_1 | 4 | 1.92 x 6.72 | 12.90 | N+ well tie, P+ substrate tie |
 | ahv_fill_1 | 1 | 0.48 x 6.72 | 3.23 | rails and layers only |
 | ahv_fill_2 | 2 | 0.96 x 6.72 | 6.45 | rails and layers only |
 | ahv_fill_4 | 4 | 1.92 x 6.72 | 12.90 | rails and layers only |
@@ -61,9 +62,96 @@ These are pre-layout figures for choosing the sizes. The library's delays come f
 
 To repeat the run, set `PDK_ROOT` and call `bench/kit/inv_sizing.sh`. Each corner and ratio runs ngspice in batch mode, single-threaded, in its own folder `build/sizing/CORNER_pnRATIO`, and the table is written to `build/sizing/summary.txt`.
 
+## ahv_lsup_1
+
+The up level shifter gives Y = A, with A on the VDDL swing and Y on VDD. An input inverter on VDDL, with its PMOS in a VDDL island, makes INB from A. A and INB drive two hv NMOS pull-downs under cross-coupled hv PMOS loads on VDD, and an inverter on VDD turns OUTB into Y.
+
+| pin | direction | swing | function |
+|---|---|---|---|
+| A | input | VDDL | level-shifter data pin |
+| Y | output | VDD | A |
+| VDD, VDDL, VSS | supply | | |
+
+| device | model | W (um) | L (um) | fingers | drain | gate | source | body |
+|---|---|---|---|---|---|---|---|---|
+| MPI | sg13_hv_pmos | 3.6 | 0.40 | 2 | INB | A | VDDL | VDDL (island) |
+| MNI | sg13_hv_nmos | 1.2 | 0.45 | 1 | INB | A | VSS | VSS |
+| MN1 | sg13_hv_nmos | 2.4 | 0.45 | 2 | OUTB | A | VSS | VSS |
+| MN2 | sg13_hv_nmos | 2.4 | 0.45 | 2 | OUT | INB | VSS | VSS |
+| MP1 | sg13_hv_pmos | 0.3 | 0.60 | 1 | OUTB | OUT | VDD | VDD |
+| MP2 | sg13_hv_pmos | 0.3 | 0.60 | 1 | OUT | OUTB | VDD | VDD |
+| MN3 | sg13_hv_nmos | 1.2 | 0.45 | 1 | Y | OUTB | VSS | VSS |
+| MP3 | sg13_hv_pmos | 2.2 | 0.40 | 1 | Y | OUTB | VDD | VDD |
+
+The Liberty marks the cell with `is_level_shifter`, `level_shifter_type : LH` and the input and output voltage ranges of the library corners, and A with `level_shifter_data_pin`. A is related to VDDL and Y to VDD, so the characteriser drives A to VDDL and times it at VDDL/2.
+
+### Layout
+
+The cell is 26 sites wide. MN1 sits in the substrate gap at the left edge, where no PMOS may stand. The island with MPI and its N+ tie follows, at least 2.42 from the edge. MNI, MN2 and MN3 share one diffusion on VSS. MP3, MP2 and MP1 stand in one full-height VDD NWell section that starts 2.49 right of the island (NW.b1 asks 1.8) and runs out to the right edge, with its own N+ tie under the VDD rail. The VDDL jumper lands on the widening of the VDDL rail inside the cell (Row template, section "Second-supply islands"). The width is set by the ten gate columns, of which the three loads and the output PMOS sit in columns of their own, because their gates differ from every NMOS below them.
+
+### Sizing
+
+The pull-downs must win against the loads where the pull-downs are weakest and the loads strongest, at VDD = 3.6 V and VDDL = 1.08 V (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V"). We sized the cell on its schematic over those 15 points with `bench/ls/lsup_sizing.py` (deck `bench/ls/lsup_sizing.sp`, 10 fF, 100 ps input edges), with the loads at 0.3 um wide and the island PMOS at 3.6 um. The worst of the 15 points for each sizing:
+
+| pull-downs W (um) | loads L (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
+|---|---|---|---|---|---|
+| 1.8 | 0.45 | 1.368 | sf, 25 C | 2.103 | sf, 25 C |
+| 1.8 | 0.60 | 1.149 | ss, 125 C | 1.492 | ss, 25 C |
+| 1.8 | 0.80 | 1.045 | ss, 125 C | 1.484 | ss, 125 C |
+| 2.4 | 0.45 | 0.836 | ss, 125 C | 1.222 | ss, 125 C |
+| 2.4 | 0.60 | 0.769 | ss, 125 C | 1.244 | ss, 125 C |
+| 2.4 | 0.80 | 0.700 | ss, 125 C | 1.366 | ss, 125 C |
+| 3.6 | 0.45 | 0.516 | ss, 125 C | 1.099 | ss, 125 C |
+| 3.6 | 0.60 | 0.477 | ss, 125 C | 1.203 | ss, 125 C |
+| 3.6 | 0.80 | 0.451 | ss, 125 C | 1.374 | ss, 125 C |
+
+Y settled within 0.01 % of each rail at every point of every sizing. The falling delay is the longer one, because INB must rise through the island PMOS, driven by only VDDL, before MN2 pulls OUT down against MP2. Longer loads fight the pull-downs less but slow the rising node, so the falling delay has its minimum near L = 0.45 to 0.6. We chose 2.4 um pull-downs with 0.6 um loads. With 1.8 um pull-downs and 0.45 um loads the falling delay breaks the 2 ns row at sf, 25 C (2.10 ns), and the other 1.8 um sizings keep less than 30 % of margin. Pull-downs of 3.6 um gain 10 % of falling delay, but they add 17 % to the gate width that a VDDL driver must charge on A (17 fF with 2.4 um) and half again to the load of INB on the island PMOS.
+
+### Binding rows after extraction
+
+`signoff run signoff/ls.toml` holds the extracted cell to its rows at the same 15 points. The run of this change gave:
+
+| point | A rise to Y rise (ns) | A fall to Y fall (ns) | Y high / VDD | Y low / VDD |
+|---|---|---|---|---|
+| tt, -40 C | 0.485 | 0.886 | 1.000 | 1.2e-11 |
+| tt, 25 C | 0.567 | 0.995 | 1.000 | 1.4e-10 |
+| tt, 125 C | 0.634 | 1.137 | 1.000 | 5.6e-08 |
+| ss, -40 C | 0.712 | 1.236 | 1.000 | 1.1e-12 |
+| ss, 25 C | 0.825 | 1.350 | 1.000 | 1.6e-11 |
+| ss, 125 C | 0.879 | 1.450 | 1.000 | 2.3e-08 |
+| ff, -40 C | 0.350 | 0.680 | 1.000 | 2.9e-10 |
+| ff, 25 C | 0.410 | 0.779 | 1.000 | 1.2e-09 |
+| ff, 125 C | 0.474 | 0.929 | 1.000 | 1.6e-07 |
+| sf, -40 C | 0.649 | 0.994 | 1.000 | 6.4e-11 |
+| sf, 25 C | 0.745 | 1.125 | 1.000 | 4.4e-10 |
+| sf, 125 C | 0.792 | 1.242 | 1.000 | 1.0e-07 |
+| fs, -40 C | 0.387 | 0.875 | 1.000 | 1.7e-12 |
+| fs, 25 C | 0.456 | 0.965 | 1.000 | 3.7e-11 |
+| fs, 125 C | 0.528 | 1.102 | 1.000 | 3.2e-08 |
+
+The worst delays, 0.88 ns rising and 1.45 ns falling at ss and 125 C, lie 14 % and 17 % above the schematic's.
+
+### Against the kit's sg13g2_LevelUp
+
+The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices for its input inverter on the 1.2 V side, where ours uses hv devices only. Both cells were extracted by `signoff extract` and simulated at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, with 10 fF on Y and 100 ps input edges (10 to 90 %), by `bench/kit/lsup_compare.sh`:
+
+| figure | ahv_lsup_1 | sg13g2_LevelUp |
+|---|---|---|
+| A rise to Y rise (ps) | 325 | 548 |
+| A fall to Y fall (ps) | 806 | 625 |
+| energy per cycle from VDD (fJ) | 508.5 | 755.1 |
+| energy per cycle from VDDL (fJ) | 13.7 | 20.5 |
+| leakage with A low (pW) | 2.09 | 192.4 |
+| leakage with A high (pW) | 1.80 | 186.6 |
+| area (um2) | 83.87 (outline) | 66.0 (devices), 95.2 (outline) |
+
+Our cell takes 1.27 times the kit cell's device extent and 0.88 times its outline. Its rising delay is shorter and its falling delay 29 % longer, because our input inverter is an hv device on 1.2 V where the kit's is a thin-oxide one. It leaks about a hundredth as much, for the same reason.
+
+We checked the figures against a second simulation. The typical Liberty, which the characteriser made with decks of its own, gives 325.2 ps and 806.4 ps at the same point (a 20 to 80 % slew of 75 ps and 10 fF). Its two internal energies plus the load's C x VDD^2 give 522.4 fJ per cycle, against 522.2 fJ drawn from both supplies in the simulation.
+
 ## ahv_tap_1
 
-The tap is 2 sites wide and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a raised P+ tie joined to the VSS rail by a Metal1 tab. The tie positions and the tap spacing are given in the row template note (Row template, section "Taps and fill"). The schematic has no devices, because the ties are connections for LVS.
+The tap is 4 sites wide, for the via stacks of the block's power grid (Test block, section "Taps"), and has no signal pins. It ties the VDD NWell to VDD with an N+ tie under the VDD rail, and the substrate to VSS with a raised P+ tie joined to the VSS rail by a Metal1 tab. The tie positions and the tap spacing are given in the row template note (Row template, section "Taps and fill"). The schematic has no devices, because the ties are connections for LVS.
 
 ## Fill cells
 

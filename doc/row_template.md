@@ -42,7 +42,9 @@ Metal2 tracks are vertical at a pitch of 0.48 with an offset of 0.24, which puts
 | NWell (VDD) | y = 2.52 to 6.72, full width, in plain cells | merges across the top edge with the mirrored row above |
 | NWell (VDD) | at both side edges from y = 2.52 up, at least 0.62 wide, in every cell | NW.a, and a neighbour's P+ Activ stays enclosed |
 | NWell (VDD) | full width from y = 4.62 up, in island cells | keeps the band continuous under the VDD rail |
+| NWell (VDD) | full-height sections over the VDD PMOS of island cells | holds the PMOS at least NW.b1 from the island |
 | pSD | y = 2.52 to 6.565, full width, in cells with VDD PMOS | PMOS source and drain implant. It ends half of pSD.b below the top edge |
+| pSD | y = 2.52 to 5.55 over each VDD NWell section of an island cell | the same, clear of the section's N+ tie |
 | ThickGateOx | the cell outline grown by 0.43 on every side | abutted cells merge it (TGO.e is 0.86) |
 | DigiBnd | the cell outline | selects the digital well rules |
 | prBoundary (189/4) | the cell outline | the purpose the kit's own cells use |
@@ -92,14 +94,15 @@ A PMOS whose source is on VDDL has its body on VDDL as well, in an NWell island 
 
 - An island is at least 1.8 from every VDD NWell (NW.b1, SG13G2 Layout Rules, section 5.1).
 - Every cell keeps the VDD NWell at its side edges and, in island cells, over y = 4.62 to 6.72. An island therefore lies at least 2.42 from both side edges and ends at y = 2.82 or lower.
-- VDD PMOS of an island cell are placed in full-height VDD NWell sections at least 1.8 from the island. The band above the island is too thin for a contacted PMOS.
+- VDD PMOS of an island cell are placed in full-height VDD NWell sections at least 1.8 from the island. The band above the island is too thin for a contacted PMOS. A section encloses its PMOS by NW.c1 (0.31), joins a neighbouring section closer than NW.b (0.62), and runs out to the side edge where it comes within NW.b of the side strip.
+- Each section carries an N+ tie under the VDD rail, so an island cell ties its VDD PMOS bodies itself, as its island does. The section's pSD covers the section from y = 2.52 and ends pSD.d (0.18) below the tie, at y = 5.55, so a PMOS in a section reaches y = 5.15 at most (pSD.i1). Without the tie the cell's own LVS finds the VDD NWell untied beside the tied island.
 - The island has its own N+ tie. Its connection to VDDL crosses the VDD rail in Metal2 and lands on a local widening of the VDDL rail inside the cell (DR-14). The Via1 lies at y = 6.42 to 6.61 and the Metal2 pad ends at y = 6.615, with the Metal2 enclosing the via by 0.05 at its sides (M2.c1) and by 0.005 at its ends (M2.c). The Metal1 widening reaches down to y = 6.41, 0.31 above the VDD rail. Both stay half their space rules below the top edge, so the LEF obstruction stays inside the outline.
 - The p-substrate beside an island may hold NMOS devices.
 
 ## Taps and fill
 
-`ahv_tap_1` (2 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
+`ahv_tap_1` (4 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
 
-Taps are placed at most 36 um apart, so every Activ lies within the 20 um of LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on Metal5 or TopMetal1 over the tap columns only.
+Taps are placed at most 36 um apart, so every Activ lies within the 20 um of LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on TopMetal1 over the tap columns only.
 
 The fill cells `ahv_fill_1`, `_2`, `_4` and `_8` contain the rails, the VDD NWell band, ThickGateOx, DigiBnd and prBoundary, and nothing else.

@@ -53,7 +53,7 @@ The first release contains the receiver, both level shifters and the inverter, p
 
 `ahv_lsup_1` must switch with VDD = 3.6 V and VDDL = 1.08 V at every process corner (tt, ss, ff, sf, fs) and at -40, 25 and 125 C. The three library corners never pair these two supplies, yet this pair is the hardest case for the shifter. At sf and -40 C the pull-downs, with 1.08 V of gate drive, are at their weakest while the PMOS loads, with 3.6 V of gate drive, are at their strongest, so a shifter that passes the library corners can still stick.
 
-The binding rows run on the extracted netlist at this supply pair, for all five process corners at the three temperatures (15 points). At every point Y must reach both output levels, within 10 % of VDD from each rail, and both delays (A rising to Y rising, A falling to Y falling) must be measured. A missing crossing fails the row.
+The binding rows run on the extracted netlist at this supply pair, for all five process corners at the three temperatures (15 points). At every point Y must reach both output levels, within 10 % of VDD from each rail, and both delays (A rising to Y rising, A falling to Y falling), with 10 fF on Y and 100 ps input edges (10 to 90 %), must be at most 2 ns. The receiver's restore stage is the same core, and the receiver allows 2 ns from PAD to Y, so the shifter alone may not take more. A missing crossing fails the row.
 
 ## Receiver
 
