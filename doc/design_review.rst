@@ -16,7 +16,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - Y of ``ahv_lsdn_1`` settles at VDDL (1.2 V at typ, 1.08 V at slow). With no stated swing, the logic check expects Y within 10 % of a VDD rail, and arcs measures at VDD/2, which Y never reaches. ``bias`` was also limited to cells with a second supply, although every cell has a VDDL port.
      - high
      - ``levels`` gives the swing of Y of ``ahv_lsdn_1`` in terms of ``vddl``, and ``bias = {VDDL = "vddl"}`` is set once in ``[library]``. The characteriser measures that Y against VDDL, its Liberty pin is related to VDDL, and in a block it drives only inputs on the VDDL swing.
-     - ``[library] bias = {VDDL = "vddl"}`` is in ``signoff/ahv.toml``. The characteriser measures a pin against its related supply and writes ``related_power_pin : VDDL`` for a pin on VDDL (``cargo test``, test ``rc_stage_on_vddl_is_measured_against_vddl``). An output on VDDL with its ``levels`` entry passes logic, liberty and arcs on the island test cell in ``signoff run signoff/island.toml``. The items of ``ahv_lsdn_1`` itself come with the level shifters, not built yet.
+     - ``[library] bias = {VDDL = "vddl"}`` is in ``signoff/ahv.toml``. The characteriser measures a pin against its related supply and writes ``related_power_pin : VDDL`` for a pin on VDDL (``cargo test``, test ``rc_stage_on_vddl_is_measured_against_vddl``). An output on VDDL with its ``levels`` entry passes logic, liberty and arcs on the island test cell in ``signoff run signoff/island.toml``. The items of ``ahv_lsdn_1`` itself come with the down shifter, not built yet.
    * - DR-2
      - A half-swing impulse on a steady 0 is 1.65 V at the 3.3 V swing. The clamp (n2) holds the first stage's supply near VDD - Vtn, so v01 stays below about 1.45 V even at extreme p1/n1 ratios. A pre-layout front end (p1 4 um, n1 1 um) flipped out2 to 2.1 to 2.8 V at tt, ss, ff and sf, and also at the 2.5 V swing. Slowing n1 enough to reject the impulse costs up to 1.65 ns of front-end delay at the 1.2 V swing, ss, 125 C, against the 2 ns delay row.
      - high
@@ -31,7 +31,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - Power straps on Metal2 cross every row on the same 0.48 tracks the cells use, and the placer does not keep cells from under them. An island cell's VDDL jumper under a VDD strap gets the strap's Via1 and shorts VDD to VDDL, and other cell Metal2 within 0.21 breaks M2.b. The kit platform's power grid script would also put VDD on the top edge of R0 rows, where our VDDL rail runs.
      - high
      - No straps on Metal2 to Metal4 over the rows. Taps in fixed columns carry the via stacks, and vertical straps run on TopMetal1 over the tap columns only. VDDL is the primary power of the followpins (VSS and VDDL boundary rails), and VDD is the cells' own inner rail, continuous by abutment.
-     - The routed item (DRC and LVS of the block) of ``signoff run signoff/ahv.toml``, with the block flow, not built yet.
+     - The routed item (the kit's DRC, main and maximal decks, and LVS of the block) of ``signoff run signoff/ahv.toml``, on the test block of ``make block``.
    * - DR-5
      - With 30 mismatch samples on every row and the full grid of points, each receiver bench runs 525 times. From measured pre-layout run times this is about 2,860 core-seconds, 24 min on 2 cores against 12 min planned, and CI would take about 67 min.
      - medium
@@ -46,22 +46,22 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - If the fault's ``build`` reruns the whole make, the characteriser meets an inverting ``ahv_lsup_1`` described as Y = A. Its A-rising to Y-rising measurement never completes and the build fails, which counts as no catch.
      - medium
      - A fault's ``build`` remakes only that cell's GDS and LEF with ``ahvgen``. The IN/INB swap is made in both the symbolic layout and the schematic, so LVS passes and logic fails.
-     - The IN/INB ``[[fault]]`` of ``signoff/ahv.toml``, with the up shifter, not built yet.
+     - The IN/INB ``[[fault]]`` of ``signoff/ahv.toml`` (``tests/faults/lsup_in_inb_swap.patch``), caught by the logic item. Its build runs ``ahvgen ahv_lsup_1`` alone. LVS of the patched cell passes (run by hand once).
    * - DR-8
      - With the VDD band starting only at y = 5.04 in island cells, P+ Activ must lie within 5.35 to 6.41 while the VDD rail covers 5.66 to 6.10, and no 0.16 drain contact fits with 0.18 to the rail. A wire on track 1, 13 or 15 also sits 0.12 from a 0.44 rail, below M1.b, so only 11 tracks carry signals.
      - medium
      - The band in island cells starts at y = 4.62. VDD PMOS of island cells sit in full-height VDD NWell sections at least 1.8 from the island. The template states 11 signal tracks (2 to 12), and the generator's grid leaves out tracks 1, 13 and 15.
-     - Generator test ``signal_tracks_skip_rail_neighbours`` (``cargo test``). The drc, lvs and lef items of the island test cell in ``signoff run signoff/island.toml``. VDD PMOS beside an island come with the up shifter, not built yet.
+     - Generator test ``signal_tracks_skip_rail_neighbours`` (``cargo test``). The drc, lvs and lef items of ``ahv_lsup_1`` (VDD PMOS in a section beside its island) in ``signoff run signoff/ahv.toml``, and of the island test cell in ``signoff run signoff/island.toml``. Generator tests ``a_section_beside_the_island_lies_exactly_nw_b1_away_on_either_side`` and ``a_section_just_inside_nw_b1_of_the_island_is_refused``.
    * - DR-9
      - An island cell had no VDD NWell low at its side edges. A neighbour's P+ Activ 0.11 from the shared edge then loses its NWell enclosure (NW.c1 inside DigiBnd, 0.31), and the island cell's NMOS near the edge face the neighbour's band (NW.d1 inside DigiBnd). Sign-off also runs the kit's maximal deck, which tests both. Row ends fail the same way.
      - high
      - Every cell keeps the VDD NWell at both side edges from y = 2.52 up, at least 0.62 wide (NW.a). Islands lie at least 2.42 from both side edges. P+ Activ, and in our generator every Activ, keeps 0.31 from the side edges.
-     - Generator tests ``side_edge_profile`` and ``island_cell_abuts_the_inverter`` (``cargo test``), on every cell and the island test cell (``tests/cases/ahv_test_island``) in both orders and mirrorings. The abutment items of ``signoff run signoff/ahv.toml`` (library cells) and ``signoff run signoff/island.toml`` (the island test cell beside every library cell).
+     - Generator tests ``side_edge_profile`` and ``island_cell_abuts_the_inverter`` (``cargo test``), on every cell and the island test cell (``tests/cases/ahv_test_island``) in both orders and mirrorings. The abutment items of ``signoff run signoff/ahv.toml`` (library cells, ``ahv_lsup_1`` included) and ``signoff run signoff/island.toml`` (the island test cell beside every library cell).
    * - DR-10
      - The three library corners never pair VDDL = 1.08 V with VDD = 3.6 V. At sf and -40 C the pull-downs of ``ahv_lsup_1``, with 1.08 V of gate drive, are at their weakest while its PMOS loads, with 3.6 V of gate drive, are at their strongest. A shifter that passes the three library corners can therefore stick.
      - high
      - ``ahv_lsup_1`` must switch at VDD = 3.6 V and VDDL = 1.08 V at tt, ss, ff, sf and fs and at -40, 25 and 125 C. Binding rows on the extracted netlist check both output levels and both delays at that supply pair for all 15 points (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V").
-     - The rows of the up shifter, not built yet.
+     - The 15-point rows of ``signoff run signoff/ls.toml`` on the extracted ``ahv_lsup_1`` (Cells, section "ahv_lsup_1"). The worst point is ss and 125 C, not sf and -40 C: 0.88 ns rising and 1.45 ns falling against 2 ns.
    * - DR-11
      - The receiver study tied VDD to the process (3.0 V only at ss, 3.6 V only at ff) and started the swings at 1.2 V. At fs, -40 C, VDD = 3.0 V and the 3.3 V swing, p1 loses gate drive and gains back-bias against a fast nhyst, and the front end can latch. At sf, -40 C, VDD = 3.6 V and VDDL = 1.08 V, the slow NMOS of the restore stage, driven by about 1 V, must overcome fast PMOS at 3.6 V. Neither point was in the study.
      - high
@@ -76,9 +76,19 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - Rows alternate R0 and MX, so a cell's top and bottom edges meet cells of the next row at any offset, and abutment pairs only side edges. The pSD band of ``ahv_inv_1`` reached the top edge over the full width. An inverter at R0 with its left edge at x and one in the row above with its right edge at x touched pSD at one corner, and the kit's DRC gave pSD.a and pSD.b there. A random abutted arrangement of the cells and an OpenROAD placement of a chain of 40 inverters both showed it.
      - high
      - Within half its space rule of the top or bottom edge, every layer is either a band drawn identically over the full width by every cell (rails, the VDD NWell at the top, ThickGateOx, DigiBnd, prBoundary) or absent. The pSD band ends at y = 6.565 (half of pSD.b below the top edge). ``ahvgen`` checks every cell against the rule before it writes a view (Row template, section "Shared top and bottom edges").
-     - Generator tests ``every_cell_keeps_the_row_edge_rule``, ``psd_exactly_at_the_limit_passes_and_just_past_it_fails`` and ``cells_across_a_shared_edge_keep_their_space_at_every_offset`` (``cargo test``), the last over every pair of cells at every site offset across both edges. The routed item of ``signoff run signoff/ahv.toml``, with the block flow, not built yet.
+     - Generator tests ``every_cell_keeps_the_row_edge_rule``, ``psd_exactly_at_the_limit_passes_and_just_past_it_fails`` and ``cells_across_a_shared_edge_keep_their_space_at_every_offset`` (``cargo test``), the last over every pair of cells at every site offset across both edges. The routed items of ``signoff run signoff/ahv.toml`` and ``signoff run signoff/island.toml``, whose blocks place cells of neighbouring rows at the placer's own offsets.
    * - DR-14
      - The VDDL jumper of an island cell had its Via1 and Metal2 pad on the row edge, 0.145 into the row above. That is legal only where the mirrored copy of the same cell lands on it exactly. An island cell in the next row at another offset puts its jumper within V1.b (0.22) and M2.b (0.21), and the LEF obstruction reached past the outline.
      - medium
      - The Via1 and its Metal2 pad move onto a local widening of the VDDL rail inside the cell: Via1 at y = 6.42 to 6.61, Metal2 up to 6.615, Metal1 down to 6.41, which is 0.31 above the VDD rail. Across the edge this gives exactly V1.b and M2.b, and the obstruction stays inside the outline.
-     - Generator tests ``jumper_via_and_metal2_exactly_at_the_limit_pass_and_just_past_fail`` and ``the_jumper_and_its_obstruction_stay_inside_the_outline`` (``cargo test``). The drc, abutment, lvs and lef items of the island test cell in ``signoff run signoff/island.toml``. In a routed block, with the block flow, not built yet.
+     - Generator tests ``jumper_via_and_metal2_exactly_at_the_limit_pass_and_just_past_fail`` and ``the_jumper_and_its_obstruction_stay_inside_the_outline`` (``cargo test``). The drc, abutment, lvs and lef items of the island test cell in ``signoff run signoff/island.toml``. The routed item of ``signoff run signoff/island.toml``, on a block of two island test cells and the up shifter among inverters (``make island-block``).
+   * - DR-15
+     - With one strap per tap column, the nets in turn and the columns 28 um apart, a narrow block gets too few columns. A block of 2 rows and 40 um has two columns, VSS and VDD straps, and no VDDL strap, so VDDL never reaches the grid.
+     - high
+     - Every block has at least three tap columns, spread evenly from the row start to the row end at most 28 um apart and at least 5.28 um apart, and the nets take them in turn. A core that cannot hold three columns stops the flow with "net VDDL would have no strap", which happens below 12.48 um. After the grid is built the flow checks that each net has straps exactly over its own columns (Test block, section "Taps").
+     - Block flow tests ``narrow_block`` (3 rows, 20.16 um, the whole flow), ``three_columns`` (12.48 um) and ``too_narrow`` (12.00 um stops with that message), run by ``make block-test``. The routed item of ``signoff run signoff/ahv.toml`` on the 6-row block with four columns.
+   * - DR-17
+     - The VSS and VDDL stacks on the core's top and bottom rails reach 0.63 um past the core on TopMetal1 (half of TopVia1 and its TopMetal1 enclosure). A die that ends at the core puts TopMetal1 outside the die, where a neighbour on the test die would not see it.
+     - low
+     - The die leaves one row (6.72 um) above and below the core. The flow checks that margin against 0.63 um after the floorplan, and that every power shape lies inside the die after the grid is built.
+     - Block flow test ``die_margin`` (no row of margin stops the flow), run by ``make block-test``, and the DRC of the routed items.

@@ -87,7 +87,7 @@ The Liberty marks the cell with `is_level_shifter`, `level_shifter_type : LH` an
 
 ### Layout
 
-The cell is 26 sites wide. MN1 sits in the substrate gap at the left edge, where no PMOS may stand. The island with MPI and its N+ tie follows, at least 2.42 from the edge. MNI, MN2 and MN3 share one diffusion on VSS. MP3, MP2 and MP1 stand in one full-height VDD NWell section that starts 2.49 right of the island (NW.b1 asks 1.8) and runs out to the right edge, with its own N+ tie under the VDD rail. The VDDL jumper lands on the widening of the VDDL rail inside the cell (Row template, section "Second-supply islands"). The width is set by the ten gate columns, of which the three loads and the output PMOS sit in columns of their own, because their gates differ from every NMOS below them.
+The cell is 26 sites wide. MN1 sits in the substrate gap at the left edge, where no PMOS may stand. The island with MPI and its N+ tie follows, at least 2.42 from the edge. MNI, MN2 and MN3 share one diffusion on VSS. MP3, MP2 and MP1 stand in one full-height VDD NWell section that starts 2.49 right of the island (NW.b1 asks 1.8) and runs out to the right edge, with its own N+ tie under the VDD rail. The VDDL jumper lands on the widening of the VDDL rail inside the cell (Row template, section "Second-supply islands"). The width is set by the ten gate columns, of which the two loads stand in columns of their own, because no NMOS shares a gate with them.
 
 ### Sizing
 
