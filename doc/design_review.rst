@@ -16,7 +16,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - Y of ``ahv_lsdn_1`` settles at VDDL (1.2 V at typ, 1.08 V at slow). With no stated swing, the logic check expects Y within 10 % of a VDD rail, and arcs measures at VDD/2, which Y never reaches. ``bias`` was also limited to cells with a second supply, although every cell has a VDDL port.
      - high
      - ``levels`` gives the swing of Y of ``ahv_lsdn_1`` in terms of ``vddl``, and ``bias = {VDDL = "vddl"}`` is set once in ``[library]``. The characteriser measures that Y against VDDL, its Liberty pin is related to VDDL, and in a block it drives only inputs on the VDDL swing.
-     - ``[library] bias = {VDDL = "vddl"}`` is in ``signoff/ahv.toml``. The characteriser measures a pin against its related supply and writes ``related_power_pin : VDDL`` for a pin on VDDL (``cargo test``, test ``rc_stage_on_vddl_is_measured_against_vddl``). An output on VDDL with its ``levels`` entry passes logic, liberty and arcs on the island test cell in ``signoff run signoff/island.toml``. The items of ``ahv_lsdn_1`` itself come with the down shifter, not built yet.
+     - ``[library] bias = {VDDL = "vddl"}`` is in ``signoff/ahv.toml``. The characteriser measures a pin against its related supply and writes ``related_power_pin : VDDL`` for a pin on VDDL (``cargo test``, test ``rc_stage_on_vddl_is_measured_against_vddl``). ``ahv_lsdn_1`` has ``levels = {Y = ["0.1 * vddl", "0.9 * vddl"]}`` and passes logic, liberty and arcs in ``signoff run signoff/ahv.toml``, as the island test cell does in ``signoff run signoff/island.toml``. Its own load limit keeps Y within the slew ceiling (``cargo test``, tests ``unequal_load_limits_of_two_outputs_in_either_order`` and ``a_slew_just_past_the_ceiling_at_the_last_load_lowers_the_limit``).
    * - DR-2
      - A half-swing impulse on a steady 0 is 1.65 V at the 3.3 V swing. The clamp (n2) holds the first stage's supply near VDD - Vtn, so v01 stays below about 1.45 V even at extreme p1/n1 ratios. A pre-layout front end (p1 4 um, n1 1 um) flipped out2 to 2.1 to 2.8 V at tt, ss, ff and sf, and also at the 2.5 V swing. Slowing n1 enough to reject the impulse costs up to 1.65 ns of front-end delay at the 1.2 V swing, ss, 125 C, against the 2 ns delay row.
      - high

@@ -1,6 +1,6 @@
 ahv_lsup_1 pre-layout sizing: output levels and delays at one point, 10 fF, 100 ps input edges
 
-* POINT AND SIZES (lsup_sizing.py rewrites these four lines)
+* POINT AND SIZES (ls_sizing.py rewrites these four lines)
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param vdd=3.6 vddl=1.08

@@ -62,8 +62,10 @@ impl Setup<'_> {
         }
     }
 
-    /// One input edge into each load in turn: delay, output slew and supply energy.
-    pub fn transition(&self, input: &str, output: &str, input_rises: bool, output_rises: bool, side: &BTreeMap<String, bool>, slew: f64, loads: &[f64]) -> String {
+    /// One input edge into each load in turn: delay, output slew and supply energy. The output
+    /// is given `settle` times the usual time to settle.
+    #[allow(clippy::too_many_arguments)]
+    pub fn transition(&self, input: &str, output: &str, input_rises: bool, output_rises: bool, side: &BTreeMap<String, bool>, slew: f64, loads: &[f64], settle: f64) -> String {
         let title = format!("ahvchar: {} {input} to {output}, input {}, slew {slew} ns, at {}", self.cell.name, if input_rises { "rising" } else { "falling" }, self.corner.name);
         let mut s = self.header(&title);
         self.statics(&mut s, side);
@@ -78,7 +80,7 @@ impl Setup<'_> {
         let (edge_in, edge_out) = (if input_rises { "rise" } else { "fall" }, if output_rises { "rise" } else { "fall" });
         let (slew_from, slew_to) = if output_rises { (0.2 * vout, 0.8 * vout) } else { (0.8 * vout, 0.2 * vout) };
         for (k, load) in loads.iter().enumerate() {
-            let stop = START_NS + ramp + settle_ns(*load);
+            let stop = START_NS + ramp + settle * settle_ns(*load);
             let _ = writeln!(s, "alter cload = {load}p");
             let _ = writeln!(s, "tran 1p {stop}n 0 {}n", step_ns(ramp, *load));
             let _ = writeln!(s, "meas tran d trig v({input}) val={} {edge_in}=1 targ v({output}) val={} {edge_out}=1", vin / 2.0, vout / 2.0);
@@ -87,7 +89,7 @@ impl Setup<'_> {
             let _ = writeln!(s, "meas tran e integ p from=0 to={stop}n");
             let _ = writeln!(s, "meas tran p0 find p at={}n", START_NS / 2.0);
             // The last time point can carry a spurious current, so the settled power is read before it.
-            let _ = writeln!(s, "meas tran p1 find p at={}n", stop - 0.1 * settle_ns(*load));
+            let _ = writeln!(s, "meas tran p1 find p at={}n", stop - 0.1 * settle * settle_ns(*load));
             let _ = writeln!(s, "echo \"ahvchar load={k} d=$&d s=$&s e=$&e p0=$&p0 p1=$&p1 t={stop}\"");
             let _ = writeln!(s, "destroy all");
         }

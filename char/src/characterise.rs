@@ -92,6 +92,7 @@ impl Environment {
 
 enum Kind {
     Transition { arc: usize, state: usize, output_rises: bool, slew: usize },
+    Limit { output: String },
     Capacitance { pin: String },
     Leakage,
 }
@@ -184,42 +185,129 @@ fn expect(rows: &[BTreeMap<String, f64>], count: usize, keys: &[&str]) -> std::r
     Ok(())
 }
 
+/// The loads that index an output's tables, keyed by cell and output pin, where they are not the grid's.
+pub type Loads = BTreeMap<(String, String), Vec<f64>>;
+
+/// The load at which the output slew reaches the ceiling, by straight interpolation between the
+/// grid loads around it; None when it stays within the ceiling up to the last load.
+pub fn slew_limit(loads: &[f64], slews: &[f64], ceiling: f64) -> std::result::Result<Option<f64>, String> {
+    if loads.len() != slews.len() || loads.is_empty() {
+        return Err(format!("{} slews for {} loads", slews.len(), loads.len()));
+    }
+    if slews[0] > ceiling {
+        return Err(format!("the output slew is {:.4} ns at the first load, {} pF, past the ceiling of {ceiling} ns", slews[0], loads[0]));
+    }
+    let Some(j) = slews.iter().position(|s| *s > ceiling) else { return Ok(None) };
+    let (l0, l1, s0, s1) = (loads[j - 1], loads[j], slews[j - 1], slews[j]);
+    Ok(Some(l0 + (ceiling - s0) * (l1 - l0) / (s1 - s0)))
+}
+
+/// An output's own loads: the grid's, scaled down so that the last is the output's limit. The limit
+/// is taken 2 % below where the slew reaches the ceiling and rounded down to 0.1 fF, so that the
+/// interpolation between grid loads cannot put the last entry past the ceiling.
+pub fn limited_loads(grid: &[f64], limit: f64) -> Vec<f64> {
+    let last = *grid.last().unwrap();
+    let top = ((limit * 0.98) * 1e4).floor() / 1e4;
+    if top >= last {
+        return grid.to_vec();
+    }
+    grid.iter().map(|l| l * top / last).collect()
+}
+
+/// The arcs of one cell: input, output, sense and the side states of each.
+fn cell_arcs(cell: &Cell) -> Vec<(String, String, Sense, Vec<BTreeMap<String, bool>>)> {
+    let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
+    let mut out = Vec::new();
+    for output in cell.outputs() {
+        for (input, sense, states) in arcs(output.function.as_ref().unwrap(), &inputs) {
+            out.push((input, output.name.clone(), sense, states));
+        }
+    }
+    out
+}
+
+fn setup<'a>(env: &Environment, corner: &'a Corner, cell: &'a Cell) -> Result<Setup<'a>> {
+    let fail = |item: &str, m: String| CharError::new(&cell.name, item, &corner.name, m);
+    let netlist = env.netlists.join(format!("{}.spice", cell.name));
+    let ports = subckt_ports(&netlist, &cell.name).map_err(|m| fail("netlist", m))?;
+    let netlist = std::fs::canonicalize(&netlist).map_err(|e| fail("netlist", e.to_string()))?;
+    Ok(Setup { corner, cell, models: env.models.clone(), netlist, ports })
+}
+
+/// Each output's limit load at this corner, from its arcs driven by the grid's slowest input slew
+/// on every side state and edge. Outputs that stay within the ceiling up to the grid's last load
+/// are left out. The outputs get four times the usual time to settle, so that a slew past the
+/// ceiling is still measured.
+pub fn load_limits(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -> Result<BTreeMap<(String, String), f64>> {
+    let slew = *grid.slews.last().unwrap();
+    let mut jobs = Vec::new();
+    for (ci, cell) in cells.iter().enumerate() {
+        let setup = setup(env, corner, cell)?;
+        let base = env.work.join(&corner.name).join(&cell.name);
+        for (input, output, sense, states) in cell_arcs(cell) {
+            for (si, state) in states.iter().enumerate() {
+                for output_rises in [true, false] {
+                    let edge = if output_rises { "rise" } else { "fall" };
+                    jobs.push(Job {
+                        cell: ci,
+                        dir: base.join(format!("{input}_{output}_{edge}_s{si}_limit")),
+                        deck: setup.transition(&input, &output, output_rises == (sense == Sense::Positive), output_rises, state, slew, &grid.loads, 4.0),
+                        kind: Kind::Limit { output: output.clone() },
+                        item: format!("limit load of {output} ({input}, {edge})"),
+                    });
+                }
+            }
+        }
+    }
+    let results = run_all(&jobs, env.jobs, &env.osdi).map_err(|(i, m)| CharError::new(&cells[jobs[i].cell].name, &jobs[i].item, &corner.name, m))?;
+    let mut limits: BTreeMap<(String, String), f64> = BTreeMap::new();
+    for (job, rows) in jobs.iter().zip(&results) {
+        let cell = &cells[job.cell].name;
+        let fail = |m: String| CharError::new(cell, &job.item, &corner.name, m);
+        let Kind::Limit { output } = &job.kind else { continue };
+        expect(rows, grid.loads.len(), &["s"]).map_err(fail)?;
+        let slews: Vec<f64> = rows.iter().map(|r| r["s"] * 1e9).collect();
+        if let Some(limit) = slew_limit(&grid.loads, &slews, grid.max_transition).map_err(fail)? {
+            let entry = limits.entry((cell.clone(), output.clone())).or_insert(limit);
+            *entry = entry.min(limit);
+        }
+    }
+    Ok(limits)
+}
+
 /// Characterises every cell at one corner; an error names the cell, the arc and the corner.
-pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -> Result<(Vec<CellResult>, f64)> {
+pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, loads: &Loads) -> Result<(Vec<CellResult>, f64)> {
     let start = Instant::now();
     let mut jobs: Vec<Job> = Vec::new();
     let mut plans = Vec::new();
+    let loads_of = |cell: &str, output: &str| -> Vec<f64> { loads.get(&(cell.to_string(), output.to_string())).cloned().unwrap_or_else(|| grid.loads.clone()) };
     for (ci, cell) in cells.iter().enumerate() {
         let fail = |item: &str, m: String| CharError::new(&cell.name, item, &corner.name, m);
-        let netlist = env.netlists.join(format!("{}.spice", cell.name));
-        let ports = subckt_ports(&netlist, &cell.name).map_err(|m| fail("netlist", m))?;
-        let netlist = std::fs::canonicalize(&netlist).map_err(|e| fail("netlist", e.to_string()))?;
+        let setup = setup(env, corner, cell)?;
         let area = lef_area(&env.lef.join(format!("{}.lef", cell.name)), &cell.name).map_err(|m| fail("LEF", m))?;
-        let setup = Setup { corner, cell, models: env.models.clone(), netlist, ports };
         let inputs: Vec<String> = cell.inputs().iter().map(|p| p.name.clone()).collect();
         let base = env.work.join(&corner.name).join(&cell.name);
 
         let mut cell_arcs = Vec::new();
-        for output in cell.outputs() {
-            for (input, sense, states) in arcs(output.function.as_ref().unwrap(), &inputs) {
-                let arc = cell_arcs.len();
-                for (si, state) in states.iter().enumerate() {
-                    for output_rises in [true, false] {
-                        let input_rises = output_rises == (sense == Sense::Positive);
-                        for (k, slew) in grid.slews.iter().enumerate() {
-                            let edge = if output_rises { "rise" } else { "fall" };
-                            jobs.push(Job {
-                                cell: ci,
-                                dir: base.join(format!("{input}_{}_{edge}_s{si}_{k}", output.name)),
-                                deck: setup.transition(&input, &output.name, input_rises, output_rises, state, *slew, &grid.loads),
-                                kind: Kind::Transition { arc, state: si, output_rises, slew: k },
-                                item: format!("arc {input} to {} ({edge}, {}, slew {slew} ns)", output.name, if state.is_empty() { "no side input".into() } else { when(state) }),
-                            });
-                        }
+        for (input, output, sense, states) in self::cell_arcs(cell) {
+            let arc = cell_arcs.len();
+            let output_loads = loads_of(&cell.name, &output);
+            for (si, state) in states.iter().enumerate() {
+                for output_rises in [true, false] {
+                    let input_rises = output_rises == (sense == Sense::Positive);
+                    for (k, slew) in grid.slews.iter().enumerate() {
+                        let edge = if output_rises { "rise" } else { "fall" };
+                        jobs.push(Job {
+                            cell: ci,
+                            dir: base.join(format!("{input}_{output}_{edge}_s{si}_{k}")),
+                            deck: setup.transition(&input, &output, input_rises, output_rises, state, *slew, &output_loads, 1.0),
+                            kind: Kind::Transition { arc, state: si, output_rises, slew: k },
+                            item: format!("arc {input} to {output} ({edge}, {}, slew {slew} ns)", if state.is_empty() { "no side input".into() } else { when(state) }),
+                        });
                     }
                 }
-                cell_arcs.push((input, output.name.clone(), sense, states.len()));
             }
+            cell_arcs.push((input, output, sense, states.len()));
         }
         for input in &inputs {
             let arc = cell_arcs.iter().position(|a| &a.0 == input);
@@ -255,7 +343,6 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -
     let mut out = Vec::new();
     for (ci, cell) in cells.iter().enumerate() {
         let (area, cell_arcs, states) = &plans[ci];
-        let blank = || Table::new(grid.slews.clone(), grid.loads.clone());
         let mut tables: Vec<BTreeMap<(usize, bool), [Table; 3]>> = cell_arcs.iter().map(|_| BTreeMap::new()).collect();
         let mut caps = Vec::new();
         let mut leakage = Vec::new();
@@ -263,20 +350,22 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -
             let fail = |m: String| CharError::new(&cell.name, &job.item, &corner.name, m);
             match &job.kind {
                 Kind::Transition { arc, state, output_rises, slew } => {
-                    expect(rows, grid.loads.len(), &["d", "s", "e", "p0", "p1", "t"]).map_err(fail)?;
+                    let output_loads = loads_of(&cell.name, &cell_arcs[*arc].1);
+                    expect(rows, output_loads.len(), &["d", "s", "e", "p0", "p1", "t"]).map_err(fail)?;
                     let vout = corner.supply(&cell.pin(&cell_arcs[*arc].1).supply).unwrap();
+                    let blank = || Table::new(grid.slews.clone(), output_loads.clone());
                     let entry = tables[*arc].entry((*state, *output_rises)).or_insert_with(|| [blank(), blank(), blank()]);
                     for (j, row) in rows.iter().enumerate() {
                         let slew_ns = row["s"] * 1e9;
                         if !(slew_ns > 0.0 && slew_ns <= max_slew) {
                             return Err(fail(format!(
                                 "output slew {slew_ns:.4} ns at load {} pF lies outside the table's slews (up to {max_slew} ns)",
-                                grid.loads[j]
+                                output_loads[j]
                             )));
                         }
                         let window = row["t"] * 1e-9;
                         let leak = 0.5 * (row["p0"] + row["p1"]) * window;
-                        let load = if *output_rises { grid.loads[j] * 1e-12 * vout * vout } else { 0.0 };
+                        let load = if *output_rises { output_loads[j] * 1e-12 * vout * vout } else { 0.0 };
                         entry[0].values[*slew][j] = row["d"] * 1e9;
                         entry[1].values[*slew][j] = slew_ns;
                         entry[2].values[*slew][j] = (row["e"] - leak - load) * 1e12;
@@ -291,6 +380,7 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -
                     }
                     caps.push(PinCap { pin: pin.clone(), rise, fall });
                 }
+                Kind::Limit { .. } => {}
                 Kind::Leakage => {
                     expect(rows, states.len(), &["p"]).map_err(fail)?;
                     for (state, row) in states.iter().zip(rows) {
@@ -324,4 +414,42 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -
 /// The input edge that a job drives, for tests of the bench alone.
 pub fn full_ramp(slew: f64) -> f64 {
     ramp_ns(slew)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LOADS: [f64; 3] = [0.001, 0.05, 0.1];
+
+    #[test]
+    fn a_slew_within_the_ceiling_at_every_load_sets_no_limit() {
+        assert_eq!(slew_limit(&LOADS, &[1.0, 1.5, 2.0], 2.0).unwrap(), None);
+    }
+
+    #[test]
+    fn a_slew_just_past_the_ceiling_at_the_last_load_sets_a_lower_limit() {
+        let limit = slew_limit(&LOADS, &[1.0, 1.5, 2.001], 2.0).unwrap().unwrap();
+        assert!(limit < 0.1 && limit > 0.0999, "{limit}");
+        let limit = slew_limit(&LOADS, &[1.0, 1.5, 2.5], 2.0).unwrap().unwrap();
+        assert!((limit - 0.075).abs() < 1e-12, "{limit}");
+    }
+
+    #[test]
+    fn a_slew_past_the_ceiling_at_the_first_load_and_unequal_lists_fail() {
+        assert!(slew_limit(&LOADS, &[2.1, 2.5, 3.0], 2.0).unwrap_err().contains("first load"));
+        assert!(slew_limit(&LOADS, &[1.0, 1.5], 2.0).is_err());
+        assert!(slew_limit(&[], &[], 2.0).is_err());
+    }
+
+    #[test]
+    fn limited_loads_keep_the_grid_below_the_limit_and_scale_it_above() {
+        let grid = [0.001, 0.01, 0.2];
+        assert_eq!(limited_loads(&grid, 0.3), grid.to_vec());
+        assert_eq!(limited_loads(&grid, 0.2041), grid.to_vec(), "2 % below 0.2041 pF is 0.2000 pF");
+        assert_eq!(*limited_loads(&grid, 0.2).last().unwrap(), 0.196);
+        let scaled = limited_loads(&grid, 0.05);
+        assert_eq!(*scaled.last().unwrap(), 0.049);
+        assert!((scaled[1] / scaled[0] - 10.0).abs() < 1e-9, "the grid keeps its shape: {scaled:?}");
+    }
 }

@@ -137,7 +137,8 @@ pub fn write(corner: &Corner, grid: &Grid, cells: &[CellResult], ranges: &Ranges
             }
             if pin.output {
                 let _ = writeln!(s, "      function : \"{}\";", pin.function_text.as_deref().unwrap_or(""));
-                let _ = writeln!(s, "      max_capacitance : {};", grid.loads.last().unwrap());
+                let limit = c.arcs.iter().find(|a| a.output == pin.name).map_or(*grid.loads.last().unwrap(), |a| *a.cell_rise.index_2.last().unwrap());
+                let _ = writeln!(s, "      max_capacitance : {limit};");
                 for arc in c.arcs.iter().filter(|a| a.output == pin.name) {
                     let sense = match arc.sense {
                         Sense::Positive => "positive_unate",

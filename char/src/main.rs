@@ -56,9 +56,19 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
     for c in &corners.corners {
         let _ = std::fs::remove_file(out.join(format!("{}.lib", c.library_name())));
     }
+    // LOAD LIMITS
+    // Each output's largest load is where its slew reaches the ceiling at the slow corner, and
+    // every corner's tables of that output end there.
+    let slow = corners.corners.iter().find(|c| c.process == "ss").unwrap_or(&corners.corners[0]);
+    let limits = characterise::load_limits(&env, slow, &cells, &grid).map_err(|e| e.to_string())?;
+    let loads: characterise::Loads = limits.iter().map(|(key, limit)| (key.clone(), characterise::limited_loads(&grid.loads, *limit))).collect();
+    for ((cell, output), output_loads) in &loads {
+        println!("ahvchar: {cell} {output} drives at most {} pF, where its slew reaches {} ns at {}", output_loads.last().unwrap(), grid.max_transition, slow.name);
+    }
+
     let mut libraries = Vec::new();
     for c in &corners.corners {
-        let (results, seconds) = characterise::corner(&env, c, &cells, &grid).map_err(|e| e.to_string())?;
+        let (results, seconds) = characterise::corner(&env, c, &cells, &grid, &loads).map_err(|e| e.to_string())?;
         println!("ahvchar: {} ({}): {} cells in {seconds:.1} s on {jobs} jobs", c.name, c.library_name(), cells.len());
         let source = format!("the netlists in {} at corner {}", netlists.display(), c.name);
         libraries.push((c.library_name(), liberty::write(c, &grid, &results, &ranges, &source)));

@@ -1,8 +1,9 @@
-// Island test cells among inverters, one feeding the up shifter, so that their VDDL jumpers meet other rows in a routed block.
-module ahv_island_block (isl_a, isl_y0, isl_y1);
+// Island test cells and the down shifter among inverters, so that their VDDL jumpers meet other rows in a routed block.
+module ahv_island_block (isl_a, isl_y0, isl_y1, isl_y2);
   input isl_a;
   output isl_y0;
   output isl_y1;
+  output isl_y2;
 
   wire stage_1;
   wire stage_2;
@@ -13,4 +14,5 @@ module ahv_island_block (isl_a, isl_y0, isl_y1);
   ahv_test_island island_0 (.A(stage_1), .Y(isl_y0));
   ahv_test_island island_1 (.A(stage_2), .Y(low_1));
   ahv_lsup_1 lsup_0 (.A(low_1), .Y(isl_y1));
+  ahv_lsdn_1 lsdn_0 (.A(stage_2), .Y(isl_y2));
 endmodule

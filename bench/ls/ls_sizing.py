@@ -18,12 +18,22 @@ class RunError(Exception):
     pass
 
 
+# Per shifter: its deck, the sizes it sweeps with their defaults, and the VDD values of its points.
+SHIFTERS = {
+    "lsup": ("lsup_sizing.sp", {"wn": "1.8 2.4 3.6", "wp": "0.3", "lp": "0.45 0.6 0.8", "wpi": "3.6"}, (3.6,)),
+    "lsdn": ("lsdn_sizing.sp", {"wn1": "1.0", "wp1": "1.8", "wn2": "1.0 1.8", "wp2": "1.8 3.6"}, (3.0, 3.6)),
+}
+
+
 def deck(template, process, temp, vdd, vddl, sizes):
+    size_line = next((line for line in template.splitlines() if line.startswith(".param") and "vdd=" not in line), None)
+    if size_line is None:
+        raise RunError("the deck holds no .param line of sizes")
     lines = {
         ".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{process}",
         ".temp 25": f".temp {temp}",
         ".param vdd=3.6 vddl=1.08": f".param vdd={vdd} vddl={vddl}",
-        ".param wn=2.4 wp=0.3 lp=0.6 wpi=3.6": ".param " + " ".join(f"{k}={v}" for k, v in sizes.items()),
+        size_line: ".param " + " ".join(f"{k}={v}" for k, v in sizes.items()),
     }
     out = template
     for old, new in lines.items():
@@ -80,11 +90,8 @@ def simulate(run, text):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--wn", default="1.8 2.4 3.6", help="pull-down widths, um")
-    parser.add_argument("--lp", default="0.45 0.6 0.8", help="load lengths, um")
-    parser.add_argument("--wp", default="0.3", help="load widths, um")
-    parser.add_argument("--wpi", default="3.6", help="input PMOS widths, um")
-    parser.add_argument("--vdd", type=float, default=3.6)
+    parser.add_argument("shifter", choices=sorted(SHIFTERS))
+    parser.add_argument("--size", action="append", default=[], metavar="NAME=VALUES", help="widths or lengths in um to sweep, for example wn=\"1.8 2.4\"")
     parser.add_argument("--vddl", type=float, default=1.08)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
@@ -93,26 +100,33 @@ def main():
     if shutil.which("ngspice") is None:
         sys.exit("ngspice is not on PATH")
 
-    template = open(os.path.join(HERE, "lsup_sizing.sp")).read()
-    sizings = [dict(wn=wn, wp=wp, lp=lp, wpi=wpi) for wn, wp, lp, wpi in itertools.product(args.wn.split(), args.wp.split(), args.lp.split(), args.wpi.split())]
+    deck_file, sweep, supplies = SHIFTERS[args.shifter]
+    sweep = dict(sweep)
+    for item in args.size:
+        name, _, values = item.partition("=")
+        if name not in sweep or not values.split():
+            sys.exit(f"--size {item}: the sizes of {args.shifter} are {', '.join(sweep)}")
+        sweep[name] = values
+    template = open(os.path.join(HERE, deck_file)).read()
+    sizings = [dict(zip(sweep, values)) for values in itertools.product(*(v.split() for v in sweep.values()))]
     jobs = []
     for sizing in sizings:
         key = " ".join(f"{k}={v}" for k, v in sizing.items())
-        for process, temp in itertools.product(PROCESSES, TEMPS):
-            run = os.path.join(ROOT, "build", "sizing", "lsup", f"{key.replace(' ', '_')}_{process}_{temp}")
-            jobs.append((key, f"{process} {temp} C", run, deck(template, process, temp, args.vdd, args.vddl, sizing)))
+        for process, temp, vdd in itertools.product(PROCESSES, TEMPS, supplies):
+            run = os.path.join(ROOT, "build", "sizing", args.shifter, f"{key.replace(' ', '_')}_{process}_{temp}_{vdd}")
+            jobs.append((key, f"{process} {temp} C {vdd} V", run, deck(template, process, temp, vdd, args.vddl, sizing)))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: simulate(job[2], job[3]), jobs))
     rows = [(key, point, values) for (key, point, _, _), values in zip(jobs, results)]
 
-    print(f"{'sizing':34} {'rise (ns)':>10} {'at':>11} {'fall (ns)':>10} {'at':>11} {'high/VDD':>9} {'low/VDD':>9}")
+    print(f"{'sizing':34} {'rise (ns)':>10} {'at':>17} {'fall (ns)':>10} {'at':>17} {'high':>7} {'low':>9}")
     for key, entry in worst(rows).items():
         rise, fall, high, low = (entry[name] for name in FIGURES)
-        print(f"{key:34} {rise[0]:10.3f} {rise[1]:>11} {fall[0]:10.3f} {fall[1]:>11} {high[0]:9.3f} {low[0]:9.2e}")
+        print(f"{key:34} {rise[0]:10.3f} {rise[1]:>17} {fall[0]:10.3f} {fall[1]:>17} {high[0]:7.3f} {low[0]:9.2e}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except RunError as error:
-        sys.exit(f"lsup_sizing: {error}")
+        sys.exit(f"ls_sizing: {error}")

@@ -1,6 +1,6 @@
 import unittest
 
-import lsup_sizing as sizing
+import ls_sizing as sizing
 
 GOOD = "delay_rise_ns = 0.5\ndelay_fall_ns = 1.2\nhigh_share = 0.999\nlow_share = 1e-9\n"
 
@@ -20,6 +20,16 @@ class Figures(unittest.TestCase):
     def test_a_changed_deck_fails(self):
         with self.assertRaises(sizing.RunError):
             sizing.deck(".temp 25\n", "ss", 125, 3.6, 1.08, {"wn": 2.4})
+        with self.assertRaises(sizing.RunError):
+            sizing.deck(".lib cornerMOShv.lib mos_tt\n.temp 25\n.param wn=2.4\n", "ss", 125, 3.6, 1.08, {"wn": 2.4})
+
+    def test_both_decks_take_their_sizes(self):
+        for shifter, (deck_file, sweep, _) in sizing.SHIFTERS.items():
+            template = open(sizing.os.path.join(sizing.HERE, deck_file)).read()
+            sizes = {name: values.split()[0] for name, values in sweep.items()}
+            text = sizing.deck(template, "sf", -40, 3.0, 1.08, sizes)
+            self.assertIn(".lib cornerMOShv.lib mos_sf\n", text, shifter)
+            self.assertIn(".param " + " ".join(f"{k}={v}" for k, v in sizes.items()) + "\n", text, shifter)
 
 
 class Worst(unittest.TestCase):

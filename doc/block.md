@@ -1,6 +1,6 @@
 # Test block
 
-The test block places and routes the library's row cells with OpenROAD and streams the result to GDS with KLayout, so that sign-off can run the kit's DRC and LVS on the cells as they sit in rows. It is a chain of 80 `ahv_inv_1` from the input port `inv_a` to the output port `inv_y`. Every later row cell joins the chain in the step that draws it, with a port for each of its inputs and outputs. Taps and fill come from the flow, not from the netlist.
+The test block places and routes the library's row cells with OpenROAD and streams the result to GDS with KLayout, so that sign-off can run the kit's DRC and LVS on the cells as they sit in rows. It holds a chain of 80 `ahv_inv_1` from the input port `inv_a` to the output port `inv_y`, an `ahv_lsup_1` from `lsup_a` to `lsup_y`, and a shifter pair that runs down, up and down again from `pair_a` to `pair_y` (`ahv_lsdn_1`, `ahv_lsup_1`, `ahv_lsdn_1`), as in a ring oscillator stage of the test die. The down shifters' VDDL outputs drive only the up shifter's A and a port. Every later row cell joins the block in the step that draws it, with a port for each of its inputs and outputs. Taps and fill come from the flow, not from the netlist.
 
 `make block` runs the flow (`block/flow.tcl`) and the stream (`block/stream.py`) into `build/block/`, and `make block-test` runs the flow's own test cases. `make test` runs both before sign-off, whose routed item reads `build/block/ahv_block.odb` and `build/block/ahv_block.gds`. The netlist `block/ahv_block.v` is written by `block/netlist.tcl` (`make block-netlist`).
 
@@ -66,32 +66,36 @@ Measured with `taskset -c 2,3` (2 cores) in a clean clone, on the CI run.
 | die | 65.76 x 53.76 um |
 | core | 60.00 x 40.32 um (2419 um2) |
 | rows | 6 |
-| cells | 80 `ahv_inv_1` |
+| cells | 80 `ahv_inv_1`, 2 `ahv_lsup_1`, 2 `ahv_lsdn_1` |
 | taps | 24, in 4 columns |
 | straps | 4 (VSS 2, VDD 1, VDDL 1) |
-| utilisation | 42.7 % of the core for the chain, 55.5 % with the taps |
-| worst slack, typical corner | 16.52 ns against a 20 ns virtual clock |
-| routed item of sign-off | 8 of 8 items, LVS 160 devices match, no DRC marker |
+| utilisation | 54.4 % of the core for the cells, 67.2 % with the taps |
+| worst slack, typical corner | 16.49 ns against a 20 ns virtual clock |
+| routed item of sign-off | passes, with no DRC marker in the main and maximal decks |
 
 | stage | time (s) |
 |---|---|
-| floorplan | 0.01 |
+| floorplan | 0.00 |
 | taps | 0.00 |
 | power | 0.02 |
-| placement | 0.04 |
+| placement | 11.65 |
 | fill | 0.01 |
-| routing | 1.65 |
-| timing | 0.04 |
+| routing | 2.49 |
+| timing | 0.03 |
 | stream | 3 |
 | flow tests (`make block-test`) | 12 |
 
-The flow, the stream and the tests add 18 s to a CI run, and the routed item of sign-off runs for about 35 s beside the other items.
+These times are from one run on 8 cores with two threads for the flow. The CI stage times on 2 cores are in the closing notes of each change. Placement took 0.04 s for the inverter chain alone. The wide shifters (26 and 18 sites between tap columns 40 sites apart) make detailed placement search far longer.
 
 ## Timing
 
-OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times the chain from port to port against a 20 ns virtual clock, with an input transition of 0.08 ns and a 10 fF load on the output. The path from `inv_a` to `inv_y` arrives at 3.479 ns, of which 3.452 ns is in the 80 cells and 0.027 ns in the wires.
+OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times the chain from port to port against a 20 ns virtual clock, with an input transition of 0.08 ns and a 10 fF load on the output. The path from `inv_a` to `inv_y` is the worst and arrives at 3.514 ns, of which 3.485 ns is in the 80 cells and 0.028 ns in the wires (the run of the results table).
 
-We checked this against the Liberty tables by hand. In the middle of the chain, each inverter sees about 0.035 ns of input transition and 5.7 fF of load (5.4 fF of pin and the wire). Interpolating `cell_rise` and `cell_fall` there gives 0.0417 ns rising and 0.0414 ns falling, 3.32 ns for 80 stages. The first stage, driven by 0.08 ns, and the last, which drives 16.3 fF to the port, add 0.05 ns, for 3.37 ns. OpenSTA finds 3.45 ns in the cells, 2.3 % more, which is the longer wires of the stages that change rows.
+We checked this against the Liberty tables by hand. In the middle of the chain, each inverter sees about 0.035 ns of input transition and 5.7 fF of load (5.4 fF of pin and the wire). Interpolating `cell_rise` and `cell_fall` there (`bench/kit/liberty_delay.py`) gives 0.0424 ns rising and 0.0413 ns falling, 3.35 ns for 80 stages. The first stage, driven by 0.08 ns, and the last, which drives 16.3 fF to the port, add 0.05 ns, for 3.40 ns. OpenSTA finds 3.49 ns in the cells, 2.5 % more, which is the longer wires of the stages that change rows.
+
+## Island test block
+
+`make island-block` runs the same flow on `tests/cases/island_block.v`, 3 rows of 36.00 um with 3 tap columns, into `build/test/block/`. It places two island test cells, one of which feeds an up shifter, and a down shifter among inverters, so that the VDDL jumpers of island cells meet cells of the next row at the placer's own offsets. The flow reads the test cell's LEF and its own Liberty beside the library's (`BLOCK_EXTRA_LEFS`, `BLOCK_EXTRA_LIBS`), and the routed item of `signoff run signoff/island.toml` judges the result.
 
 ## Tests
 
@@ -99,8 +103,9 @@ We checked this against the Liberty tables by hand. In the middle of the chain, 
 
 | case | input | expected |
 |---|---|---|
-| netlist | `block/netlist.tcl` with the chain length of `block/ahv_block.v` | the same file |
-| narrow_block | 3 rows, 20.16 um | the whole flow runs |
+| netlist | `block/netlist.tcl` with the chain length and shifter count of `block/ahv_block.v` | the same file |
+| netlist | `BLOCK_SHIFTERS=2` | refused |
+| narrow_block | 3 rows, 20.16 um, inverters only | the whole flow runs |
 | three_columns | 3 rows, 12.48 um | the power grid is built with 3 columns |
 | too_narrow | 3 rows, 12.00 um | "net VDDL would have no strap" |
 | die_margin | no row beyond the core | the die is short of the stacks' 0.63 um |

@@ -1,11 +1,12 @@
 # Cells
 
-The library holds the inverter, the up level shifter, the tap and four fill cells. Every cell has the supply ports VDD, VDDL and VSS and is drawn on the row template (Row template). Cells that do not use VDDL carry its rail as a feed-through.
+The library holds the inverter, the two level shifters, the tap and four fill cells. Every cell has the supply ports VDD, VDDL and VSS and is drawn on the row template (Row template). Cells that do not use VDDL carry its rail as a feed-through.
 
 | cell | sites | size (um) | area (um2) | contents |
 |---|---|---|---|---|
 | ahv_inv_1 | 4 | 1.92 x 6.72 | 12.90 | one hv NMOS, one hv PMOS |
 | ahv_lsup_1 | 26 | 12.48 x 6.72 | 83.87 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
+| ahv_lsdn_1 | 18 | 8.64 x 6.72 | 58.06 | four hv devices, both PMOS in one VDDL island |
 | ahv_tap_1 | 4 | 1.92 x 6.72 | 12.90 | N+ well tie, P+ substrate tie |
 | ahv_fill_1 | 1 | 0.48 x 6.72 | 3.23 | rails and layers only |
 | ahv_fill_2 | 2 | 0.96 x 6.72 | 6.45 | rails and layers only |
@@ -91,7 +92,7 @@ The cell is 26 sites wide. MN1 sits in the substrate gap at the left edge, where
 
 ### Sizing
 
-The pull-downs must win against the loads where the pull-downs are weakest and the loads strongest, at VDD = 3.6 V and VDDL = 1.08 V (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V"). We sized the cell on its schematic over those 15 points with `bench/ls/lsup_sizing.py` (deck `bench/ls/lsup_sizing.sp`, 10 fF, 100 ps input edges), with the loads at 0.3 um wide and the island PMOS at 3.6 um. The worst of the 15 points for each sizing:
+The pull-downs must win against the loads where the pull-downs are weakest and the loads strongest, at VDD = 3.6 V and VDDL = 1.08 V (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V"). We sized the cell on its schematic over those 15 points with `bench/ls/ls_sizing.py lsup` (deck `bench/ls/lsup_sizing.sp`, 10 fF, 100 ps input edges), with the loads at 0.3 um wide and the island PMOS at 3.6 um. The worst of the 15 points for each sizing:
 
 | pull-downs W (um) | loads L (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
 |---|---|---|---|---|---|
@@ -148,6 +149,65 @@ The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices f
 Our cell takes 1.27 times the kit cell's device extent and 0.88 times its outline. Its rising delay is shorter and its falling delay 29 % longer, because our input inverter is an hv device on 1.2 V where the kit's is a thin-oxide one. It leaks about a hundredth as much, for the same reason.
 
 We checked the figures against a second simulation. The typical Liberty, which the characteriser made with decks of its own, gives 325.2 ps and 806.4 ps at the same point (a 20 to 80 % slew of 75 ps and 10 fF). Its two internal energies plus the load's C x VDD^2 give 522.4 fJ per cycle, against 522.2 fJ drawn from both supplies in the simulation.
+
+## ahv_lsdn_1
+
+The down level shifter gives Y = A, with A on the VDD swing and Y on VDDL. An hv inverter on VDDL turns A into INB, and a second inverter on VDDL turns INB into Y. Both PMOS sit in one VDDL island and share their VDDL diffusion. A drives only hv gates, whose oxide takes the full VDD swing.
+
+| pin | direction | swing | function |
+|---|---|---|---|
+| A | input | VDD | level-shifter data pin |
+| Y | output | VDDL | A |
+| VDD, VDDL, VSS | supply | | |
+
+| device | model | W (um) | L (um) | fingers | drain | gate | source | body |
+|---|---|---|---|---|---|---|---|---|
+| MN1 | sg13_hv_nmos | 1.0 | 0.45 | 1 | INB | A | VSS | VSS |
+| MP1 | sg13_hv_pmos | 1.8 | 0.40 | 1 | INB | A | VDDL | VDDL (island) |
+| MP2 | sg13_hv_pmos | 3.6 | 0.40 | 2 | Y | INB | VDDL | VDDL (island) |
+| MN2 | sg13_hv_nmos | 1.8 | 0.45 | 1 | Y | INB | VSS | VSS |
+
+Y swings to VDDL only. Its Liberty pin is related to VDDL, the characteriser times it at VDDL/2, sign-off states its swing in `levels` as 0.1 and 0.9 of `vddl` (DR-1), and in a block it drives only inputs on the VDDL swing (the up shifter's A in the test block). The Liberty marks the cell `level_shifter_type : HL`.
+
+The cell is 18 sites wide: MN1 in the substrate gap at the left edge, the island with MP1 and MP2 and its tie, and MN2 at the right. Every device sits in the lower band, so the cell has no VDD PMOS and no NWell section.
+
+### Sizing and drive
+
+The hv devices on VDDL are slowest at VDDL = 1.08 V and -40 C, which no library corner pairs, so the cell was sized on its schematic at VDDL = 1.08 V with VDD at 3.0 V and 3.6 V, at every process corner and temperature (`bench/ls/ls_sizing.py lsdn`, deck `bench/ls/lsdn_sizing.sp`, 10 fF, 100 ps input edges). With MN1 at 1.0 um and MP1 at 1.8 um, the worst of the 30 points:
+
+| MN2 W (um) | MP2 W (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
+|---|---|---|---|---|---|
+| 1.0 | 1.8 | 0.688 | ss, -40 C, 3.0 V | 0.957 | ss, 25 C, 3.6 V |
+| 1.0 | 3.6 | 0.423 | ss, -40 C, 3.0 V | 1.190 | ss, -40 C, 3.6 V |
+| 1.8 | 1.8 | 0.762 | ss, -40 C, 3.0 V | 0.937 | ss, -40 C, 3.6 V |
+| 1.8 | 3.6 | 0.463 | ss, -40 C, 3.0 V | 1.158 | ss, -40 C, 3.6 V |
+
+The falling delay is the longer one, because INB rises through MP1, driven by only VDDL, and MP2's gate is part of its load. Every sizing passes the 2 ns row into 10 fF, so the choice was made for the output's drive. With VDDL as the only supply of both output devices, Y is the weakest output of the library: at the slow corner its slew reaches the 2 ns ceiling at 88.7 fF with the chosen 1.8 um and 3.6 um, the largest of the four sizings. The characteriser therefore gives Y a `max_capacitance` of 0.0869 pF (Characterisation, section "Load limits"), which is five inputs of the up shifter.
+
+### Binding rows after extraction
+
+`signoff run signoff/ls.toml` holds the extracted cell at VDDL = 1.08 V, both VDD values and all 15 process and temperature points. The run of this change gave, as the worst of each row: 0.483 ns for A rising to Y rising (ss, -40 C, 3.0 V), 1.176 ns for A falling to Y falling (ss, -40 C, 3.6 V), Y within 0.1 % of VDDL after A rises and within 1.5e-6 of VDDL from VSS after A falls, against limits of 2 ns and 10 %.
+
+### Against the kit's sg13g2_LevelDown
+
+The comparison with the kit's down shifter stays open. Its netlist could not be simulated:
+
+- `signoff extract` refuses the kit cell, because its vss and iovss both tap the substrate.
+- Its schematic (`sg13g2_io.spi`) holds the secondary ESD protection, whose resistor's substrate node floats. With that node tied to ground, ngspice still stops with "Timestep too small" 0.18 ns into the input edge, with steps of 0.5, 1 and 2 ps and with gear integration.
+
+Our side, from `bench/kit/lsdn_compare.sh` on the extracted cell at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, 10 fF and 100 ps input edges:
+
+| figure | ahv_lsdn_1 |
+|---|---|
+| A rise to Y rise (ps) | 253.8 |
+| A fall to Y fall (ps) | 603.6 |
+| energy per cycle from VDDL (fJ) | 41.1 |
+| energy per cycle from VDD (fJ) | 0.00001 |
+| leakage with A low (pW) | 0.29 |
+| leakage with A high (pW) | 0.12 |
+| area (um2) | 58.06 |
+
+The kit cell takes 181.6 um2 of devices and 221.4 um2 of outline, most of it in its ESD protection. The typical Liberty gives 253.2 ps and 603.5 ps at the same point, and its internal energies plus the load's C x VDDL^2 give 41.1 fJ per cycle, as the simulation does.
 
 ## ahv_tap_1
 

@@ -30,12 +30,24 @@ Every delay, slew and energy table is 7 x 7, on one grid for the whole library.
 | input slew, 20 to 80 % (ns) | 0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 2.0 |
 | output load (pF) | 0.001, 0.003, 0.01, 0.02, 0.05, 0.1, 0.2 |
 
-The grid was chosen from a sweep of the extracted ahv_inv_1 at the three corners. Its output slew runs from about 11 ps (fast, 1 fF) to 1.6 ns (slow, 200 fF), so the slew index covers every output slew the library produces, and a path of our cells never looks a table up beyond its last slew. One inverter input is 5.2 to 5.7 fF, so the loads run from a bare output through one to ten fanouts up to a long wire, where the delay has become linear in the load. Neighbouring points are 2 to 3 times apart, which keeps the tables close to linear between points. The library sets `default_max_transition` to 2 ns and every output's `max_capacitance` to 0.2 pF.
+The grid was chosen from a sweep of the extracted ahv_inv_1 at the three corners. Its output slew runs from about 11 ps (fast, 1 fF) to 1.6 ns (slow, 200 fF), so the slew index covers every output slew the library produces, and a path of our cells never looks a table up beyond its last slew. One inverter input is 5.2 to 5.7 fF, so the loads run from a bare output through one to ten fanouts up to a long wire, where the delay has become linear in the load. Neighbouring points are 2 to 3 times apart, which keeps the tables close to linear between points. The library sets `default_max_transition` to 2 ns.
+
+## Load limits
+
+An output that cannot drive 0.2 pF within the 2 ns ceiling gets a limit of its own. Before the corners are run, every arc of every cell is driven with the slowest input slew (2 ns) into each grid load at the slow corner (ss), with four times the usual time to settle. Where the output slew passes 2 ns between two loads, the limit is read off the straight line between them. The output's `max_capacitance` is that limit less 2 %, rounded down to 0.1 fF, and the loads of its tables are the grid's scaled down so that the last of them is the limit. Every corner uses the same loads, and an output that stays within the ceiling at 0.2 pF keeps the grid's loads. An output past the ceiling at the first load stops the run.
+
+| output | max_capacitance (pF) |
+|---|---|
+| Y of ahv_lsdn_1 (on VDDL) | 0.0869 |
+| every other output | 0.2 |
+
 
 ## Measurements
 
 - **Drive.** The switching input is a straight ramp whose 20 to 80 % time is the slew index, so its full length is the slew divided by 0.6. Side inputs sit at their levels.
 - **Thresholds.** Delays are taken at 50 % and slews from 20 to 80 %, as the Liberty header declares. Every threshold is taken against the supply the pin is related to. A pin on VDDL (A of the up shifter, Y of the down shifter, PAD of the receiver) is driven to VDDL and measured against it, and its Liberty pin has `related_power_pin : VDDL` (DR-1).
+- **Level shifters.** A cell whose inputs sit on one supply and whose outputs on the other is written as a level shifter: `is_level_shifter`, `level_shifter_type` (LH from VDDL to VDD, HL the other way), the input and output voltage ranges over the library corners, and `level_shifter_data_pin` on its inputs. A cell with inputs or outputs on both supplies is refused.
+- **Time step.** The largest step of a transient is a 25th of the input ramp and a tenth of the shortest output edge the load allows (10 ps plus 3 ps per fF). A level shifter regenerates, so its output edge is far faster than a slow input ramp. With the ramp alone setting the step, the up shifter's rise slew at 500 ps and 1 fF came out 6 % to 14 % high, and sign-off's arcs item caught it.
 - **Arcs and side states.** Each output's function gives, for each input, the side states under which the output follows it, and whether it follows positively or negatively. Each state is simulated, and the tables keep the slowest state entry by entry.
 - **Energy.** The internal energy of an edge is the energy drawn from VDD and VDDL over the whole edge, less the leakage over the same time, and less C_load x V^2 on a rising output, whose supply charges the load. It is written in pJ as `rise_power` and `fall_power`. On a falling output it can be negative, because the rising input pushes charge into VDD through the PMOS gate.
 - **Pin capacitance.** Charge over swing of the input source, on a rising and a falling edge at 80 ps and 10 fF. `capacitance` is the larger of the two.
@@ -57,6 +69,10 @@ The measurement was compared with a hand calculation on an RC stage (`tests/case
 | 20 to 80 % slew | 1.39 RC = 1.400 ns | 1.400 ns |
 
 The test allows 2 % of RC, so a doubled time, a wrong threshold or a swapped edge fails it. The same stage with its input on VDDL and its output declared on VDD must stop the run with a failed measure, and it does.
+
+Two level-shifting stages check a pin pair on different supplies (`tests/cases/ls_stage_up.spice` and `ls_stage_down.spice`, test `level_shifting_stage_against_hand_calculation_in_both_directions`). An ideal source scales A by the ratio of the supplies into the same RC, so the hand calculation above holds when the input is timed at half of its own supply and the output at half of its own. With the output declared on the input's supply instead, the up stage's delay falls under 0.4 RC and the down stage's output never reaches its threshold, and the test checks both.
+
+The load limits were checked on two RC stages from one input (`tests/cases/rc_pair.spice`, 10 and 8 kohm into 100 fF, tests `unequal_load_limits_of_two_outputs_in_either_order` and `a_slew_just_past_the_ceiling_at_the_last_load_lowers_the_limit`). By hand, 1.386 R (100 fF + load) reaches 2 ns at 44.3 fF and 80.4 fF. The characteriser finds both within 2 %, in either order of the pins, and each pin's tables and `max_capacitance` end at its own limit.
 
 Sign-off re-simulates delays, slews, pin capacitance, leakage and energy (the arcs item of `signoff run signoff/ahv.toml`). In the CI run of this step every item passed, and the largest difference was the slow-corner fall slew of ahv_inv_1 at 80 ps and 1 fF, 29.74 ps in the table against 29.44 ps in sign-off's simulation (1.0 %, 0.3 ps).
 
