@@ -134,7 +134,7 @@ The worst delays, 0.88 ns rising and 1.45 ns falling at ss and 125 C, lie 14 % a
 
 ### Against the kit's sg13g2_LevelUp
 
-The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices for its input inverter on the 1.2 V side, where ours uses hv devices only. Both cells were extracted by `signoff extract` and simulated at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, with 10 fF on Y and 100 ps input edges (10 to 90 %), by `bench/kit/lsup_compare.sh`:
+The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices for its input inverter on the 1.2 V side, where ours uses hv devices only. Both cells were extracted by `signoff extract` and simulated at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, with 10 fF on Y and 100 ps input edges (10 to 90 %), by `bench/kit/ls_compare.sh lsup`:
 
 | figure | ahv_lsup_1 | sg13g2_LevelUp |
 |---|---|---|
@@ -195,7 +195,7 @@ The comparison with the kit's down shifter stays open. Its netlist could not be 
 - `signoff extract` refuses the kit cell, because its vss and iovss both tap the substrate.
 - Its schematic (`sg13g2_io.spi`) holds the secondary ESD protection, whose resistor's substrate node floats. With that node tied to ground, ngspice still stops with "Timestep too small" 0.18 ns into the input edge, with steps of 0.5, 1 and 2 ps and with gear integration.
 
-Our side, from `bench/kit/lsdn_compare.sh` on the extracted cell at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, 10 fF and 100 ps input edges:
+Our side, from `bench/kit/ls_compare.sh lsdn` on the extracted cell at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, 10 fF and 100 ps input edges:
 
 | figure | ahv_lsdn_1 |
 |---|---|
