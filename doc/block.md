@@ -59,7 +59,7 @@ The flow writes the database, DEF and routed Verilog before parasitic extraction
 
 ## Results
 
-Measured with `taskset -c 2,3` (2 cores) in a clean clone, on the CI run.
+Measured in a clean clone on 2 cores, on the CI run.
 
 | item | value |
 |---|---|
@@ -75,17 +75,17 @@ Measured with `taskset -c 2,3` (2 cores) in a clean clone, on the CI run.
 
 | stage | time (s) |
 |---|---|
-| floorplan | 0.00 |
+| floorplan | 0.01 |
 | taps | 0.00 |
 | power | 0.02 |
-| placement | 11.65 |
+| placement | 0.18 |
 | fill | 0.01 |
-| routing | 2.49 |
-| timing | 0.03 |
+| routing | 3.23 |
+| timing | 0.04 |
 | stream | 3 |
-| flow tests (`make block-test`) | 12 |
+| flow tests (`make block-test`) | 13 |
 
-These times are from one run on 8 cores with two threads for the flow. The CI stage times on 2 cores are in the closing notes of each change. Placement took 0.04 s for the inverter chain alone. The wide shifters (26 and 18 sites between tap columns 40 sites apart) make detailed placement search far longer.
+These times are from the CI run of this change on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone). The flow uses as many threads as the machine has cores. On 8 cores the same netlist took 11.65 s to place, and global placement has no seed of its own, so the placement may differ with the core count. Both placements passed the routed item.
 
 ## Timing
 
