@@ -21,12 +21,12 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - A half-swing impulse on a steady 0 is 1.65 V at the 3.3 V swing. The clamp (n2) holds the first stage's supply near VDD - Vtn, so v01 stays below about 1.45 V even at extreme p1/n1 ratios. A pre-layout front end (p1 4 um, n1 1 um) flipped out2 to 2.1 to 2.8 V at tt, ss, ff and sf, and also at the 2.5 V swing. Slowing n1 enough to reject the impulse costs up to 1.65 ns of front-end delay at the 1.2 V swing, ss, 125 C, against the 2 ns delay row.
      - high
      - The steady-0 impulse row binds up to the 1.8 V swing and is a stretch row at 2.5 V and 3.3 V. The steady-1 row binds at every swing. The delayed-threshold receiver is meant to make the steady-0 rows bind everywhere.
-     - The ``bench/rx/impulse.sp`` rows of ``signoff/rx.toml``, with the receiver study, not built yet.
+     - The impulse rows of ``signoff run signoff/rx.toml`` (``bench/rx/impulse.sp``): the steady-1 row at every swing and the steady-0 row up to 1.8 V bind, the steady-0 rows at 2.5 V and 3.3 V are stretch rows. They hold the schematic now and the layout with the receiver cell.
    * - DR-3
      - The JEDEC window cannot be reached at the 2.5 V and 3.3 V swings. On the rising sweep nhyst is off, so v01 is the p1/n1 trip point. At ss, VDD = 3.0 V, -40 C the clamp gives s1 of about 2.0 V and p1 is back-biased by 1.3 V from its island. Every p1:n1 ratio that reached v01 = 1.13 V at the 3.3 V swing broke the v01 limit at 1.2 V (0.87 V against 0.78 V) and at 1.8 V (1.32 V against 1.17 V). With v10 at least 0.8 V, about 0.1 V of hysteresis would be left at 3.3 V. A rerun of the front-end deck at that corner also left the receiver latched at the 3.3 V swing, with no falling crossing.
      - high
      - JEDEC VIL and 0.1 x VDDL of hysteresis bind at 1.2, 1.5 and 1.8 V. v01 at most VIH binds at every swing. At 2.5 V and 3.3 V the v10 and hysteresis floors come from the sizing sweep, and the JEDEC VIL values there are stretch rows. The sweep checks that Y returns at every point, the dc bench reports a missing crossing as a failed row, and the limits are locked only after the sweep.
-     - The sizing sweep and the dc rows of ``signoff/rx.toml``, with the receiver, not built yet.
+     - The sizing sweep (``study/sweep.py``, ahv_rx_1 receiver study, section "Sizing sweep") and the dc rows of ``signoff run signoff/rx.toml``, on the schematic. Y returned on every falling sweep at all 198 points of every variant, and the dc bench fails a run with no crossing. v10 at the 1.08 V and 1.2 V swings and the hysteresis rows miss on the schematic and stand in ``signoff/pending`` with their best values.
    * - DR-4
      - Power straps on Metal2 cross every row on the same 0.48 tracks the cells use, and the placer does not keep cells from under them. An island cell's VDDL jumper under a VDD strap gets the strap's Via1 and shorts VDD to VDDL, and other cell Metal2 within 0.21 breaks M2.b. The kit platform's power grid script would also put VDD on the top edge of R0 rows, where our VDDL rail runs.
      - high
@@ -36,7 +36,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - With 30 mismatch samples on every row and the full grid of points, each receiver bench runs 525 times. From measured pre-layout run times this is about 2,860 core-seconds, 24 min on 2 cores against 12 min planned, and CI would take about 67 min.
      - medium
      - Mismatch runs only on the dc rows, at 25 C and the 1.2 V and 3.3 V swings. tran, impulse and fmax run over the 75 corner points, and fmax comes from one run with a burst of rising rate, about 400 core-seconds in all. A whole run on 2 cores is timed before any limits file is locked, and CI prints each stage's time.
-     - The stage times CI prints, and the timed whole run of ``signoff run signoff/rx.toml`` on 2 cores, with the receiver study, not built yet.
+     - The stage times CI prints. ``signoff run signoff/rx.toml`` took 6 min 35 s pinned to 2 cores on the schematic, against 8 min planned (ahv_rx_1 receiver study, section "Run time").
    * - DR-6
      - n1 and nhyst share drain (out1) and source (VSS). With shared diffusion, deleting nhyst's drain contact either cuts n1's drain as well (out1 stuck high, Y never switches, v01 is not measured, and the run is void) or leaves a second contact that keeps nhyst connected (nothing fails).
      - medium
@@ -66,12 +66,12 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - The receiver study tied VDD to the process (3.0 V only at ss, 3.6 V only at ff) and started the swings at 1.2 V. At fs, -40 C, VDD = 3.0 V and the 3.3 V swing, p1 loses gate drive and gains back-bias against a fast nhyst, and the front end can latch. At sf, -40 C, VDD = 3.6 V and VDDL = 1.08 V, the slow NMOS of the restore stage, driven by about 1 V, must overcome fast PMOS at 3.6 V. Neither point was in the study.
      - high
      - The dc and delay rows run at VDD = 3.0 V and 3.6 V for every process corner, and a 1.08 V pad swing is added. The sizing sweep uses the same points (the specification, section "Study points"). The extra points count in the whole-run timing of DR-5.
-     - The dc and delay rows of ``signoff/rx.toml``, with the receiver, not built yet.
+     - The dc and delay rows of ``signoff run signoff/rx.toml``, which run at VDD = 3.0 V and 3.6 V at every process corner (and 3.3 V at tt), at -40, 25 and 125 C and at six swings from 1.08 V, on the schematic.
    * - DR-12
      - The v10 and hysteresis floors at the 2.5 V and 3.3 V swings were left wholly to the sizing sweep. A sweep could then lock a v10 at or below the 0.4 V low level of a driver, or a hysteresis near zero, and every row would still pass.
      - high
      - Fixed floors are set before the sweep, and the sweep may only raise them. v10 is at least 0.5 V (0.4 V plus 0.1 V of margin) at the 2.5 V and 3.3 V swings at every corner, and the hysteresis is at least 0.05 x VDDL at both swings. The stretch rows stay (the specification, section "Binding limits").
-     - The dc rows of ``signoff/rx.toml``, with the receiver, not built yet.
+     - The v10 and hysteresis rows of ``signoff run signoff/rx.toml``. The sweep raised the v10 floor at 2.5 V and 3.3 V to 0.7 V. The hysteresis floors stay at 0.05 x VDDL, which no sizing that kept v10 reached.
    * - DR-13
      - Rows alternate R0 and MX, so a cell's top and bottom edges meet cells of the next row at any offset, and abutment pairs only side edges. The pSD band of ``ahv_inv_1`` reached the top edge over the full width. An inverter at R0 with its left edge at x and one in the row above with its right edge at x touched pSD at one corner, and the kit's DRC gave pSD.a and pSD.b there. A random abutted arrangement of the cells and an OpenROAD placement of a chain of 40 inverters both showed it.
      - high

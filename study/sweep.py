@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from receiver import SWINGS, StudyError, folder_point, log_values  # noqa: E402
 
-SCHEMATIC = Path("bench/rx/ahv_rx_1.spice")
+SCHEMATIC = Path("cells/ahv_rx_1/ahv_rx_1.spice")
 CORNERS = "tt_3p0,tt_3p3,tt_3p6,ss_3p0,ss_3p6,ff_3p0,ff_3p6,sf_3p0,sf_3p6,fs_3p0,fs_3p6"
 FLOORS = {1.08: (0.702, 0.378, 0.108), 1.2: (0.78, 0.42, 0.12), 1.5: (0.975, 0.525, 0.15), 1.8: (1.17, 0.63, 0.18),
           2.5: (1.7, 0.5, 0.125), 3.3: (2.0, 0.5, 0.165)}

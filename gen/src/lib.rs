@@ -16,6 +16,28 @@ use layout::{CellClass, Label, Layout, PinView};
 use symbolic::CellSpec;
 use tech::Tech;
 
+/// The symbolic file of every cell folder under `cells`, in name order, and the names of the
+/// folders that hold a schematic but no symbolic file yet (cells not drawn yet). A folder with
+/// neither is listed, so that reading its symbolic file fails.
+pub fn symbolic_files(cells: &std::path::Path) -> Result<(Vec<std::path::PathBuf>, Vec<String>)> {
+    let dir = std::fs::read_dir(cells)
+        .map_err(|e| GenError::new(cells.display().to_string(), "", format!("cannot list the cells: {e}")))?;
+    let mut files = Vec::new();
+    let mut undrawn = Vec::new();
+    for entry in dir.filter_map(|e| e.ok()).map(|e| e.path()).filter(|p| p.is_dir()) {
+        let name = entry.file_name().unwrap().to_string_lossy().to_string();
+        let symbolic = entry.join(format!("{name}.toml"));
+        if !symbolic.exists() && entry.join(format!("{name}.spice")).exists() {
+            undrawn.push(name);
+        } else {
+            files.push(symbolic);
+        }
+    }
+    files.sort();
+    undrawn.sort();
+    Ok((files, undrawn))
+}
+
 /// Symbolic cell to finished layout: place, draw, frame and route, then the row-edge check.
 pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
     for net in &spec.internal_nets {

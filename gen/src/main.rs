@@ -45,18 +45,10 @@ fn symbolic_files(o: &Options) -> Result<Vec<PathBuf>, GenError> {
             .map(|t| if t.ends_with(".toml") { PathBuf::from(t) } else { o.cells.join(t).join(format!("{t}.toml")) })
             .collect());
     }
-    let dir = std::fs::read_dir(&o.cells)
-        .map_err(|e| GenError::new(o.cells.display().to_string(), "", format!("cannot list the cells: {e}")))?;
-    let mut files: Vec<PathBuf> = dir
-        .filter_map(|e| e.ok())
-        .map(|e| e.path())
-        .filter(|p| p.is_dir())
-        .map(|p| {
-            let name = p.file_name().unwrap().to_string_lossy().to_string();
-            p.join(format!("{name}.toml"))
-        })
-        .collect();
-    files.sort();
+    let (files, undrawn) = ahvgen::symbolic_files(&o.cells)?;
+    for name in undrawn {
+        println!("ahvgen: {name} has a schematic and no symbolic layout yet, so it is not drawn");
+    }
     Ok(files)
 }
 

@@ -110,3 +110,34 @@ fn views_are_written_only_under_the_output_folder() {
     assert!(work.join("build/lef/ahv_site.lef").exists() && work.join("build/lef/ahv_inv_1.lef").exists());
     let _ = std::fs::remove_dir_all(&work);
 }
+
+/// A cell folder with a schematic and no symbolic file holds a cell not drawn yet and is passed
+/// over with a note; a folder with neither stops the run.
+#[test]
+fn a_schematic_alone_is_not_drawn_and_an_empty_folder_fails() {
+    let work = std::env::temp_dir().join(format!("ahvgen_undrawn_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(work.join("cells/ahv_inv_1")).unwrap();
+    std::fs::create_dir_all(work.join("cells/ahv_rx_9")).unwrap();
+    std::fs::write(work.join("cells/ahv_inv_1/ahv_inv_1.toml"), inverter_text()).unwrap();
+    std::fs::write(work.join("cells/ahv_rx_9/ahv_rx_9.spice"), "* schematic only\n").unwrap();
+    let run = || {
+        Command::new(env!("CARGO_BIN_EXE_ahvgen"))
+            .args(["--tech", root().join("tech/ahv_template.toml").to_str().unwrap()])
+            .args(["--cells", work.join("cells").to_str().unwrap()])
+            .args(["--out", work.join("out").to_str().unwrap()])
+            .output()
+            .unwrap()
+    };
+    let out = run();
+    let stdout = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert!(stdout.contains("ahv_rx_9 has a schematic and no symbolic layout yet"), "{stdout}");
+    assert!(work.join("out/gds/ahv_inv_1.gds").exists() && !work.join("out/gds/ahv_rx_9.gds").exists());
+
+    std::fs::create_dir_all(work.join("cells/ahv_empty_1")).unwrap();
+    let out = run();
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("ahv_empty_1"), "{}", String::from_utf8_lossy(&out.stderr));
+    let _ = std::fs::remove_dir_all(&work);
+}

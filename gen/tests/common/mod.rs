@@ -24,11 +24,7 @@ pub fn build_text(tech: &Tech, text: &str) -> Result<Layout, ahvgen::error::GenE
 
 /// Every library cell and every symbolic test cell, built.
 pub fn all_cells(tech: &Tech) -> Vec<Layout> {
-    let mut files: Vec<PathBuf> = std::fs::read_dir(root().join("cells"))
-        .unwrap()
-        .map(|e| e.unwrap().path())
-        .map(|p| p.join(format!("{}.toml", p.file_name().unwrap().to_string_lossy())))
-        .collect();
+    let (mut files, _) = ahvgen::symbolic_files(&root().join("cells")).expect("the cells folder lists");
     files.push(root().join("tests/cases/ahv_test_island/ahv_test_island.toml"));
     files.sort();
     files

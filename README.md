@@ -11,7 +11,7 @@ across-hyst is a thick-oxide (3.3 V) standard-cell library for IHP SG13G2, built
 | ngspice | simulation and characterisation |
 | Rust and cargo (1.95) | the generator `ahvgen` and the characteriser `ahvchar` |
 | OpenROAD (26Q2) | places and routes the test blocks. KLayout streams them to GDS |
-| Python 3 | sizing scripts and their tests, standard library only |
+| Python 3 | sizing and study scripts and their tests, standard library only |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2` |
 | make, gcc | the build, and the linker for rustc |
 
@@ -25,10 +25,11 @@ make island        # the island test cell's views and its own Liberty, under bui
 make block         # place, route and stream the test block into build/block
 make island-block  # the island test cell's own small block, into build/test/block
 make block-test    # the block flow's own test cases
-make test          # all of the above, then cargo test, the bench tests and every sign-off run
+make study         # the study scripts' tests, then the paper's tables and the hysteresis loops from the last receiver run, into build/study
+make test          # all of the above, then cargo test, the bench tests, every sign-off run and make study
 ```
 
-`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell) and `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds).
+`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell), `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds) and `signoff/rx.toml` (the receiver's study rows, on its schematic until its layout exists).
 
 On a fresh machine, `bash .ci/run` installs the Debian packages that are missing and runs `make test` with an empty HOME, the Rust toolchain from `/root/.rustup` and Cargo's own files in `build/cargo`. Each stage prints its elapsed time.
 
@@ -48,9 +49,10 @@ Every view is written under `build/`. After a deliberate change of a layout or a
 | `cells/CELL/` | symbolic layout and pins (`CELL.toml`), hand-written schematic (`CELL.spice`), Verilog generated from the typical Liberty (`CELL.v`) |
 | `lef/`, `lib/` | committed LEF and Liberty |
 | `block/` | OpenROAD flow, block netlist and its generator, SDC, KLayout stream script and the flow's tests |
-| `bench/` | SPICE testbenches of the tap and fill cells (`cells/`), the level shifters (`ls/`) and comparisons with the kit's cells (`kit/`) |
+| `bench/` | SPICE testbenches of the tap and fill cells (`cells/`), the level shifters (`ls/`), the receiver (`rx/`) and comparisons with the kit's cells (`kit/`) |
+| `study/` | the receiver's sizing sweep, and the scripts that turn sign-off's figures into the study's tables and loops, with their tests |
 | `signoff/` | sign-off configurations, limits and the pending list |
-| `doc/` | specification, row template, cells, characterisation, test block, design review |
+| `doc/` | specification, row template, cells, characterisation, test block, receiver study, design review |
 | `tests/cases/` | own test inputs: the island test cell and its block, and the stages of the characteriser's tests |
 | `tests/faults/` | planted faults, each a patch that sign-off applies to a copy |
 | `.ci/run` | CI entry point |

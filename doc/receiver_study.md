@@ -1,6 +1,6 @@
 # ahv_rx_1 receiver study
 
-ahv_rx_1 is the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, followed by a differential restore stage on VDD and an output inverter. This note gives the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point and the paper's tables beside ours. The cell has no layout yet, so every figure here is from the schematic, `bench/rx/ahv_rx_1.spice`. It moves to the cell's folder with its symbolic layout, because the generator and its tests draw every folder under `cells/`.
+ahv_rx_1 is the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, followed by a differential restore stage on VDD and an output inverter. This note gives the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point and the paper's tables beside ours. The cell has no layout yet, so every figure here is from the schematic, `cells/ahv_rx_1/ahv_rx_1.spice`, which the generator and the characteriser pass over until its symbolic layout exists.
 
 ## Chosen sizes
 
@@ -19,7 +19,7 @@ ahv_rx_1 is the front end of "Wide Voltage Input Receiver with Hysteresis Charac
 
 We chose these sizes for the following reasons:
 
-- p1 and p3 sit on their own sources. On the VDDL island, p1 is back-biased by VDDL - s1 (about 1.3 V at ss, VDD = 3.0 V and the 3.3 V swing), and v10 fell to 0.33 V at the 3.3 V swing (ss_3p0, -40 C). On its own source v10 stays at 0.76 V or more at every point, and the worst delay drops from 1.94 ns to 1.79 ns. The price is two own NWell islands in the layout, about 6 sites. Note that the "Front end" table of the specification still shows the VDDL island for p1 and p3.
+- p1 and p3 sit on their own sources. On the VDDL island, p1 is back-biased by VDDL - s1 (about 1.3 V at ss, VDD = 3.0 V and the 3.3 V swing), and v10 fell to 0.33 V at the 3.3 V swing (ss_3p0, -40 C). On its own source v10 stays at 0.76 V or more at every point, and the worst delay drops from 1.94 ns to 1.79 ns. The price is two own NWell islands in the layout, about 6 sites.
 - p1 and n1 are sized for delay. The reviewers' first stage (p1 8/0.45, n1 0.5/1) gave a rising delay of 3.9 ns at the 1.08 V swing (tt, 125 C), mostly while n1 discharged out1. At low swings both devices are near threshold, so their ratio hardly moves v01 (p1 1.5 times wider raises the worst v01 at 1.08 V by 14 mV), and n1 could be made short and wide.
 - nhyst 0.3/1.5 balances two rows that no sizing holds together, v10 at -40 C and the hysteresis at 125 C. The section "Sizing sweep" gives the trade.
 - The restore stage has the up shifter's core with pull-downs 3.6 um instead of 2.4 um and loads 0.4 um instead of 0.3 um wide. This is 0.1 ns faster at the 1.08 V swing (ss, 125 C), and the pull-downs still win at sf, -40 C and VDD = 3.6 V.

@@ -31,9 +31,9 @@ The Liberty holds NLDM delay and slew tables on one grid of input slew and load 
 | ahv_inv_1 | Y = !A | A, Y | no | 1 |
 | ahv_tap_1 | well and substrate ties | none | no | 1 |
 | ahv_fill_1, _2, _4, _8 | filler | none | no | 1 |
-| ahv_lsup_1 | Y = A, A on VDDL, Y on VDD | A, Y | yes, island | 3 |
-| ahv_lsdn_1 | Y = A, A on VDD, Y on VDDL | A, Y | yes, island | 3 |
-| ahv_rx_1 | Y = PAD, Schmitt, PAD swing VDDL, Y on VDD | PAD, Y | yes, island | 4 |
+| ahv_lsup_1 | Y = A, A on VDDL, Y on VDD | A, Y | yes, island | 4 |
+| ahv_lsdn_1 | Y = A, A on VDD, Y on VDDL | A, Y | yes, island | 4 |
+| ahv_rx_1 | Y = PAD, Schmitt, PAD swing VDDL, Y on VDD | PAD, Y | yes, islands | 5 |
 | ahv_dff_1 | Q <= D on CLK rising | D, CLK, Q | no | 7 |
 | ahv_buf_1, _2, _4 | Y = A | A, Y | no | 8 |
 | ahv_inv_2, _4 | Y = !A | A, Y | no | 8 |
@@ -65,14 +65,14 @@ The front end is the paper's circuit, with its device names.
 |---|---|---|---|---|---|
 | npass | hv nmos | PAD | VDD | in1 | VSS |
 | n2 | hv nmos | VDDL | VDD | s1 | VSS |
-| p1 | hv pmos | out1 | in1 | s1 | VDDL island |
+| p1 | hv pmos | out1 | in1 | s1 | s1, in an island of its own |
 | n1 | hv nmos | out1 | in1 | VSS | VSS |
 | n4 | hv nmos | VDDL | VDD | s2 | VSS |
-| p3 | hv pmos | out2 | out1 | s2 | VDDL island |
+| p3 | hv pmos | out2 | out1 | s2 | s2, in an island of its own |
 | n3 | hv nmos | out2 | out1 | VSS | VSS |
 | nhyst | hv nmos | out1 | out2 | VSS | VSS |
 
-npass clamps the inverter gate (in1), and n2 and n4 clamp the inverter supplies (s1, s2), to about VDD - Vtn. No gate oxide therefore sees more than VDD, and both inverters switch on the pad's own swing. nhyst lowers the falling threshold. It shares its VSS diffusion with n1 but has its own out1 drain and drain contact.
+npass clamps the inverter gate (in1), and n2 and n4 clamp the inverter supplies (s1, s2), to about VDD - Vtn. No gate oxide therefore sees more than VDD, and both inverters switch on the pad's own swing. nhyst lowers the falling threshold. It shares its VSS diffusion with n1 but has its own out1 drain and drain contact. The bodies of p1 and p3 sit on their own sources, each in an island of its own, because the sizing sweep found v10 at the 3.3 V swing down to 0.33 V with both bodies on the VDDL island (ahv_rx_1 receiver study, section "Sizing sweep").
 
 ### Restore stage
 
@@ -152,4 +152,4 @@ The stretch rows cannot bind yet. At 2.5 V and 3.3 V the clamp holds the first s
 
 The sizing sweep sizes the receiver on its schematic at the same points as the dc and delay rows, including p1 and p3 with their bodies on their own sources (own islands, about +0.2 V on v01 at 3.3 V). The sweep checks that Y returns on the falling sweep at every point, because an nhyst too strong for a back-biased p1 leaves the receiver latched. It sets the v10 and hysteresis floors at 2.5 V and 3.3 V, never below the fixed floors above, and the limits are locked only after it has run.
 
-The paper's own tables will be printed beside our figures in the receiver study note, which is later work. They are not pass marks. The paper's thresholds (v10 = 0.24 V at 3.3 V, from section III.2, Table 4) lie below the JEDEC VIL, so our sizing trades some hysteresis for standard input levels.
+The paper's own tables are printed beside our figures in the receiver study note (ahv_rx_1 receiver study). They are not pass marks. The paper's thresholds (v10 = 0.24 V at 3.3 V, from section III.2, Table 4) lie below the JEDEC VIL, so our sizing trades some hysteresis for standard input levels.
