@@ -119,7 +119,7 @@ Every binding row stands on the schematic and is listed in `signoff/pending` unt
 
 ## Run time
 
-`signoff run signoff/rx.toml` pinned to 2 cores (`taskset -c 0,1`) took 6 min 35 s, of which the spec check took 394 s and every other check under a second. A second run, with a sweep of ours running on a third core, took 7 min 13 s (spec 432 s). In a whole CI run of a clean clone pinned to 3 cores, the stage `signoff rx` took 261 s. The plan's budget is 8 minutes. The first version of the dc bench, with 2000 steps each way, took 9 min 14 s (spec 552 s), so the steps were halved, and no point was dropped. The run holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse and 75 burst runs. The burst runs cost about 3.3 s each, the dc runs about 1 s.
+`signoff run signoff/rx.toml` pinned to 2 cores (`taskset -c 0,1`) took 6 min 35 s, of which the spec check took 394 s and every other check under a second. A second run, with a sweep of ours running on a third core, took 7 min 13 s (spec 432 s). In a whole CI run of a clean clone pinned to 3 cores, the stage `signoff rx` took 261 s, and pinned to 2 cores, with the study merged into the library, 456 s. CI allows the stage 8 minutes. The first version of the dc bench, with 2000 steps each way, took 9 min 14 s (spec 552 s), so the steps were halved, and no point was dropped. The run holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse and 75 burst runs. The burst runs cost about 3.3 s each, the dc runs about 1 s.
 
 ## The paper beside ours
 
