@@ -109,6 +109,23 @@ impl Cell {
     }
 }
 
+/// The cells of a cells folder, in name order: every subfolder but those holding a schematic and
+/// no symbolic file, which are cells not drawn yet. A folder with neither is kept, so that reading
+/// its symbolic file fails.
+pub fn cell_names(dir: &Path) -> Result<Vec<String>> {
+    let label = dir.display().to_string();
+    let listing = std::fs::read_dir(dir).map_err(|e| CharError::new(&label, "cells", "", format!("cannot list the cells: {e}")))?;
+    let mut names: Vec<String> = listing
+        .filter_map(|e| e.ok())
+        .map(|e| e.path())
+        .filter(|p| p.is_dir())
+        .map(|p| p.file_name().unwrap().to_string_lossy().to_string())
+        .filter(|n| dir.join(n).join(format!("{n}.toml")).exists() || !dir.join(n).join(format!("{n}.spice")).exists())
+        .collect();
+    names.sort();
+    Ok(names)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -155,5 +172,19 @@ mod tests {
     fn garbled_and_missing_files_fail() {
         assert!(Cell::parse("c", "[cell\nname = ").unwrap_err().message.starts_with("garbled"));
         assert!(Cell::load(std::path::Path::new("cells/ahv_nocell_1/ahv_nocell_1.toml")).is_err());
+    }
+
+    #[test]
+    fn a_schematic_alone_is_passed_over_and_an_empty_folder_kept() {
+        let dir = std::env::temp_dir().join(format!("ahvchar_names_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        for (name, file) in [("ahv_b_1", "ahv_b_1.toml"), ("ahv_a_1", "ahv_a_1.toml"), ("ahv_rx_9", "ahv_rx_9.spice")] {
+            std::fs::create_dir_all(dir.join(name)).unwrap();
+            std::fs::write(dir.join(name).join(file), "").unwrap();
+        }
+        std::fs::create_dir_all(dir.join("ahv_empty_1")).unwrap();
+        assert_eq!(cell_names(&dir).unwrap(), ["ahv_a_1", "ahv_b_1", "ahv_empty_1"]);
+        assert!(cell_names(&dir.join("nocells")).is_err());
+        let _ = std::fs::remove_dir_all(&dir);
     }
 }

@@ -36,16 +36,7 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
     }
     let corners = corner::load(&limits).map_err(|e| e.to_string())?;
     if names.is_empty() {
-        let listing = std::fs::read_dir(&cells_dir).map_err(|e| format!("cannot list {}: {e}", cells_dir.display()))?;
-        // A folder with a schematic and no symbolic file holds a cell that is not drawn yet.
-        names = listing
-            .filter_map(|e| e.ok())
-            .map(|e| e.path())
-            .filter(|p| p.is_dir())
-            .map(|p| p.file_name().unwrap().to_string_lossy().to_string())
-            .filter(|n| cells_dir.join(n).join(format!("{n}.toml")).exists() || !cells_dir.join(n).join(format!("{n}.spice")).exists())
-            .collect();
-        names.sort();
+        names = ahvchar::cell::cell_names(&cells_dir).map_err(|e| e.to_string())?;
     }
     let cells: Vec<Cell> = names.iter().map(|n| Cell::load(&cells_dir.join(n).join(format!("{n}.toml")))).collect::<Result<_, CharError>>().map_err(|e| e.to_string())?;
     let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()));
