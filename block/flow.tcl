@@ -23,9 +23,9 @@ set netlist [setting BLOCK_NETLIST block/ahv_block.v]
 set sdc [setting BLOCK_SDC block/ahv_block.sdc]
 set top [setting BLOCK_TOP ahv_block]
 set row_count [setting BLOCK_ROWS 6]
-set core_width [setting BLOCK_WIDTH 60.0]
+set core_width [setting BLOCK_WIDTH 72.0]
 set out [setting BLOCK_OUT build/block]
-set threads [setting BLOCK_THREADS [exec nproc]]
+set threads [setting BLOCK_THREADS 2]     ;# fixed, so the result does not follow the core count
 set margin_rows [setting BLOCK_MARGIN_ROWS 1]
 set last_stage [setting BLOCK_STOP timing]
 set lef_dir [setting BLOCK_LEF_DIR lef]
@@ -333,7 +333,29 @@ set top_metal [$tech findLayer TopMetal1]
 set strap_pitch [expr {[um $strap_width] + 2 * [$top_metal getSpacing]}]
 set min_gap [expr {int(ceil(double($strap_pitch) / [um $site_width]))}]
 set max_gap [expr {int(floor($column_pitch / $site_width + 1e-9))}]
+set latchup_gap [expr {int(floor($latchup_pitch / $site_width + 1e-9))}]
 set span [expr {$core_sites - $tap_sites}]
+
+# The widest cell of the netlist must fit between two taps. Where it needs more
+# than the flow's own pitch, the columns may stand up to the template's latch-up
+# bound apart.
+set widest ""
+set widest_sites 0
+foreach inst [$block getInsts] {
+  set sites [expr {[[$inst getMaster] getWidth] / [um $site_width]}]
+  if {$sites > $widest_sites} {
+    set widest [[$inst getMaster] getName]
+    set widest_sites $sites
+  }
+}
+set fit_gap [expr {$widest_sites + $tap_sites}]
+if {$fit_gap > $latchup_gap} {
+  fail "$widest is $widest_sites sites wide and fits between no two tap columns within the template's taps.max_pitch of $latchup_pitch um"
+}
+if {$fit_gap > $max_gap} {
+  set max_gap $latchup_gap
+}
+set min_gap [expr {max($min_gap, $fit_gap)}]
 
 proc column_sites {span count} {
   set sites {}
@@ -344,6 +366,9 @@ proc column_sites {span count} {
 }
 
 set column_count [expr {max(3, int(ceil(double($span) / $max_gap)) + 1)}]
+if {$fit_gap > int(ceil(double($strap_pitch) / [um $site_width])) && $span < 2 * $fit_gap} {
+  fail "$widest is $widest_sites sites wide, so tap columns stand at least $fit_gap sites apart, and a core of $core_width um holds no three of them"
+}
 if {$span < 0 || $span < ($column_count - 1) * $min_gap} {
   set room [expr {$span < 0 ? 0 : $span / $min_gap + 1}]
   set bare [lrange $supplies $room end]

@@ -67,6 +67,8 @@ fi
 sed 's/^height = 6.72/height = "tall"/' tech/ahv_template.toml >"$out/height.toml"
 sed '/^\[\[rail\]\]/,/^$/{/net = "VDD"/,/^$/d}' tech/ahv_template.toml >"$out/no_vdd.toml"
 sed 's/^max_pitch = 36.0/max_pitch = 27.9/' tech/ahv_template.toml >"$out/latchup.toml"
+sed 's/^max_pitch = 36.0/max_pitch = 34.56/' tech/ahv_template.toml >"$out/latchup_receiver.toml"
+sed 's/^max_pitch = 36.0/max_pitch = 34.55/' tech/ahv_template.toml >"$out/latchup_short.toml"
 { cat tech/ahv_template.toml; echo "this line is no entry"; } >"$out/garbled.toml"
 mkdir -p "$out/narrow_tap"
 cp lef/*.lef "$out/narrow_tap/"
@@ -88,6 +90,42 @@ stops template_missing "cannot read the template" "${narrow[@]}" BLOCK_WIDTH=20.
 stops netlist_missing "cannot read $out/none.v" BLOCK_ROWS=3 BLOCK_WIDTH=20.16 BLOCK_NETLIST="$out/none.v"
 stops width_off_grid "is not a whole number of 0.48 um sites" "${narrow[@]}" BLOCK_WIDTH=20.0
 stops no_rows "BLOCK_ROWS must be a count of at least 1" "${narrow[@]}" BLOCK_ROWS=0 BLOCK_WIDTH=20.16
+
+# The receiver, 68 sites, needs tap columns 72 sites apart: three of them fit in 148 sites (71.04 um)
+# and within a taps.max_pitch of 34.56 um.
+passes wide_cell_fits BLOCK_WIDTH=71.04 BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_receiver.toml"
+stops wide_cell_core "ahv_rx_1 is 68 sites wide, so tap columns stand at least 72 sites apart" BLOCK_WIDTH=70.56 BLOCK_STOP=taps
+stops wide_cell_latchup "ahv_rx_1 is 68 sites wide and fits between no two tap columns" BLOCK_WIDTH=71.04 BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_short.toml"
+
+# REPEATABILITY
+# pinned COUNT NAME VAR=VALUE... runs the flow on the first COUNT CPUs only.
+pinned() {
+	local count=$1 name=$2
+	shift
+	mkdir -p "$out/$name"
+	(
+		# taskset drops CPUs that the machine lacks, so the count is checked.
+		taskset -p -c "0-$((count - 1))" $BASHPID >/dev/null && (($(nproc) == count)) || {
+			echo "block: cannot run on $count CPUs" >"$out/$name/flow.log"
+			exit 1
+		}
+		flow "$@"
+	)
+}
+
+# The release block, routed, on one CPU and on two must give the same DEF.
+repeat=(BLOCK_STOP=routing)
+if ! pinned 1 repeat_1cpu "${repeat[@]}"; then
+	report "FAIL  repeatable: the run on 1 CPU failed: $(grep '^block: ' "$out/repeat_1cpu/flow.log" | tail -n 1)"
+elif ! pinned 2 repeat_2cpu "${repeat[@]}"; then
+	report "FAIL  repeatable: the run on 2 CPUs failed: $(grep '^block: ' "$out/repeat_2cpu/flow.log" | tail -n 1)"
+elif [[ ! -s $out/repeat_1cpu/ahv_block.def || ! -s $out/repeat_2cpu/ahv_block.def ]]; then
+	report "FAIL  repeatable: a run wrote no DEF"
+elif cmp -s "$out/repeat_1cpu/ahv_block.def" "$out/repeat_2cpu/ahv_block.def"; then
+	report "pass  repeatable: the same DEF on 1 CPU and on 2"
+else
+	report "FAIL  repeatable: the DEF on 1 CPU differs from the one on 2"
+fi
 
 # STREAM
 # stream NAME GDS... streams the narrow block with the given cell layouts.

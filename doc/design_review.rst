@@ -41,7 +41,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - n1 and nhyst share drain (out1) and source (VSS). With shared diffusion, deleting nhyst's drain contact either cuts n1's drain as well (out1 stuck high, Y never switches, v01 is not measured, and the run is void) or leaves a second contact that keeps nhyst connected (nothing fails).
      - medium
      - nhyst's drain diffusions are its own and carry their own contacts, and the patch removes exactly those contacts. In the source-feedback front end (DR-18) nhyst's drain is on s2 and its source on x, which it may share with n1 and n1b, and its drains are never shared with n4's source on s2. A test checks that the faulted receiver still switches and that its hysteresis falls below 0.1 x VDDL. The fault names the 1.2 V hysteresis row, which the clean design must pass.
-     - ``study/test_schematic.py`` (``make study``): with nhyst removed from a copy of the schematic, v01 and v10 are still measured at tt_3p3, 25 C and the 1.2 V and 3.3 V swings, and the hysteresis falls below 0.1 x VDDL. The nhyst ``[[fault]]`` of ``signoff/rx.toml`` comes with the receiver cell, not built yet.
+     - ``study/test_schematic.py`` (``make study``): with nhyst removed from a copy of the schematic, v01 and v10 are still measured at tt_3p3, 25 C and the 1.2 V and 3.3 V swings, and the hysteresis falls below 0.1 x VDDL. In ``cells/ahv_rx_1/ahv_rx_1.toml`` nhyst is marked ``own_drains``, and ``ahvgen`` refuses a placement that shares one of its drains: generator tests ``a_drain_of_its_own_is_shared_only_when_not_marked`` and ``a_device_with_drains_of_its_own_shares_its_source`` (``cargo test``). The nhyst ``[[fault]]`` of ``signoff/rx.toml`` is not built yet.
    * - DR-7
      - If the fault's ``build`` reruns the whole make, the characteriser meets an inverting ``ahv_lsup_1`` described as Y = A. Its A-rising to Y-rising measurement never completes and the build fails, which counts as no catch.
      - medium

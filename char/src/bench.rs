@@ -25,11 +25,18 @@ pub fn settle_ns(load_pf: f64) -> f64 {
     (60.0 * load_pf).max(3.0)
 }
 
-/// The largest time step: a tenth of the shortest output edge the load allows, 10 ps plus 3 ps
-/// per fF, and a 25th of the input ramp. In a regenerating cell (a level shifter) the output edge
-/// is far faster than a slow input ramp.
-pub fn step_ns(ramp: f64, load_pf: f64) -> f64 {
-    (ramp / 25.0).min(0.1 * (0.01 + 3.0 * load_pf)).clamp(0.0005, 0.02)
+/// The largest time step of an edge: a tenth of the shortest output edge the load allows, 10 ps
+/// plus 3 ps per fF. The input is a PWL ramp whose corners ngspice takes as breakpoints, so a sharp
+/// ramp needs no finer step over the whole window. In a regenerating cell (a level shifter) the
+/// output edge is far faster than a slow input ramp.
+pub fn step_ns(load_pf: f64) -> f64 {
+    (0.1 * (0.01 + 3.0 * load_pf)).clamp(0.0005, 0.02)
+}
+
+/// The largest time step of a charge measurement, which integrates the input's own current over
+/// its ramp: at most a 25th of the ramp as well.
+pub fn charge_step_ns(ramp: f64, load_pf: f64) -> f64 {
+    (ramp / 25.0).min(step_ns(load_pf)).max(0.0005)
 }
 
 impl Setup<'_> {
@@ -82,7 +89,7 @@ impl Setup<'_> {
         for (k, load) in loads.iter().enumerate() {
             let stop = START_NS + ramp + settle * settle_ns(*load);
             let _ = writeln!(s, "alter cload = {load}p");
-            let _ = writeln!(s, "tran 1p {stop}n 0 {}n", step_ns(ramp, *load));
+            let _ = writeln!(s, "tran 1p {stop}n 0 {}n", step_ns(*load));
             let _ = writeln!(s, "meas tran d trig v({input}) val={} {edge_in}=1 targ v({output}) val={} {edge_out}=1", vin / 2.0, vout / 2.0);
             let _ = writeln!(s, "meas tran s trig v({output}) val={slew_from} {edge_out}=1 targ v({output}) val={slew_to} {edge_out}=1");
             let _ = writeln!(s, "let p = -(v(VDD)*i(vvdd) + v(VDDL)*i(vvddl))");
@@ -112,7 +119,7 @@ impl Setup<'_> {
         }
         let _ = writeln!(s, ".control");
         let _ = writeln!(s, "set noaskquit");
-        let _ = writeln!(s, "tran 1p {stop}n 0 {}n", step_ns(ramp, load));
+        let _ = writeln!(s, "tran 1p {stop}n 0 {}n", charge_step_ns(ramp, load));
         let _ = writeln!(s, "let q = -i(vin_{input})");
         let _ = writeln!(s, "meas tran qr integ q from=0 to={fall}n");
         let _ = writeln!(s, "meas tran qf integ q from={fall}n to={stop}n");
@@ -149,10 +156,17 @@ mod tests {
     use super::*;
 
     #[test]
-    fn the_step_follows_the_faster_of_ramp_and_load() {
-        assert!((step_ns(ramp_ns(0.5), 0.001) - 0.0013).abs() < 1e-9, "a slow input into a light load steps at the output's pace");
-        assert!((step_ns(ramp_ns(0.01), 0.2) - 0.01 / 0.6 / 25.0).abs() < 1e-9, "a sharp input steps at the input's pace");
-        assert_eq!(step_ns(ramp_ns(0.001), 0.001), 0.0005);
-        assert_eq!(step_ns(ramp_ns(2.0), 0.2), 0.02);
+    fn an_edge_steps_at_the_output_pace_whatever_the_ramp() {
+        assert!((step_ns(0.001) - 0.0013).abs() < 1e-9, "a light load");
+        assert_eq!(step_ns(0.2), 0.02, "a heavy load at the ceiling");
+        assert_eq!(step_ns(0.0), 0.001);
+    }
+
+    #[test]
+    fn a_charge_steps_at_the_faster_of_ramp_and_load() {
+        assert!((charge_step_ns(ramp_ns(0.5), 0.001) - 0.0013).abs() < 1e-9, "a slow input into a light load steps at the output's pace");
+        assert!((charge_step_ns(ramp_ns(0.01), 0.2) - 0.01 / 0.6 / 25.0).abs() < 1e-9, "a sharp input steps at the input's pace");
+        assert_eq!(charge_step_ns(ramp_ns(0.001), 0.001), 0.0005);
+        assert_eq!(charge_step_ns(ramp_ns(2.0), 0.2), 0.02);
     }
 }

@@ -101,6 +101,8 @@ struct Job {
     cell: usize,
     dir: PathBuf,
     deck: String,
+    /// The same edge with four times the window, run when an edge has not finished inside the first.
+    longer: Option<String>,
     kind: Kind,
     item: String,
 }
@@ -149,7 +151,12 @@ fn run_all(jobs: &[Job], threads: usize, osdi: &[PathBuf]) -> std::result::Resul
                 if i >= jobs.len() || stop.load(Ordering::SeqCst) {
                     break;
                 }
-                let outcome = ngspice::run(&jobs[i].dir, &jobs[i].deck, osdi);
+                let mut outcome = ngspice::run(&jobs[i].dir, &jobs[i].deck, osdi);
+                if let (Err(message), Some(longer)) = (&outcome, &jobs[i].longer) {
+                    if message.contains("out of interval") {
+                        outcome = ngspice::run(&jobs[i].dir, longer, osdi);
+                    }
+                }
                 if outcome.is_err() {
                     stop.store(true, Ordering::SeqCst);
                 }
@@ -187,6 +194,28 @@ fn expect(rows: &[BTreeMap<String, f64>], count: usize, keys: &[&str]) -> std::r
 
 /// The loads that index an output's tables, keyed by cell and output pin, where they are not the grid's.
 pub type Loads = BTreeMap<(String, String), Vec<f64>>;
+
+/// How many times the usual window an output's edges get at every corner, keyed like `Loads`,
+/// where it is more than one.
+pub type Windows = BTreeMap<(String, String), f64>;
+
+/// The window an output needs, in units of the usual one: at each load, the delay plus twice the
+/// slew at the slowest input slew of the slow corner, rounded up to a half. An output inside the
+/// usual window gets 1.
+pub fn window_factor(loads: &[f64], delays: &[f64], slews: &[f64]) -> std::result::Result<f64, String> {
+    if loads.len() != delays.len() || loads.len() != slews.len() || loads.is_empty() {
+        return Err(format!("{} delays and {} slews for {} loads", delays.len(), slews.len(), loads.len()));
+    }
+    let mut factor: f64 = 1.0;
+    for k in 0..loads.len() {
+        if !(delays[k].is_finite() && slews[k].is_finite()) || slews[k] < 0.0 {
+            return Err(format!("delay {} ns and slew {} ns at {} pF", delays[k], slews[k], loads[k]));
+        }
+        // A slow input ramp can give a negative delay, which needs no more window than none.
+        factor = factor.max((delays[k].max(0.0) + 2.0 * slews[k]) / crate::bench::settle_ns(loads[k]));
+    }
+    Ok((factor * 2.0).ceil() / 2.0)
+}
 
 /// The load at which the output slew reaches the ceiling, by straight interpolation between the
 /// grid loads around it; None when it stays within the ceiling up to the last load.
@@ -238,7 +267,7 @@ fn setup<'a>(env: &Environment, corner: &'a Corner, cell: &'a Cell) -> Result<Se
 /// on every side state and edge. Outputs that stay within the ceiling up to the grid's last load
 /// are left out. The outputs get four times the usual time to settle, so that a slew past the
 /// ceiling is still measured.
-pub fn load_limits(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -> Result<BTreeMap<(String, String), f64>> {
+pub fn load_limits(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid) -> Result<(BTreeMap<(String, String), f64>, Windows)> {
     let slew = *grid.slews.last().unwrap();
     let mut jobs = Vec::new();
     for (ci, cell) in cells.iter().enumerate() {
@@ -252,6 +281,7 @@ pub fn load_limits(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Gr
                         cell: ci,
                         dir: base.join(format!("{input}_{output}_{edge}_s{si}_limit")),
                         deck: setup.transition(&input, &output, output_rises == (sense == Sense::Positive), output_rises, state, slew, &grid.loads, 4.0),
+                        longer: None,
                         kind: Kind::Limit { output: output.clone() },
                         item: format!("limit load of {output} ({input}, {edge})"),
                     });
@@ -261,22 +291,29 @@ pub fn load_limits(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Gr
     }
     let results = run_all(&jobs, env.jobs, &env.osdi).map_err(|(i, m)| CharError::new(&cells[jobs[i].cell].name, &jobs[i].item, &corner.name, m))?;
     let mut limits: BTreeMap<(String, String), f64> = BTreeMap::new();
+    let mut windows = Windows::new();
     for (job, rows) in jobs.iter().zip(&results) {
         let cell = &cells[job.cell].name;
         let fail = |m: String| CharError::new(cell, &job.item, &corner.name, m);
         let Kind::Limit { output } = &job.kind else { continue };
-        expect(rows, grid.loads.len(), &["s"]).map_err(fail)?;
+        expect(rows, grid.loads.len(), &["d", "s"]).map_err(fail)?;
         let slews: Vec<f64> = rows.iter().map(|r| r["s"] * 1e9).collect();
+        let delays: Vec<f64> = rows.iter().map(|r| r["d"] * 1e9).collect();
         if let Some(limit) = slew_limit(&grid.loads, &slews, grid.max_transition).map_err(fail)? {
             let entry = limits.entry((cell.clone(), output.clone())).or_insert(limit);
             *entry = entry.min(limit);
         }
+        let factor = window_factor(&grid.loads, &delays, &slews).map_err(fail)?;
+        if factor > 1.0 {
+            let entry = windows.entry((cell.clone(), output.clone())).or_insert(factor);
+            *entry = entry.max(factor);
+        }
     }
-    Ok(limits)
+    Ok((limits, windows))
 }
 
 /// Characterises every cell at one corner; an error names the cell, the arc and the corner.
-pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, loads: &Loads) -> Result<(Vec<CellResult>, f64)> {
+pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, loads: &Loads, windows: &Windows) -> Result<(Vec<CellResult>, f64)> {
     let start = Instant::now();
     let mut jobs: Vec<Job> = Vec::new();
     let mut plans = Vec::new();
@@ -292,6 +329,7 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, l
         for (input, output, sense, states) in self::cell_arcs(cell) {
             let arc = cell_arcs.len();
             let output_loads = loads_of(&cell.name, &output);
+            let window = windows.get(&(cell.name.clone(), output.clone())).copied().unwrap_or(1.0);
             for (si, state) in states.iter().enumerate() {
                 for output_rises in [true, false] {
                     let input_rises = output_rises == (sense == Sense::Positive);
@@ -300,7 +338,8 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, l
                         jobs.push(Job {
                             cell: ci,
                             dir: base.join(format!("{input}_{output}_{edge}_s{si}_{k}")),
-                            deck: setup.transition(&input, &output, input_rises, output_rises, state, *slew, &output_loads, 1.0),
+                            deck: setup.transition(&input, &output, input_rises, output_rises, state, *slew, &output_loads, window),
+                            longer: Some(setup.transition(&input, &output, input_rises, output_rises, state, *slew, &output_loads, 4.0 * window)),
                             kind: Kind::Transition { arc, state: si, output_rises, slew: k },
                             item: format!("arc {input} to {output} ({edge}, {}, slew {slew} ns)", if state.is_empty() { "no side input".into() } else { when(state) }),
                         });
@@ -324,6 +363,7 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, l
                 cell: ci,
                 dir: base.join(format!("{input}_capacitance")),
                 deck: setup.capacitance(input, &side, grid.cap_slew, grid.cap_load, out.as_deref()),
+                longer: None,
                 kind: Kind::Capacitance { pin: input.clone() },
                 item: format!("pin {input} capacitance"),
             });
@@ -332,7 +372,7 @@ pub fn corner(env: &Environment, corner: &Corner, cells: &[Cell], grid: &Grid, l
             return Err(fail("leakage", "more than 8 inputs".into()));
         }
         let states = states_of(&inputs);
-        jobs.push(Job { cell: ci, dir: base.join("leakage"), deck: setup.leakage(&states), kind: Kind::Leakage, item: "leakage".into() });
+        jobs.push(Job { cell: ci, dir: base.join("leakage"), deck: setup.leakage(&states), longer: None, kind: Kind::Leakage, item: "leakage".into() });
         plans.push((area, cell_arcs, states));
     }
 
@@ -421,6 +461,48 @@ mod tests {
     use super::*;
 
     const LOADS: [f64; 3] = [0.001, 0.05, 0.1];
+
+    /// An RC step whose delay, about 0.7 ns after the edge at 1 ns, ends inside a window up to `stop`.
+    fn rc_deck(stop: f64) -> String {
+        format!(
+            "* rc step\nv1 a 0 pwl(0 0 1n 0 1.01n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nset noaskquit\ntran 10p {stop}n\nmeas tran d trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\necho \"ahvchar d=$&d\"\nquit\n.endc\n.end\n"
+        )
+    }
+
+    fn rc_job(dir: &str, deck: f64, longer: Option<f64>) -> Job {
+        let dir = std::env::temp_dir().join(format!("ahvchar_window_{}_{dir}", std::process::id()));
+        Job { cell: 0, dir, deck: rc_deck(deck), longer: longer.map(rc_deck), kind: Kind::Leakage, item: "rc".into() }
+    }
+
+    #[test]
+    fn a_window_is_widened_only_past_the_usual_one() {
+        let loads = [0.001, 0.05];
+        assert_eq!(window_factor(&loads, &[1.0, 1.0], &[0.5, 0.5]).unwrap(), 1.0);
+        assert_eq!(window_factor(&loads, &[2.0, 1.0], &[0.5, 0.5]).unwrap(), 1.0, "exactly the usual 3 ns");
+        assert_eq!(window_factor(&loads, &[2.01, 1.0], &[0.5, 0.5]).unwrap(), 1.5);
+        assert_eq!(window_factor(&loads, &[1.0, 2.01], &[0.5, 0.5]).unwrap(), 1.5, "the worst load sets it in either order");
+        assert_eq!(window_factor(&[0.1], &[5.0], &[1.0]).unwrap(), 1.5, "60 ns per pF past 3 ns");
+    }
+
+    #[test]
+    fn a_garbled_window_input_fails() {
+        assert!(window_factor(&[0.001, 0.05], &[1.0], &[0.5, 0.5]).is_err());
+        assert!(window_factor(&[], &[], &[]).is_err());
+        assert!(window_factor(&[0.001], &[f64::NAN], &[0.5]).is_err());
+        assert!(window_factor(&[0.001], &[1.0], &[-0.5]).is_err());
+        assert_eq!(window_factor(&[0.001], &[-0.1], &[0.5]).unwrap(), 1.0, "a negative delay is no error");
+    }
+
+    #[test]
+    fn an_edge_past_its_window_is_run_again_in_the_longer_one() {
+        let rows = run_all(&[rc_job("retry", 1.5, Some(6.0))], 1, &[]).unwrap();
+        let d = rows[0][0]["d"];
+        assert!(d > 0.6e-9 && d < 0.8e-9, "delay {d}");
+        let e = run_all(&[rc_job("short", 1.5, None)], 1, &[]).unwrap_err();
+        assert!(e.1.contains("out of interval"), "{}", e.1);
+        let e = run_all(&[rc_job("both", 1.5, Some(1.6))], 1, &[]).unwrap_err();
+        assert!(e.1.contains("out of interval"), "{}", e.1);
+    }
 
     #[test]
     fn a_slew_within_the_ceiling_at_every_load_sets_no_limit() {

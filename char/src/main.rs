@@ -58,15 +58,21 @@ fn characterise(mut args: impl Iterator<Item = String>) -> Result<(), String> {
     // Each output's largest load is where its slew reaches the ceiling at the slow corner, and
     // every corner's tables of that output end there.
     let slow = corners.corners.iter().find(|c| c.process == "ss").unwrap_or(&corners.corners[0]);
-    let limits = characterise::load_limits(&env, slow, &cells, &grid).map_err(|e| e.to_string())?;
+    let (limits, windows) = characterise::load_limits(&env, slow, &cells, &grid).map_err(|e| e.to_string())?;
     let loads: characterise::Loads = limits.iter().map(|(key, limit)| (key.clone(), characterise::limited_loads(&grid.loads, *limit))).collect();
     for ((cell, output), output_loads) in &loads {
         println!("ahvchar: {cell} {output} drives at most {} pF, where its slew reaches {} ns at {}", output_loads.last().unwrap(), grid.max_transition, slow.name);
     }
+    for ((cell, output), factor) in &windows {
+        println!("ahvchar: {cell} {output} gets {factor} times the usual window at {}", slow.name);
+    }
+    // The windows are measured at the slow corner and used there. At the faster corners an edge
+    // that overruns the usual window is run again in a longer one.
+    let none = characterise::Windows::new();
 
     let mut libraries = Vec::new();
     for c in &corners.corners {
-        let (results, seconds) = characterise::corner(&env, c, &cells, &grid, &loads).map_err(|e| e.to_string())?;
+        let (results, seconds) = characterise::corner(&env, c, &cells, &grid, &loads, if c.name == slow.name { &windows } else { &none }).map_err(|e| e.to_string())?;
         println!("ahvchar: {} ({}): {} cells in {seconds:.1} s on {jobs} jobs", c.name, c.library_name(), cells.len());
         let source = format!("the netlists in {} at corner {}", netlists.display(), c.name);
         libraries.push((c.library_name(), liberty::write(c, &grid, &results, &ranges, &source)));

@@ -31,7 +31,7 @@ fn rc_cell(input_supply: &str, output_supply: &str) -> Cell {
 fn check_rc(supply: &str) {
     let grid = Grid { slews: vec![0.001, 2.0], loads: vec![0.001], cap_slew: 0.001, cap_load: 0.001, max_transition: 5.0 };
     let e = env(&format!("rc_{supply}"), 2);
-    let (cells, _) = characterise::corner(&e, &typ(), &[rc_cell(supply, supply)], &grid, &Default::default()).unwrap();
+    let (cells, _) = characterise::corner(&e, &typ(), &[rc_cell(supply, supply)], &grid, &Default::default(), &Default::default()).unwrap();
     let arc = &cells[0].arcs[0];
     let rc = 10e3 * (100e-15 + 1e-15) * 1e9;
     let ramp_half = characterise::full_ramp(0.001) / 2.0;
@@ -77,7 +77,7 @@ fn level_shifting_stage_against_hand_calculation_in_both_directions() {
     let ramp_half = characterise::full_ramp(0.001) / 2.0;
     for (direction, input, output) in [("up", "VDDL", "VDD"), ("down", "VDD", "VDDL")] {
         let e = env(&format!("ls_{direction}"), 2);
-        let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell(direction, input, output)], &grid, &Default::default()).unwrap();
+        let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell(direction, input, output)], &grid, &Default::default(), &Default::default()).unwrap();
         let arc = &cells[0].arcs[0];
         for (edge, delay, slew) in [("rise", &arc.cell_rise, &arc.rise_transition), ("fall", &arc.cell_fall, &arc.fall_transition)] {
             let (d, s) = (delay.values[0][0], slew.values[0][0]);
@@ -94,11 +94,11 @@ fn level_shifting_stage_with_swapped_supplies_fails_in_both_directions() {
     let grid = Grid { slews: vec![0.001], loads: vec![0.001], cap_slew: 0.001, cap_load: 0.001, max_transition: 5.0 };
     let rc = 10e3 * (100e-15 + 1e-15) * 1e9;
     let e = env("ls_up_swapped", 1);
-    let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell("up", "VDDL", "VDDL")], &grid, &Default::default()).unwrap();
+    let (cells, _) = characterise::corner(&e, &typ(), &[ls_cell("up", "VDDL", "VDDL")], &grid, &Default::default(), &Default::default()).unwrap();
     let d = cells[0].arcs[0].cell_rise.values[0][0];
     assert!(d < 0.4 * rc, "up, output timed at half of VDDL: delay {d} ns");
     let e = env("ls_down_swapped", 1);
-    assert!(characterise::corner(&e, &typ(), &[ls_cell("down", "VDD", "VDD")], &grid, &Default::default()).is_err(), "down, output timed at half of VDD");
+    assert!(characterise::corner(&e, &typ(), &[ls_cell("down", "VDD", "VDD")], &grid, &Default::default(), &Default::default()).is_err(), "down, output timed at half of VDD");
 }
 
 /// An output declared on VDD but swinging to VDDL never reaches 80 % of VDD: the run must stop,
@@ -107,7 +107,7 @@ fn level_shifting_stage_with_swapped_supplies_fails_in_both_directions() {
 fn a_failed_measure_stops_the_run() {
     let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
     let e = env("fail", 1);
-    let err = characterise::corner(&e, &typ(), &[rc_cell("VDDL", "VDD")], &grid, &Default::default()).unwrap_err();
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDDL", "VDD")], &grid, &Default::default(), &Default::default()).unwrap_err();
     assert_eq!(err.cell, "rc_stage");
     assert_eq!(err.corner, "typ");
     assert!(err.item.starts_with("arc A to Y"), "{err}");
@@ -119,7 +119,7 @@ fn a_missing_netlist_fails() {
     let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
     let mut e = env("missing", 1);
     e.netlists = root().join("tests/nocases");
-    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default()).unwrap_err();
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default(), &Default::default()).unwrap_err();
     assert_eq!((err.cell.as_str(), err.item.as_str()), ("rc_stage", "netlist"));
     assert!(err.message.contains("missing netlist"), "{err}");
 }
@@ -130,15 +130,15 @@ fn a_missing_netlist_fails() {
 fn an_output_slew_past_the_table_fails() {
     let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 1.39 };
     let e = env("past", 1);
-    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default()).unwrap_err();
+    let err = characterise::corner(&e, &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default(), &Default::default()).unwrap_err();
     assert!(err.message.contains("lies outside the table's slews"), "{err}");
 }
 
 #[test]
 fn results_do_not_depend_on_the_job_count() {
     let grid = Grid { slews: vec![0.01, 2.0], loads: vec![0.001, 0.01], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
-    let one = characterise::corner(&env("one", 1), &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default()).unwrap().0;
-    let three = characterise::corner(&env("three", 3), &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default()).unwrap().0;
+    let one = characterise::corner(&env("one", 1), &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default(), &Default::default()).unwrap().0;
+    let three = characterise::corner(&env("three", 3), &typ(), &[rc_cell("VDD", "VDD")], &grid, &Default::default(), &Default::default()).unwrap().0;
     assert_eq!(one[0].arcs[0].cell_rise, three[0].arcs[0].cell_rise);
     assert_eq!(one[0].arcs[0].fall_energy, three[0].arcs[0].fall_energy);
 }
@@ -158,14 +158,17 @@ fn unequal_load_limits_of_two_outputs_in_either_order() {
     let hand = |r: f64| 2.0e-9 / (1.386 * r) * 1e12 - 0.1;
     for (first, second) in [("Y", "Z"), ("Z", "Y")] {
         let e = env(&format!("limits_{first}"), 2);
-        let limits = characterise::load_limits(&e, &typ(), &[rc_pair(first, second)], &grid).unwrap();
+        let (limits, windows) = characterise::load_limits(&e, &typ(), &[rc_pair(first, second)], &grid).unwrap();
         let y = limits[&("rc_pair".to_string(), "Y".to_string())];
         let z = limits[&("rc_pair".to_string(), "Z".to_string())];
         assert!((y - hand(10e3)).abs() < 0.02 * hand(10e3), "{first} first: Y limit {y} pF against {} pF", hand(10e3));
         assert!((z - hand(8e3)).abs() < 0.02 * hand(8e3), "{first} first: Z limit {z} pF against {} pF", hand(8e3));
 
+        // Delay plus twice the slew over the usual 3 ns window at 50 fF: 5.2 ns for Y and 4.2 ns for Z.
+        let window = |pin: &str| windows[&("rc_pair".to_string(), pin.to_string())];
+        assert_eq!((window("Y"), window("Z")), (2.0, 1.5), "{first} first: {windows:?}");
         let loads: characterise::Loads = limits.iter().map(|(k, l)| (k.clone(), characterise::limited_loads(&grid.loads, *l))).collect();
-        let (cells, _) = characterise::corner(&e, &typ(), &[rc_pair(first, second)], &grid, &loads).unwrap();
+        let (cells, _) = characterise::corner(&e, &typ(), &[rc_pair(first, second)], &grid, &loads, &windows).unwrap();
         let text = ahvchar::liberty::write(&typ(), &grid, &cells, &Default::default(), "a test");
         for (pin, limit) in [("Y", y), ("Z", z)] {
             let block = text.split(&format!("pin ({pin})")).nth(1).unwrap();
@@ -185,10 +188,10 @@ fn a_slew_just_past_the_ceiling_at_the_last_load_lowers_the_limit() {
     // Z through 8 kohm reaches 1.663 ns at 50 fF.
     let e = env("limits_edge", 2);
     let over = Grid { slews: vec![0.001], loads: vec![0.001, 0.05], cap_slew: 0.001, cap_load: 0.001, max_transition: 1.66 };
-    let limits = characterise::load_limits(&e, &typ(), &[rc_pair("Y", "Z")], &over).unwrap();
+    let limits = characterise::load_limits(&e, &typ(), &[rc_pair("Y", "Z")], &over).unwrap().0;
     let z = limits[&("rc_pair".to_string(), "Z".to_string())];
     assert!(z < 0.05 && z > 0.049, "Z limit {z} pF");
     let within = Grid { max_transition: 1.67, ..over };
-    let limits = characterise::load_limits(&e, &typ(), &[rc_pair("Y", "Z")], &within).unwrap();
+    let limits = characterise::load_limits(&e, &typ(), &[rc_pair("Y", "Z")], &within).unwrap().0;
     assert!(!limits.contains_key(&("rc_pair".to_string(), "Z".to_string())), "{limits:?}");
 }

@@ -16,7 +16,7 @@ pub struct Terminal {
 pub struct Drawn {
     pub shapes: Vec<Shape>,
     pub terminals: Vec<Terminal>,
-    pub island: Option<Rect>,
+    pub islands: Vec<Rect>,
     pub psd_band: bool,
     /// Full-height VDD NWell sections over the VDD PMOS of an island cell, and where their pSD
     /// ends below the sections' own well ties.
@@ -24,10 +24,6 @@ pub struct Drawn {
     pub section_psd_top: Nm,
 }
 
-/// Nets the router connects: pins, internal nets, and VDDL where an island needs it.
-pub fn routable(spec: &CellSpec, net: &str) -> bool {
-    !CellSpec::is_supply(net) || (net == "VDDL" && spec.has_island())
-}
 
 /// Activ range in y of one finger of the given width in its zone.
 pub fn activ_y(tech: &Tech, spec: &CellSpec, device: &Device) -> Result<(Nm, Nm)> {
@@ -111,19 +107,14 @@ fn contact_column(
         Zone::P => Some("VDD"),
         Zone::Island => None,
     };
+    // A supply other than the zone's own rail reaches its rail through the router.
     if Some(column.net.as_str()) == rail_net {
         let rail = tech.rail(&column.net).unwrap();
         strap = if rail.y < strap.y0 { Rect::new(strap.x0, rail.y, strap.x1, strap.y1) } else { Rect::new(strap.x0, strap.y0, strap.x1, rail.y) };
         drawn.shapes.push(Shape::new(Layer::Metal1, strap, Some(&column.net)));
-    } else if routable(spec, &column.net) {
+    } else {
         drawn.shapes.push(Shape::new(Layer::Metal1, strap, Some(&column.net)));
         drawn.terminals.push(Terminal { net: column.net.clone(), rect: strap });
-    } else {
-        return Err(GenError::new(
-            &spec.name,
-            owner,
-            format!("net {} in zone {} has no straight path to its rail", column.net, zone.name()),
-        ));
     }
     Ok(())
 }
@@ -133,7 +124,7 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
     let end = tech.r("Cnt.c") + tech.r("Cnt.a") + tech.r("Cnt.f");
     let (cnt, gat_c) = (tech.r("Cnt.a"), tech.r("Gat.c"));
     let columns = placement.columns();
-    let mut island_activ: Vec<Rect> = Vec::new();
+    let mut island_activ: Vec<(Rect, String)> = Vec::new();
     let mut pmos_activ: Vec<(Rect, String)> = Vec::new();
 
     // DIFFUSION RUNS
@@ -160,7 +151,7 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
             let activ = Rect::new(gate_left(start) - end, y.0, gate_right(stop) + end, y.1);
             drawn.shapes.push(Shape::new(Layer::Activ, activ, None));
             if device.zone == Zone::Island {
-                island_activ.push(activ);
+                island_activ.push((activ, device.body.clone()));
                 let psd = activ.grow_xy(tech.r("pSD.c"), tech.r("pSD.i1"));
                 drawn.shapes.push(Shape::new(Layer::PSD, psd, None));
             }
@@ -224,46 +215,69 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
                 return Err(GenError::new(&spec.name, format!("device {}", d.name), "its gate contact comes within Cnt.e of the Activ"));
             }
         }
-        if !routable(spec, &net) {
-            return Err(GenError::new(&spec.name, format!("placement column {c}"), format!("a gate on supply {net} is not supported yet")));
-        }
         drawn.shapes.push(Shape::new(Layer::Cont, contact, None));
         let pad = Rect::centred(x, yt, cnt + 2 * tech.r("M1.c1"), tech.m1_wire);
         drawn.shapes.push(Shape::new(Layer::Metal1, pad, Some(&net)));
         drawn.terminals.push(Terminal { net, rect: pad });
     }
 
-    // ISLAND WELL AND TIE
-    if let Some(right) = island_activ.iter().map(|r| r.x1).max() {
-        let activ = island_activ.iter().fold(island_activ[0], |a, r| a.bbox(r));
-        let tie_w = island_tie_width(tech);
-        let tie_h = snap_up(tech.area_rule("Act.d") as Nm / tie_w + 1, tech.grid()).max(activ.height());
-        let tie = Rect::new(right + tech.r("Act.b"), activ.y1 - tie_h, right + tech.r("Act.b") + tie_w, activ.y1);
-        drawn.shapes.push(Shape::new(Layer::Activ, tie, None));
-        let column = Column { x0: tie.x0 + tech.r("Cnt.c"), net: "VDDL".to_string() };
-        contact_column(tech, spec, &mut drawn, Zone::Island, &column, (tie.y0, tie.y1), "island tie")?;
-        let c1 = tech.r("NW.c1.dig");
-        let e1 = tech.r("NW.e1.dig");
-        let well = Rect::new(
-            (activ.x0 - c1).min(tie.x0 - e1),
-            (activ.y0 - c1).min(tie.y0 - e1),
-            (activ.x1 + c1).max(tie.x1 + e1),
-            (activ.y1 + c1).max(tie.y1 + e1),
-        );
-        if well.x0 < tech.island_side_clearance
-            || well.x1 > placement.width - tech.island_side_clearance
-            || well.y1 > tech.island_top_max
-            || well.width() < tech.r("NW.a")
-        {
-            return Err(GenError::new(&spec.name, "island", "the NWell island breaks the template's island clearances"));
-        }
-        drawn.shapes.push(Shape::new(Layer::NWell, well, Some("VDDL")));
-        drawn.island = Some(well);
+    // ISLAND WELLS AND TIES
+    let mut bodies: Vec<&String> = island_activ.iter().map(|(_, b)| b).collect();
+    bodies.sort();
+    bodies.dedup();
+    for body in bodies {
+        let mine: Vec<Rect> = island_activ.iter().filter(|(_, b)| b == body).map(|(r, _)| *r).collect();
+        let well = island(tech, spec, &mut drawn, &mine, body, placement.width)?;
+        drawn.islands.push(well);
+    }
+    if !drawn.islands.is_empty() {
         let activ: Vec<Rect> = pmos_activ.iter().map(|(r, _)| *r).collect();
-        drawn.sections = sections(tech, &spec.name, placement.width, &activ, &well)?;
+        drawn.sections = sections(tech, &spec.name, placement.width, &activ, &drawn.islands)?;
         section_ties(tech, spec, &mut drawn, &pmos_activ)?;
+        islands_apart(tech, &spec.name, &drawn.islands)?;
     }
     Ok(drawn)
+}
+
+/// Islands on different nets keep NW.b1 from each other.
+pub fn islands_apart(tech: &Tech, cell: &str, islands: &[Rect]) -> Result<()> {
+    for (i, a) in islands.iter().enumerate() {
+        for b in &islands[i + 1..] {
+            if !a.spaced(b, tech.r("NW.b1")) {
+                return Err(GenError::new(cell, "island", "two islands come within NW.b1 of each other"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The NWell of one island over its P+ Activ, with its N+ tie on the island's own net right of them.
+fn island(tech: &Tech, spec: &CellSpec, drawn: &mut Drawn, island_activ: &[Rect], body: &str, width: Nm) -> Result<Rect> {
+    let right = island_activ.iter().map(|r| r.x1).max().unwrap();
+    let activ = island_activ.iter().fold(island_activ[0], |a, r| a.bbox(r));
+    let tie_w = island_tie_width(tech);
+    let tie_h = snap_up(tech.area_rule("Act.d") as Nm / tie_w + 1, tech.grid()).max(activ.height());
+    let tie = Rect::new(right + tech.r("Act.b"), activ.y1 - tie_h, right + tech.r("Act.b") + tie_w, activ.y1);
+    drawn.shapes.push(Shape::new(Layer::Activ, tie, None));
+    let column = Column { x0: tie.x0 + tech.r("Cnt.c"), net: body.to_string() };
+    contact_column(tech, spec, drawn, Zone::Island, &column, (tie.y0, tie.y1), &format!("island tie on {body}"))?;
+    let c1 = tech.r("NW.c1.dig");
+    let e1 = tech.r("NW.e1.dig");
+    let well = Rect::new(
+        (activ.x0 - c1).min(tie.x0 - e1),
+        (activ.y0 - c1).min(tie.y0 - e1),
+        (activ.x1 + c1).max(tie.x1 + e1),
+        (activ.y1 + c1).max(tie.y1 + e1),
+    );
+    if well.x0 < tech.island_side_clearance
+        || well.x1 > width - tech.island_side_clearance
+        || well.y1 > tech.island_top_max
+        || well.width() < tech.r("NW.a")
+    {
+        return Err(GenError::new(&spec.name, format!("island on {body}"), "the NWell island breaks the template's island clearances"));
+    }
+    drawn.shapes.push(Shape::new(Layer::NWell, well, Some(body)));
+    Ok(well)
 }
 
 /// An N+ tie under the VDD rail in each VDD NWell section of an island cell, so that the cell
@@ -293,9 +307,9 @@ fn section_ties(tech: &Tech, spec: &CellSpec, drawn: &mut Drawn, pmos_activ: &[(
 
 /// The VDD NWell sections over the PMOS of an island cell: each Activ enclosed by NW.c1.dig,
 /// full height from the NWell bottom, merged where two come within NW.b and run out to a side
-/// edge where they come within NW.b of its strip. Each keeps NW.b1 from the island and is at
+/// edge where they come within NW.b of its strip. Each keeps NW.b1 from every island and is at
 /// least NW.a wide.
-pub fn sections(tech: &Tech, cell: &str, width: Nm, pmos_activ: &[Rect], island: &Rect) -> Result<Vec<Rect>> {
+pub fn sections(tech: &Tech, cell: &str, width: Nm, pmos_activ: &[Rect], islands: &[Rect]) -> Result<Vec<Rect>> {
     let c1 = tech.r("NW.c1.dig");
     let space = tech.r("NW.b");
     let mut spans: Vec<(Nm, Nm)> = pmos_activ.iter().map(|a| (a.x0 - c1, a.x1 + c1)).collect();
@@ -316,7 +330,7 @@ pub fn sections(tech: &Tech, cell: &str, width: Nm, pmos_activ: &[Rect], island:
         if section.width() < tech.r("NW.a") {
             return Err(GenError::new(cell, "VDD NWell section", format!("is {} wide, under NW.a", crate::geom::fmt_um(section.width()))));
         }
-        if !section.spaced(island, tech.r("NW.b1")) {
+        if islands.iter().any(|island| !section.spaced(island, tech.r("NW.b1"))) {
             return Err(GenError::new(cell, "VDD NWell section", "comes within NW.b1 of the island"));
         }
         out.push(section);

@@ -4,7 +4,7 @@ use crate::tech::Tech;
 
 /// Island extents of a cell, if it has one, and what it needs of VDD NWell and pSD.
 pub struct WellPlan {
-    pub island: Option<Rect>,
+    pub islands: Vec<Rect>,
     pub psd_band: bool,
     pub sections: Vec<Rect>,
     pub section_psd_top: Nm,
@@ -24,20 +24,19 @@ pub fn frame(tech: &Tech, width: Nm, wells: &WellPlan) -> Vec<Shape> {
     }
 
     // VDD NWELL
-    match wells.island {
-        None => shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, width, height), Some("VDD"))),
-        Some(_) => {
-            let side = tech.side_nwell;
-            shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, side, height), Some("VDD")));
-            shapes.push(Shape::new(Layer::NWell, Rect::new(width - side, tech.nwell_bottom, width, height), Some("VDD")));
-            shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.island_band_bottom, width, height), Some("VDD")));
-            for section in &wells.sections {
-                shapes.push(Shape::new(Layer::NWell, *section, Some("VDD")));
-                shapes.push(Shape::new(Layer::PSD, Rect::new(section.x0, tech.psd_bottom, section.x1, wells.section_psd_top), None));
-            }
+    if wells.islands.is_empty() {
+        shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, width, height), Some("VDD")));
+    } else {
+        let side = tech.side_nwell;
+        shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.nwell_bottom, side, height), Some("VDD")));
+        shapes.push(Shape::new(Layer::NWell, Rect::new(width - side, tech.nwell_bottom, width, height), Some("VDD")));
+        shapes.push(Shape::new(Layer::NWell, Rect::new(0, tech.island_band_bottom, width, height), Some("VDD")));
+        for section in &wells.sections {
+            shapes.push(Shape::new(Layer::NWell, *section, Some("VDD")));
+            shapes.push(Shape::new(Layer::PSD, Rect::new(section.x0, tech.psd_bottom, section.x1, wells.section_psd_top), None));
         }
     }
-    if wells.psd_band && wells.island.is_none() {
+    if wells.psd_band && wells.islands.is_empty() {
         shapes.push(Shape::new(Layer::PSD, Rect::new(0, tech.psd_bottom, width, tech.psd_top), None));
     }
 

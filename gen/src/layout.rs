@@ -99,6 +99,8 @@ pub struct Layout {
     pub labels: Vec<Label>,
     pub pins: Vec<PinView>,
     pub supplies: Vec<String>,
+    /// Nets the router ripped up on the way.
+    pub rip_ups: u32,
 }
 
 impl Layout {

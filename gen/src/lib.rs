@@ -40,6 +40,11 @@ pub fn symbolic_files(cells: &std::path::Path) -> Result<(Vec<std::path::PathBuf
 
 /// Symbolic cell to finished layout: place, draw, frame and route, then the row-edge check.
 pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
+    build_with(tech, spec, route::RIP_UP_LIMIT)
+}
+
+/// As `build`, with the router allowed at most `rip_up_limit` rip-ups.
+pub fn build_with(tech: &Tech, spec: &CellSpec, rip_up_limit: u32) -> Result<Layout> {
     for net in &spec.internal_nets {
         if !spec.devices.iter().any(|d| [&d.drain, &d.gate, &d.source].contains(&net)) {
             return Err(GenError::new(&spec.name, format!("net {net}"), "is connected to no device"));
@@ -59,13 +64,14 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
         (placement.width, draw::draw_devices(tech, spec, &placement)?)
     };
 
-    let wells = frame::WellPlan { island: drawn.island, psd_band: drawn.psd_band, sections: drawn.sections.clone(), section_psd_top: drawn.section_psd_top };
+    let wells = frame::WellPlan { islands: drawn.islands.clone(), psd_band: drawn.psd_band, sections: drawn.sections.clone(), section_psd_top: drawn.section_psd_top };
     let mut shapes = frame::frame(tech, width, &wells);
     shapes.extend(drawn.shapes);
     let pins: Vec<String> = spec.pins.iter().map(|p| p.name.clone()).collect();
-    let rail_net = if spec.has_island() { Some("VDDL") } else { None };
-    let request = route::Request { tech, cell: &spec.name, width, fixed: &shapes, terminals: &drawn.terminals, pins: &pins, rail_net };
-    let routed = route::route(&request)?;
+    let rail_nets: Vec<String> =
+        tech.rails.iter().map(|r| r.net.clone()).filter(|net| drawn.terminals.iter().any(|t| &t.net == net)).collect();
+    let request = route::Request { tech, cell: &spec.name, width, fixed: &shapes, terminals: &drawn.terminals, pins: &pins, rail_nets: &rail_nets };
+    let routed = route::route_with_limit(&request, rip_up_limit)?;
     shapes.extend(routed.shapes);
 
     let mut labels = Vec::new();
@@ -92,6 +98,7 @@ pub fn build(tech: &Tech, spec: &CellSpec) -> Result<Layout> {
         labels,
         pins: spec.pins.iter().map(|p| PinView { name: p.name.clone(), direction: p.direction }).collect(),
         supplies: tech.rails.iter().map(|r| r.net.clone()).collect(),
+        rip_ups: routed.rip_ups,
     };
     edge::check(tech, &layout)?;
     Ok(layout)

@@ -89,6 +89,7 @@ fn run(o: &Options) -> Result<usize, GenError> {
         std::fs::create_dir_all(dir).map_err(|e| GenError::new("ahvgen", dir.display().to_string(), e.to_string()))?;
     }
     for layout in &layouts {
+        println!("ahvgen: {}: width {} sites, rip-ups {}", layout.name, layout.width / tech.site_width, layout.rip_ups);
         gds::write(&tech, layout, &gds_dir.join(format!("{}.gds", layout.name)))?;
         write_text(&lef_dir.join(format!("{}.lef", layout.name)), &lef::macro_lef(&tech, layout), &layout.name)?;
     }

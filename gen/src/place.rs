@@ -1,6 +1,6 @@
 use crate::error::{GenError, Result};
 use crate::geom::{snap_down, snap_up, Nm};
-use crate::symbolic::{CellSpec, Zone};
+use crate::symbolic::{CellSpec, Device, Zone};
 use crate::tech::Tech;
 
 #[derive(Clone, Debug)]
@@ -65,13 +65,25 @@ fn well_gap(tech: &Tech, left: Zone, right: Zone) -> Option<Nm> {
     }
 }
 
-/// Activ to Activ space between the ends of two diffusions of the given zones, left then right.
-fn activ_space(tech: &Tech, left: Zone, right: Zone) -> Nm {
-    match (left, right) {
+/// Activ to Activ space between two islands on different nets, left then right.
+fn island_gap(tech: &Tech) -> Nm {
+    island_right_extension(tech) + tech.r("NW.b1") + tech.r("NW.c1.dig")
+}
+
+/// Activ to Activ space between the ends of two diffusions, left then right.
+fn activ_space(tech: &Tech, left: &Device, right: &Device) -> Nm {
+    match (left.zone, right.zone) {
         (Zone::N, Zone::Island) => tech.r("NW.d1.dig") + tech.r("NW.c1.dig"),
         (Zone::Island, Zone::N) => island_right_extension(tech) + tech.r("NW.d1.dig"),
+        (Zone::Island, Zone::Island) if left.body != right.body => island_gap(tech),
         _ => tech.r("Act.b"),
     }
+}
+
+/// Whether the boundary between two neighbouring fingers of different devices puts a drain of
+/// a device that keeps its drains to itself into the shared diffusion.
+fn shares_own_drain(spec: &CellSpec, left: (usize, &str), right: (usize, &str)) -> Option<usize> {
+    [left, right].into_iter().find(|&(d, net)| spec.devices[d].own_drains && spec.devices[d].drain == net).map(|(d, _)| d)
 }
 
 fn nets_of(spec: &CellSpec, device: usize, finger: u32, flipped: bool) -> (String, String) {
@@ -96,10 +108,13 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
             count[d] += 1;
         }
     }
-    let island_columns: Vec<usize> =
-        (0..columns).filter(|&c| matches!(occupant[0][c], Some((d, _)) if spec.devices[d].zone == Zone::Island)).collect();
-    if island_columns.windows(2).any(|w| w[1] != w[0] + 1) {
-        return Err(err("placement", "island devices must sit in consecutive columns, one island per cell".into()));
+    for body in spec.island_bodies() {
+        let island_columns: Vec<usize> = (0..columns)
+            .filter(|&c| matches!(occupant[0][c], Some((d, _)) if spec.devices[d].zone == Zone::Island && spec.devices[d].body == body))
+            .collect();
+        if island_columns.windows(2).any(|w| w[1] != w[0] + 1) {
+            return Err(err("placement", format!("the devices of the island on {body} must sit in consecutive columns")));
+        }
     }
 
     // SHARING AND ORIENTATION
@@ -108,10 +123,21 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
         for c in 0..columns.saturating_sub(1) {
             if let (Some((a, _)), Some((b, _))) = (occupant[band][c], occupant[band][c + 1]) {
                 let (da, db) = (&spec.devices[a], &spec.devices[b]);
-                if a != b && spec.share.contains(&(a.min(b), a.max(b))) && da.zone == db.zone && da.finger_w() == db.finger_w() {
+                let alike = da.zone == db.zone && da.body == db.body && da.finger_w() == db.finger_w();
+                if a != b && spec.share.contains(&(a.min(b), a.max(b))) && alike {
                     candidates.push((band, c));
                 }
             }
+        }
+    }
+    for &(band, c) in &candidates {
+        let (a, b) = (occupant[band][c].unwrap().0, occupant[band][c + 1].unwrap().0);
+        let (da, db) = (&spec.devices[a], &spec.devices[b]);
+        let common: Vec<&String> = [&da.drain, &da.source].into_iter().filter(|n| **n == db.drain || **n == db.source).collect();
+        let own = |n: &String| (da.own_drains && *n == da.drain) || (db.own_drains && *n == db.drain);
+        if !common.is_empty() && common.iter().all(|n| own(n)) {
+            let d = if da.own_drains { da } else { db };
+            return Err(err("placement share", format!("{} and {} meet only on a drain of {}, whose drains stay its own", da.name, db.name, d.name)));
         }
     }
     let mut flexible: Vec<usize> = Vec::new();
@@ -127,17 +153,24 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
     if flexible.len() > 16 {
         return Err(err("placement share", "more than 16 devices take part in sharing".into()));
     }
+    // Orientations that would put an own drain into a shared diffusion are never chosen.
     let mut best: Option<(usize, u32)> = None;
     for mask in 0u32..(1u32 << flexible.len()) {
         let flip = |d: usize| flexible.iter().position(|&f| f == d).map(|i| mask >> i & 1 == 1).unwrap_or(false);
-        let satisfied = candidates
-            .iter()
-            .filter(|&&(band, c)| {
-                let (a, fa) = occupant[band][c].unwrap();
-                let (b, fb) = occupant[band][c + 1].unwrap();
-                nets_of(spec, a, fa, flip(a)).1 == nets_of(spec, b, fb, flip(b)).0
-            })
-            .count();
+        let mut satisfied = 0;
+        let mut own_drain = None;
+        for &(band, c) in &candidates {
+            let (a, fa) = occupant[band][c].unwrap();
+            let (b, fb) = occupant[band][c + 1].unwrap();
+            let (left, right) = (nets_of(spec, a, fa, flip(a)).1, nets_of(spec, b, fb, flip(b)).0);
+            if left == right {
+                satisfied += 1;
+                own_drain = own_drain.or(shares_own_drain(spec, (a, &left), (b, &right)));
+            }
+        }
+        if own_drain.is_some() {
+            continue;
+        }
         if best.map_or(true, |(n, _)| satisfied > n) {
             best = Some((satisfied, mask));
         }
@@ -163,6 +196,11 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
                 let same = a.device == b.device;
                 let allowed = candidates.iter().any(|&(bb, cc)| bb == band && cc == c);
                 shared[band][c] = same || (allowed && a.right == b.left);
+                if !same && shared[band][c] {
+                    if let Some(d) = shares_own_drain(spec, (a.device, &a.right), (b.device, &b.left)) {
+                        return Err(err("placement share", format!("would share a drain diffusion of {}, whose drains stay its own", spec.devices[d].name)));
+                    }
+                }
             }
         }
     }
@@ -198,8 +236,18 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
                 x = x.max(if p + 1 == c && shared[band][p] {
                     gate_x[p] + column_l(p) / 2 + shared_gap + column_l(c) / 2
                 } else {
-                    gate_x[p] + column_l(p) / 2 + end + activ_space(tech, before.zone, device.zone) + end + column_l(c) / 2
+                    gate_x[p] + column_l(p) / 2 + end + activ_space(tech, before, device) + end + column_l(c) / 2
                 });
+            }
+            // Islands on different nets keep their gap across the devices between them.
+            if device.zone == Zone::Island {
+                for p in 0..c {
+                    let Some(other) = &bands[band][p] else { continue };
+                    let before = &spec.devices[other.device];
+                    if before.zone == Zone::Island && before.body != device.body {
+                        x = x.max(gate_x[p] + column_l(p) / 2 + end + island_gap(tech) + end + column_l(c) / 2);
+                    }
+                }
             }
         }
         gate_x[c] = x;

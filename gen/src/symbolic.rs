@@ -53,6 +53,8 @@ struct DeviceFile {
     source: String,
     zone: String,
     body: Option<String>,
+    #[serde(default)]
+    own_drains: bool,
 }
 
 fn one() -> u32 {
@@ -113,6 +115,7 @@ impl Zone {
         }
     }
 
+    /// The body a device of the zone gets when the symbolic file names none.
     pub fn body(&self) -> &'static str {
         match self {
             Zone::N => "VSS",
@@ -140,6 +143,10 @@ pub struct Device {
     pub gate: String,
     pub source: String,
     pub zone: Zone,
+    /// The well net: VSS, VDD, or an island's own net.
+    pub body: String,
+    /// Its drain diffusions are never shared with another device's.
+    pub own_drains: bool,
 }
 
 impl Device {
@@ -241,10 +248,11 @@ impl CellSpec {
             if (zone == Zone::N) != (polarity == Polarity::Nmos) {
                 return Err(err(item, format!("a {} cannot sit in zone {}", device.kind, zone.name())));
             }
-            if let Some(body) = &device.body {
-                if body != zone.body() {
-                    return Err(err(item, format!("body {body} is not the {} of zone {}", zone.body(), zone.name())));
-                }
+            let body = device.body.clone().unwrap_or_else(|| zone.body().to_string());
+            let island_body = zone == Zone::Island && body != "VDD" && body != "VSS" && !pins.iter().any(|p| p.name == body) && known.contains(&body);
+            if body != zone.body() && !island_body {
+                let allowed = if zone == Zone::Island { "VDDL or an internal net".to_string() } else { zone.body().to_string() };
+                return Err(err(item, format!("body {body} is not {allowed}, as zone {} needs", zone.name())));
             }
             for (terminal, net) in [("drain", &device.drain), ("gate", &device.gate), ("source", &device.source)] {
                 if !known.contains(net) {
@@ -296,6 +304,8 @@ impl CellSpec {
                 gate: device.gate.clone(),
                 source: device.source.clone(),
                 zone,
+                body,
+                own_drains: device.own_drains,
             });
         }
 
@@ -385,5 +395,10 @@ impl CellSpec {
 
     pub fn has_island(&self) -> bool {
         self.devices.iter().any(|d| d.zone == Zone::Island)
+    }
+
+    /// The body nets of the cell's islands, one island each, in name order.
+    pub fn island_bodies(&self) -> BTreeSet<String> {
+        self.devices.iter().filter(|d| d.zone == Zone::Island).map(|d| d.body.clone()).collect()
     }
 }

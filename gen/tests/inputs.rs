@@ -68,21 +68,11 @@ fn a_device_missing_from_the_columns_fails() {
 /// cell's earlier output.
 #[test]
 fn a_bad_cell_writes_no_gds() {
-    let work = std::env::temp_dir().join(format!("ahvgen_bad_{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&work);
-    std::fs::create_dir_all(work.join("cells/ahv_bad_1")).unwrap();
-    std::fs::create_dir_all(work.join("cells/ahv_inv_1")).unwrap();
-    std::fs::create_dir_all(work.join("out/gds")).unwrap();
-    std::fs::write(work.join("cells/ahv_inv_1/ahv_inv_1.toml"), inverter_text()).unwrap();
     let bad = inverter_text().replace("ahv_inv_1", "ahv_bad_1").replacen("gate = \"A\"", "gate = \"Q\"", 1);
-    std::fs::write(work.join("cells/ahv_bad_1/ahv_bad_1.toml"), bad).unwrap();
+    let work = work_folder("bad", &[("ahv_inv_1", inverter_text()), ("ahv_bad_1", bad)]);
+    std::fs::create_dir_all(work.join("out/gds")).unwrap();
     std::fs::write(work.join("out/gds/ahv_bad_1.gds"), b"stale").unwrap();
-    let out = Command::new(env!("CARGO_BIN_EXE_ahvgen"))
-        .args(["--tech", root().join("tech/ahv_template.toml").to_str().unwrap()])
-        .args(["--cells", work.join("cells").to_str().unwrap()])
-        .args(["--out", work.join("out").to_str().unwrap()])
-        .output()
-        .unwrap();
+    let out = run_ahvgen(&work, &root().join("tech/ahv_template.toml"));
     let stderr = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success());
     assert!(stderr.contains("ahv_bad_1: device MN: gate is on unknown net Q"), "{stderr}");

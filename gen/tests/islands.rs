@@ -107,9 +107,9 @@ fn a_section_just_inside_nw_b1_of_the_island_is_refused() {
     let island = island_well(&layout);
     let activ: Vec<Rect> = rects(&layout, Layer::Activ).into_iter().filter(|a| a.x0 > island.x1 && a.y0 > tech.nwell_bottom && a.y1 < 5500).collect();
     assert_eq!(activ.len(), 1, "one VDD PMOS Activ");
-    sections(&tech, "case", layout.width, &activ, &island).expect("exactly NW.b1 is legal");
+    sections(&tech, "case", layout.width, &activ, &[island]).expect("exactly NW.b1 is legal");
     let closer = island.translate(5, 0);
-    let e = sections(&tech, "case", layout.width, &activ, &closer).unwrap_err();
+    let e = sections(&tech, "case", layout.width, &activ, &[closer]).unwrap_err();
     assert!(e.item == "VDD NWell section" && e.message.contains("NW.b1"), "{e}");
 }
 
@@ -120,9 +120,9 @@ fn a_section_narrower_than_nw_a_is_refused() {
     let tech = Tech::parse("template", &text.replacen("\"NW.c1.dig\" = 0.31", "\"NW.c1.dig\" = 0.30", 1)).unwrap();
     let island = Rect::new(2480, 400, 3400, 2820);
     let at = |w: i64| vec![Rect::new(8000, 2920, 8000 + w, 3920)];
-    let e = sections(&tech, "case", 12480, &at(10), &island).unwrap_err();
+    let e = sections(&tech, "case", 12480, &at(10), &[island]).unwrap_err();
     assert!(e.message.contains("under NW.a"), "{e}");
-    let section = sections(&tech, "case", 12480, &at(20), &island).expect("0.62 is NW.a");
+    let section = sections(&tech, "case", 12480, &at(20), &[island]).expect("0.62 is NW.a");
     assert_eq!(section[0].width(), tech.r("NW.a"));
 }
 
@@ -136,14 +136,14 @@ fn sections_merge_below_nw_b_and_reach_a_near_side_edge() {
     let first = Rect::new(6000, 2920, 7000, 3920);
     let gap = tech.r("NW.b");
     let second = |space: i64| Rect::new(7000 + 2 * c1 + space, 2920, 8000 + 2 * c1 + space, 3920);
-    assert_eq!(sections(&tech, "case", 20000, &[first, second(gap - 5)], &island).unwrap().len(), 1);
-    assert_eq!(sections(&tech, "case", 20000, &[first, second(gap)], &island).unwrap().len(), 2);
+    assert_eq!(sections(&tech, "case", 20000, &[first, second(gap - 5)], &[island]).unwrap().len(), 1);
+    assert_eq!(sections(&tech, "case", 20000, &[first, second(gap)], &[island]).unwrap().len(), 2);
     let strip = tech.side_nwell;
     let edge = 20000;
     let right = |space: i64| Rect::new(edge - strip - space - c1 - 1000, 2920, edge - strip - space - c1, 3920);
-    let reaching = sections(&tech, "case", edge, &[right(gap - 5)], &island).unwrap();
+    let reaching = sections(&tech, "case", edge, &[right(gap - 5)], &[island]).unwrap();
     assert_eq!(reaching[0].x1, edge);
-    let apart = sections(&tech, "case", edge, &[right(gap)], &island).unwrap();
+    let apart = sections(&tech, "case", edge, &[right(gap)], &[island]).unwrap();
     assert_eq!(apart[0].x1, edge - strip - gap);
 }
 

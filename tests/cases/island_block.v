@@ -1,9 +1,10 @@
-// Island test cells and the down shifter among inverters, so that their VDDL jumpers meet other rows in a routed block.
-module ahv_island_block (isl_a, isl_y0, isl_y1, isl_y2);
+// Island test cells, the receiver and the down shifter among inverters, so that their VDDL jumpers meet other rows in a routed block.
+module ahv_island_block (isl_a, isl_y0, isl_y1, isl_y2, isl_y3);
   input isl_a;
   output isl_y0;
   output isl_y1;
   output isl_y2;
+  output isl_y3;
 
   wire stage_1;
   wire stage_2;
@@ -15,4 +16,5 @@ module ahv_island_block (isl_a, isl_y0, isl_y1, isl_y2);
   ahv_test_island island_1 (.A(stage_2), .Y(low_1));
   ahv_lsup_1 lsup_0 (.A(low_1), .Y(isl_y1));
   ahv_lsdn_1 lsdn_0 (.A(stage_2), .Y(isl_y2));
+  ahv_rx_1 rx_0 (.PAD(low_1), .Y(isl_y3));
 endmodule

@@ -3,7 +3,8 @@ use ahvgen::geom::{union_area, Nm, Rect};
 use ahvgen::layout::{Layer, Layout};
 use ahvgen::symbolic::CellSpec;
 use ahvgen::tech::Tech;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
@@ -75,4 +76,25 @@ pub fn split_activ(activ: &[Rect], psd: &[Rect]) -> (Vec<Rect>, Vec<Rect>) {
         }
     }
     (p, n)
+}
+
+/// A fresh folder under the system's temporary one, with each cell's symbolic file under cells/.
+pub fn work_folder(name: &str, cells: &[(&str, String)]) -> PathBuf {
+    let work = std::env::temp_dir().join(format!("ahvgen_{name}_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    for (cell, text) in cells {
+        std::fs::create_dir_all(work.join("cells").join(cell)).unwrap();
+        std::fs::write(work.join("cells").join(cell).join(format!("{cell}.toml")), text).unwrap();
+    }
+    work
+}
+
+/// ahvgen on a work folder's cells with the given template, into its out/ folder.
+pub fn run_ahvgen(work: &Path, tech: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_ahvgen"))
+        .args(["--tech", tech.to_str().unwrap()])
+        .args(["--cells", work.join("cells").to_str().unwrap()])
+        .args(["--out", work.join("out").to_str().unwrap()])
+        .output()
+        .unwrap()
 }

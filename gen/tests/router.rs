@@ -1,0 +1,60 @@
+mod common;
+use ahvgen::symbolic::CellSpec;
+use common::*;
+
+fn ripup_case() -> String {
+    std::fs::read_to_string(root().join("tests/cases/ahv_test_ripup/ahv_test_ripup.toml")).unwrap()
+}
+
+#[test]
+fn a_cell_that_routes_only_after_a_rip_up() {
+    let tech = tech();
+    let spec = CellSpec::parse("case", &ripup_case(), &tech).unwrap();
+    let e = ahvgen::build_with(&tech, &spec, 0).unwrap_err();
+    assert_eq!(e.cell, "ahv_test_ripup");
+    assert!(e.item.starts_with("net ") || e.item.starts_with("pin "), "{e}");
+    assert!(e.message.contains("cannot be routed") && e.message.contains("within 0 rip-ups"), "{e}");
+    let layout = ahvgen::build(&tech, &spec).unwrap_or_else(|e| panic!("{e}"));
+    assert!(layout.rip_ups >= 1, "routed with {} rip-ups", layout.rip_ups);
+}
+
+/// Rip-ups are counted, and one fewer than the cell needs is refused.
+#[test]
+fn the_rip_up_count_is_a_limit() {
+    let tech = tech();
+    let spec = CellSpec::parse("case", &ripup_case(), &tech).unwrap();
+    let needed = ahvgen::build(&tech, &spec).unwrap().rip_ups;
+    ahvgen::build_with(&tech, &spec, needed).expect("exactly the rip-ups it needs");
+    let e = ahvgen::build_with(&tech, &spec, needed - 1).unwrap_err();
+    assert!(e.message.contains(&format!("within {} rip-ups", needed - 1)), "{e}");
+}
+
+#[test]
+fn the_same_cell_routes_the_same_way_twice() {
+    let tech = tech();
+    let text = std::fs::read_to_string(root().join("cells/ahv_rx_1/ahv_rx_1.toml")).unwrap();
+    let spec = CellSpec::parse("case", &text, &tech).unwrap();
+    let (a, b) = (ahvgen::build(&tech, &spec).unwrap(), ahvgen::build(&tech, &spec).unwrap());
+    assert_eq!(a.shapes, b.shapes);
+    assert_eq!(a.rip_ups, b.rip_ups);
+}
+
+/// With signal tracks 5 and 6 only, the rip-up case finds no way for its nets however they are
+/// ripped up. ahvgen names the cell and the net, and writes no view of any cell of the run, the
+/// inverter that routes included.
+#[test]
+fn a_cell_that_cannot_route_stops_with_no_layout() {
+    let work = work_folder("unroutable", &[("ahv_inv_1", inverter_text()), ("ahv_test_ripup", ripup_case())]);
+    let template = std::fs::read_to_string(root().join("tech/ahv_template.toml")).unwrap();
+    let narrow = template.replace("signal_first = 2", "signal_first = 5").replace("signal_last = 12", "signal_last = 6");
+    assert_ne!(narrow, template);
+    std::fs::write(work.join("narrow.toml"), narrow).unwrap();
+    let out = run_ahvgen(&work, &work.join("narrow.toml"));
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success());
+    assert!(stderr.contains("ahv_test_ripup: net ") || stderr.contains("ahv_test_ripup: pin "), "{stderr}");
+    assert!(stderr.contains("cannot be"), "{stderr}");
+    assert!(!stderr.contains("ahv_inv_1:"), "{stderr}");
+    assert!(!work.join("out/gds").exists() && !work.join("out/lef").exists(), "views were written");
+    let _ = std::fs::remove_dir_all(&work);
+}

@@ -29,7 +29,7 @@ make study         # the study scripts' tests (two of them simulate the schemati
 make test          # all of the above, then cargo test, the bench tests, every sign-off run and make study
 ```
 
-`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell), `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds) and `signoff/rx.toml` (the receiver's study rows, on its schematic until its layout exists).
+`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell), `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds) and `signoff/rx.toml` (the receiver's study rows, still on its schematic while the library signs off its layout).
 
 On a fresh machine, `bash .ci/run` installs the Debian packages that are missing and runs `make test` with an empty HOME, the Rust toolchain from `/root/.rustup` and Cargo's own files in `build/cargo`. Each stage prints its elapsed time.
 

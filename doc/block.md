@@ -1,12 +1,12 @@
 # Test block
 
-The test block places and routes the library's row cells with OpenROAD and streams the result to GDS with KLayout, so that sign-off can run the kit's DRC and LVS on the cells as they sit in rows. It holds a chain of 80 `ahv_inv_1` from the input port `inv_a` to the output port `inv_y`, an `ahv_lsup_1` from `lsup_a` to `lsup_y`, and a shifter pair that runs down, up and down again from `pair_a` to `pair_y` (`ahv_lsdn_1`, `ahv_lsup_1`, `ahv_lsdn_1`), as in a ring oscillator stage of the test die. The down shifters' VDDL outputs drive only the up shifter's A and a port. Every later row cell joins the block in the step that draws it, with a port for each of its inputs and outputs. Taps and fill come from the flow, not from the netlist.
+The test block places and routes the library's row cells with OpenROAD and streams the result to GDS with KLayout, so that sign-off can run the kit's DRC and LVS on the cells as they sit in rows. It holds an `ahv_rx_1` whose PAD comes from the input port `rx_pad` and whose Y drives a chain of 80 `ahv_inv_1` to the output port `inv_y`, an `ahv_lsup_1` from `lsup_a` to `lsup_y`, and a shifter pair that runs down, up and down again from `pair_a` to `pair_y` (`ahv_lsdn_1`, `ahv_lsup_1`, `ahv_lsdn_1`), as in a ring oscillator stage of the test die. The down shifters' VDDL outputs drive only the up shifter's A and a port. Every later row cell joins the block in the step that draws it. The narrow test blocks of the flow's tests hold the chain alone, from `inv_a`. Taps and fill come from the flow, not from the netlist.
 
 `make block` runs the flow (`block/flow.tcl`) and the stream (`block/stream.py`) into `build/block/`, and `make block-test` runs the flow's own test cases. `make test` runs both before sign-off, whose routed item reads `build/block/ahv_block.odb` and `build/block/ahv_block.gds`. The netlist `block/ahv_block.v` is written by `block/netlist.tcl` (`make block-netlist`).
 
 ## Floorplan
 
-The core is 60.00 um wide and holds 6 rows of 125 sites. Its origin lies on whole rows and sites (a multiple of 6.72 um in y and of 0.48 um in x), so the Metal1 and Metal2 tracks fall on the cells' own. The rows alternate R0 and MX from the bottom, and the VSS and VDDL rails pair up at the row boundaries.
+The core is 72.00 um wide and holds 6 rows of 150 sites, so that three tap columns leave room for the receiver between them (section "Taps"). Its origin lies on whole rows and sites (a multiple of 6.72 um in y and of 0.48 um in x), so the Metal1 and Metal2 tracks fall on the cells' own. The rows alternate R0 and MX from the bottom, and the VSS and VDDL rails pair up at the row boundaries.
 
 The flow reads the kit's technology LEF from the PDK, not a flow's copy, because the two differ in the TopMetal1 pitch. The kit's LEF puts the Metal2 tracks at offset 0, and `make_tracks` moves them to 0.24 um, on the site centres. The site, the Metal2 tracks and the rail positions are read from `tech/ahv_template.toml`, and numbers that only the flow uses are set once at the top of `block/flow.tcl`.
 
@@ -17,18 +17,18 @@ The die leaves one row (6.72 um) above and below the core, because the stacks on
 The flow places `ahv_tap_1` in columns with its own odb loop, not with `tapcell`, which staggers the taps and left a 60 um stretch of one row untapped at a 30 um distance. The taps are locked and sit at the same sites in every row.
 
 - The first column is at the row start and the last at the row end, and the columns between them are spaced evenly.
-- Columns are at most 28 um apart, so every Activ lies within 14 um of a tie. The template's limit of 36 um (`taps.max_pitch`) is the latch-up bound of LU.a and LU.b (20 um), and the flow stops if its pitch ever exceeds it.
+- Columns are at most 28 um apart where no cell needs more, so every Activ lies within 14 um of a tie. The template's limit of 36 um (`taps.max_pitch`) is the latch-up bound of LU.a and LU.b (20 um), and the flow stops if its pitch ever exceeds it.
 - There are at least three columns, so that VSS, VDD and VDDL each get a strap. With one column every 28 um, a 2-row block 40 um wide would have two columns and no VDDL strap.
 - Columns are at least 5.28 um (11 sites) apart: the strap width and twice the TopMetal1 spacing. pdngen keeps that distance between the VDD straps of its second pass and the straps it has already drawn. Three columns therefore need a core of at least 12.48 um, and a narrower core stops the flow with "net VDDL would have no strap".
+- The widest cell of the netlist must fit between two columns. `ahv_rx_1` is 68 sites wide, so with the 4-site tap its columns stand at least 72 sites (34.56 um) apart. Where that is more than the flow's 28 um, the columns may stand up to the template's 36 um apart, which keeps every Activ within 18 um of a tie. Three such columns need a core of at least 148 sites (71.04 um). A narrower core, or a cell that would need more than 36 um, stops the flow with the cell named.
 
 `ahv_tap_1` is 4 sites (1.92 um) wide, so that the 1.64 um via stacks of the straps stay inside it on Metal2 to Metal5.
 
 | column | site | x from core start (um) | strap |
 |---|---|---|---|
 | 1 | 0 | 0.00 | VSS |
-| 2 | 40 | 19.20 | VDD |
-| 3 | 80 | 38.40 | VDDL |
-| 4 | 121 | 58.08 | VSS |
+| 2 | 73 | 35.04 | VDD |
+| 3 | 146 | 70.08 | VDDL |
 
 ## Power grid
 
@@ -50,6 +50,8 @@ After the grid is built, the flow stops unless:
 Global placement runs at a target density of 0.6, followed by detailed placement. The fill cells `ahv_fill_8`, `_4`, `_2` and `_1` then close every row, and the flow checks that each row is filled end to end, because a bare gap would leave ThickGateOx edges closer than TGO.e.
 
 Signal routing uses Metal2 to Metal5. The cell pins are on Metal1 and are reached with a Via1 from Metal2. The detailed router runs with a fixed seed and must finish with no violation.
+
+The flow runs on 2 threads whatever the machine has (`BLOCK_THREADS` sets another count), so that the placement and routing do not follow the core count. No command of the flow picks a thread count of its own.
 
 The flow writes the database, DEF and routed Verilog before parasitic extraction. `extract_parasitics` reorders the wires and drops the router's patches, which hold small Metal2 islands between stacked vias to the area rule (M2.d). A database written after extraction gave 20 M2.d markers in the kit's maximal deck.
 
@@ -85,7 +87,7 @@ Measured in a clean clone on 2 cores, on the CI run.
 | stream | 3 |
 | flow tests (`make block-test`) | 13 |
 
-These times are from the CI run of this change on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone). The flow uses as many threads as the machine has cores. On 8 cores the same netlist took 11.65 s to place, and global placement has no seed of its own, so the placement may differ with the core count. Both placements passed the routed item.
+These times are from the CI run of this change on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone). The full block wrote the same DEF with `BLOCK_THREADS` at 1, 2 and 8, and on the default 2 threads under `taskset -c 0`, `0,1` and `0-7` (OpenROAD 26Q2 on an 8-core development machine, not the CI run).
 
 ## Timing
 
@@ -95,7 +97,7 @@ We checked this against the Liberty tables by hand. In the middle of the chain, 
 
 ## Island test block
 
-`make island-block` runs the same flow on `tests/cases/island_block.v`, 3 rows of 36.00 um with 3 tap columns, into `build/test/block/`. It places two island test cells, one of which feeds an up shifter, and a down shifter among inverters, so that the VDDL jumpers of island cells meet cells of the next row at the placer's own offsets. The flow reads the test cell's LEF and its own Liberty beside the library's (`BLOCK_EXTRA_LEFS`, `BLOCK_EXTRA_LIBS`), and the routed item of `signoff run signoff/island.toml` judges the result.
+`make island-block` runs the same flow on `tests/cases/island_block.v`, 3 rows of 72.00 um with 3 tap columns, into `build/test/block/`. It places two island test cells, one of which feeds an up shifter and the receiver, and a down shifter among inverters, so that the VDDL jumpers of island cells meet cells of the next row at the placer's own offsets. The flow reads the test cell's LEF and its own Liberty beside the library's (`BLOCK_EXTRA_LEFS`, `BLOCK_EXTRA_LIBS`), and the routed item of `signoff run signoff/island.toml` judges the result.
 
 ## Tests
 
@@ -113,6 +115,10 @@ We checked this against the Liberty tables by hand. In the middle of the chain, 
 | latchup_pitch | `taps.max_pitch` of 27.9 um | the 28 um column pitch is refused |
 | template_height, template_rail, template_garbled, template_missing | a broken template | the flow names the fault |
 | netlist_missing, width_off_grid, no_rows | a missing netlist, a width off the site grid, no rows | the flow names the fault |
+| wide_cell_fits | the block in 71.04 um, with `taps.max_pitch` at 34.56 um | three columns 72 sites apart |
+| wide_cell_core | the block in 70.56 um | "ahv_rx_1 is 68 sites wide, so tap columns stand at least 72 sites apart" |
+| wide_cell_latchup | the block in 71.04 um, with `taps.max_pitch` at 34.55 um | "ahv_rx_1 is 68 sites wide and fits between no two tap columns" |
+| repeatable | the block up to routing, pinned to 1 CPU and to 2 | the same DEF |
 | stream_narrow | the narrow block's DEF and every cell's GDS | a GDS |
 | stream_missing_cell | the same without the inverter's GDS | "no layout for ahv_inv_1" |
 

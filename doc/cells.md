@@ -1,12 +1,13 @@
 # Cells
 
-The library holds the inverter, the two level shifters, the tap and four fill cells. Every cell has the supply ports VDD, VDDL and VSS and is drawn on the row template (Row template). Cells that do not use VDDL carry its rail as a feed-through.
+The library holds the inverter, the two level shifters, the receiver, the tap and four fill cells. Every cell has the supply ports VDD, VDDL and VSS and is drawn on the row template (Row template). Cells that do not use VDDL carry its rail as a feed-through.
 
 | cell | sites | size (um) | area (um2) | contents |
 |---|---|---|---|---|
 | ahv_inv_1 | 4 | 1.92 x 6.72 | 12.90 | one hv NMOS, one hv PMOS |
 | ahv_lsup_1 | 26 | 12.48 x 6.72 | 83.87 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
 | ahv_lsdn_1 | 18 | 8.64 x 6.72 | 58.06 | four hv devices, both PMOS in one VDDL island |
+| ahv_rx_1 | 68 | 32.64 x 6.72 | 219.34 | fifteen hv devices, two islands on their own sources and a VDD NWell section with its own tie |
 | ahv_tap_1 | 4 | 1.92 x 6.72 | 12.90 | N+ well tie, P+ substrate tie |
 | ahv_fill_1 | 1 | 0.48 x 6.72 | 3.23 | rails and layers only |
 | ahv_fill_2 | 2 | 0.96 x 6.72 | 6.45 | rails and layers only |
@@ -208,6 +209,37 @@ Our side, from `bench/kit/ls_compare.sh lsdn` on the extracted cell at tt, 25 C,
 | area (um2) | 58.06 |
 
 The kit cell takes 181.6 um2 of devices and 221.4 um2 of outline, most of it in its ESD protection. The typical Liberty gives 253.2 ps and 603.5 ps at the same point, and its internal energies plus the load's C x VDDL^2 give 41.1 fJ per cycle, as the simulation does.
+
+## ahv_rx_1
+
+The receiver gives Y = PAD, with hysteresis, for a pad that swings between VSS and VDDL (1.08 to 3.6 V). Its circuit, sizing and study rows are described in the receiver study (ahv_rx_1 receiver study) and its devices are listed in the specification (section "Front end"). The front end clamps its own supplies to s1 and s2 through n2 and n4, whose gates are on VDD, and the PAD through npass, whose gate is on VDD too. p1 and p3 sit in islands of their own, on s1 and s2. A differential restore stage on VDD and an output inverter give Y on the full VDD swing.
+
+| pin | direction | swing | function |
+|---|---|---|---|
+| PAD | input | VDDL | level-shifter data pin |
+| Y | output | VDD | PAD |
+| VDD, VDDL, VSS | supply | | |
+
+The Liberty marks the cell `is_level_shifter` with `level_shifter_type : LH` and the library's input and output voltage ranges, and PAD with `level_shifter_data_pin`. PAD is related to VDDL and Y to VDD, so the characteriser drives PAD from 0 to VDDL and times it at VDDL/2. The Liberty covers PAD at the library corners' VDDL (1.08 to 1.32 V), and its input voltage range says so. The wider swings, the thresholds v01 and v10 and the hysteresis are study rows (`signoff/rx.toml`).
+
+### Layout
+
+The cell is 68 sites wide. From the left: npass and n2 in the substrate gap at the left edge, the island on s1 with p1's two fingers and its N+ tie on s1, n1 (4 fingers), n1b (7), nhyst (2), n4, the island on s2 with p3 and its tie on s2, n3, nr1 (2), nr2 (2) and the output inverter, and the two PMOS loads of the restore stage in columns of their own. ny, py, pr2 and pr1 stand in one full-height VDD NWell section with its own N+ tie, 5.68 um right of the island on s2 (NW.b1 asks 1.8). The islands lie 14.07 um apart, because the first stage's pull-down lies between them.
+
+Every device has the schematic's fingers as drawn. No two devices share a diffusion: the fingers of n1 (1.65 um) and n1b (1.67 um) differ, and the generator shares only equal widths, so x is joined on Metal1. nhyst's drain on s2 is a diffusion of its own between its two fingers, and the symbolic file marks nhyst `own_drains`, so that the generator refuses any placement that shares it (DR-6). The VDDL drains of n2 and n4 reach the VDDL rail, and the VDD gates of npass, n2 and n4 the VDD rail, through the router.
+
+The router needed one rip-up for this cell (`ahvgen` prints the count of every cell).
+
+### Area
+
+| cell | area (um2) | run |
+|---|---|---|
+| ahv_rx_1 | 219.34 (outline) | `signoff run signoff/ahv.toml`, figure `ahv_rx_1.area_um2` |
+| sg13g2_LevelUp | 66.0 (devices), 95.2 (outline) | `bench/kit/ls_compare.sh lsup` (section "Against the kit's sg13g2_LevelUp") |
+
+The receiver takes 2.3 times the outline of the kit's up shifter, which has no hysteresis, no clamps for a pad above VDD and a thin-oxide input stage. The paper gives no area for its receiver ("Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect", section IV says only that one circuit in place of a Schmitt trigger and a buffer saves area).
+
+The plan gives no width for the receiver. Its review counts about 37 um of logic for the release-1 block, which after the inverter and both shifters (23.04 um) leaves about 14 um (29 sites). The drawn cell is 2.3 times that. Its 25 lower-band fingers are the cause, with the gaps that each island needs from its neighbours (0.62 um from an NMOS diffusion on its left, 1.06 um on its right).
 
 ## ahv_tap_1
 

@@ -39,6 +39,7 @@ An output that cannot drive 0.2 pF within the 2 ns ceiling gets a limit of its o
 | output | max_capacitance (pF) |
 |---|---|
 | Y of ahv_lsdn_1 (on VDDL) | 0.0869 |
+| Y of ahv_rx_1 | 0.1416 |
 | every other output | 0.2 |
 
 
@@ -47,7 +48,8 @@ An output that cannot drive 0.2 pF within the 2 ns ceiling gets a limit of its o
 - **Drive.** The switching input is a straight ramp whose 20 to 80 % time is the slew index, so its full length is the slew divided by 0.6. Side inputs sit at their levels.
 - **Thresholds.** Delays are taken at 50 % and slews from 20 to 80 %, as the Liberty header declares. Every threshold is taken against the supply the pin is related to. A pin on VDDL (A of the up shifter, Y of the down shifter, PAD of the receiver) is driven to VDDL and measured against it, and its Liberty pin has `related_power_pin : VDDL` (DR-1).
 - **Level shifters.** A cell whose inputs sit on one supply and whose outputs on the other is written as a level shifter: `is_level_shifter`, `level_shifter_type` (LH from VDDL to VDD, HL the other way), the input and output voltage ranges over the library corners, and `level_shifter_data_pin` on its inputs. A cell with inputs or outputs on both supplies is refused.
-- **Time step.** The largest step of a transient is a 25th of the input ramp and a tenth of the shortest output edge the load allows (10 ps plus 3 ps per fF). A level shifter regenerates, so its output edge is far faster than a slow input ramp. With the ramp alone setting the step, the up shifter's rise slew at 500 ps and 1 fF came out 6 % to 14 % high, and sign-off's arcs item caught it.
+- **Time step.** The largest step of an edge is a tenth of the shortest output edge the load allows (10 ps plus 3 ps per fF). A level shifter regenerates, so its output edge is far faster than a slow input ramp. With the ramp alone setting the step, the up shifter's rise slew at 500 ps and 1 fF came out 6 % to 14 % high, and sign-off's arcs item caught it. The input ramp itself does not set the step of an edge, because ngspice takes the corners of the PWL source as breakpoints. A step of a 25th of the 10 ps ramp had made one edge of the receiver (28 devices in the extracted netlist) take 35 s, against 6.8 s without it, with the delays and slews of its seven loads within 0.1 % and 0.2 % of each other (tt, PAD rising at 10 ps). The charge measurement of pin capacitance, which integrates the input's own current over its ramp, keeps a step of at most a 25th of the ramp.
+- **Window.** An edge is simulated up to 3 ns after its input ramp, or 60 ns per pF of load where that is longer. An output that needs more at the slow corner gets a longer window there: the load-limit runs give its delay plus twice its slew at every load, and the window is widened by that over the usual one, rounded up to a half. The run of this change widened Y of ahv_rx_1 and of ahv_lsdn_1 two times and Y of ahv_lsup_1 1.5 times. At the other corners an edge whose measure falls outside its window is run once more with four times the window.
 - **Arcs and side states.** Each output's function gives, for each input, the side states under which the output follows it, and whether it follows positively or negatively. Each state is simulated, and the tables keep the slowest state entry by entry.
 - **Energy.** The internal energy of an edge is the energy drawn from VDD and VDDL over the whole edge, less the leakage over the same time, and less C_load x V^2 on a rising output, whose supply charges the load. It is written in pJ as `rise_power` and `fall_power`. On a falling output it can be negative, because the rising input pushes charge into VDD through the PMOS gate.
 - **Pin capacitance.** Charge over swing of the input source, on a rising and a falling edge at 80 ps and 10 fF. `capacitance` is the larger of the two.

@@ -98,6 +98,11 @@ A PMOS whose source is on VDDL has its body on VDDL as well, in an NWell island 
 - Each section carries an N+ tie under the VDD rail, so an island cell ties its VDD PMOS bodies itself, as its island does. The section's pSD covers the section from y = 2.52 and ends pSD.d (0.18) below the tie, at y = 5.55, so a PMOS in a section reaches y = 5.15 at most (pSD.i1). Without the tie the cell's own LVS finds the VDD NWell untied beside the tied island.
 - The island has its own N+ tie. Its connection to VDDL crosses the VDD rail in Metal2 and lands on a local widening of the VDDL rail inside the cell (DR-14). The Via1 lies at y = 6.42 to 6.61 and the Metal2 pad ends at y = 6.615, with the Metal2 enclosing the via by 0.05 at its sides (M2.c1) and by 0.005 at its ends (M2.c). The Metal1 widening reaches down to y = 6.41, 0.31 above the VDD rail. Both stay half their space rules below the top edge, so the LEF obstruction stays inside the outline.
 - The p-substrate beside an island may hold NMOS devices.
+- A PMOS may instead have its body on its own source net, as p1 on s1 and p3 on s2 in the receiver. Each such net gets an island of its own, with its own N+ tie on that net, and the islands of one cell keep NW.b1 from each other. The devices of one island sit in consecutive columns.
+
+## Supplies through the router
+
+A supply that no diffusion column can reach straight on Metal1 is routed like a signal to a Via1 landing on its rail: a gate on VDD or VSS (npass, n2 and n4 of the receiver), an NMOS drain on VDDL, and an island's source on VDDL. The VDD landing sits on the rail's centre line. The VSS and VDDL landings lie on local widenings of their edge rails, with the Via1 exactly half of V1.b (0.11) inside the row edge and the Metal2 pad half of M2.b (0.105) inside it.
 
 ## Taps and fill
 
