@@ -129,6 +129,7 @@ study:
 test: all island block island-block block-test
 	@$(helpers) stage "cargo test" $(CARGO) test --release --locked
 	@$(helpers) stage "bench tests" python3 -m unittest discover -s bench/ls -p 'test_*.py'
+	@$(helpers) stage "fault tests" python3 -m unittest discover -s tests/faults -p 'test_*.py'
 	@$(helpers) stage "signoff ahv" signoff_run ahv
 	@$(helpers) stage "signoff island" signoff_run island
 	@$(helpers) stage "signoff ls" signoff_run ls

@@ -97,6 +97,11 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - high
      - The sizing sweep carries the delay rows beside the dc rows, and the pull-up of out1 and the restore stage were changed and swept as topologies (ahv_rx_1 receiver study, section "Topologies"). Where nothing meets v01, the hysteresis and the delay together, the delay rows stay binding and stand in ``signoff/pending`` with their best values.
      - ``study/sweep.py`` over 20 variants at the 198 points of the dc and delay rows, and the delay rows of ``signoff run signoff/rx.toml`` on the schematic. No topology or sizing met the delay at 1.08 V together with v01 and the hysteresis: the chosen sizing misses it at 7 of 198 points, all at 1.08 V (2.41 ns at ss_3p6), and holds it at 1.2 V with 1.89 ns. The delay rows stand in ``signoff/pending`` with these values (ahv_rx_1 receiver study, sections "Topologies" and "Delay and the other rows").
+   * - DR-20
+     - The nhyst fault relied on one drain diffusion. The generator alternates source and drain per finger, so nhyst with three or more fingers has two drain diffusions, and removing the contacts of one of them left enough of nhyst for every hysteresis row to pass.
+     - medium
+     - The patch ``tests/faults/rx_nhyst_contact.patch`` leaves out the contacts of every drain diffusion of nhyst, by a change to the generator's contact drawing for that device in the copy, and opens nhyst's drain in the schematic alike, so that lvs still matches. nhyst is marked ``own_drains``, so its drains are never shared with n4's source on s2. The ``[[fault]]`` of ``signoff/rx.toml`` rebuilds ``ahvgen``, remakes only ``ahv_rx_1`` and names the 1.2 V hysteresis row.
+     - The fault's own test ``tests/faults/test_rx_nhyst_contact.py`` (``make test``): on a patched copy, a KLayout XOR of the receiver's GDS against the clean one finds removed contacts and nothing else, in whole columns; the extracted netlist differs from the clean one only in nhyst's drain, which is on a net of its own; and at tt_3p3, 25 C and the 1.2 V swing v01 and v10 are measured and the hysteresis falls below 0.1 x VDDL. The faults item of ``signoff run signoff/rx.toml``.
    * - DR-22
      - The trial sizing of the review did not fit the template's fingers: n1 (3.0 um fingers), n1b (2.0), p1 (2.5), p3 (2.0) and the one-finger n2, n4 and n3 (2.0) are wider than the zones allow, so its thin margins were measured on devices that would be drawn differently. The review gave 1.91 um for NMOS fingers. In a cell with VDD PMOS, as the receiver is, ``ahvgen`` allows only 1.82 um, because the NMOS gates keep pSD.j1 from the pSD band, and a VDD PMOS in a section of an island cell at most 2.23 um, below its well tie.
      - low

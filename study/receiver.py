@@ -102,6 +102,28 @@ def read_floors(path=LIMITS):
     return floors
 
 
+def read_rows(*paths):
+    """{row: (sense, limit, stretch)} of every [[spec]] row with one min or max in the given files."""
+    found = {}
+    for path in map(Path, paths):
+        try:
+            specs = tomllib.loads(path.read_text()).get("spec", [])
+        except FileNotFoundError as error:
+            raise StudyError(f"no limits file {path}") from error
+        except tomllib.TOMLDecodeError as error:
+            raise StudyError(f"{path} is no readable TOML: {error}") from error
+        for spec in specs:
+            if ("min" in spec) == ("max" in spec):
+                continue
+            sense = "min" if "min" in spec else "max"
+            if spec.get("name") in found:
+                raise StudyError(f"{path}: row {spec.get('name')} is given twice")
+            found[spec["name"]] = (sense, spec[sense], bool(spec.get("stretch")))
+    if not found:
+        raise StudyError(f"no row with a limit in {', '.join(map(str, paths))}")
+    return found
+
+
 # LOOPS
 def read_loop(path):
     """(PAD, Y) pairs of an ngspice wrdata file with a header of vector names."""

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from receiver import PAPER, PROCESSES, SWINGS, StudyError, loop_svg, one, point_folder, read_floors, read_loop, read_values, select, worst  # noqa: E402
+from receiver import PAPER, PROCESSES, SWINGS, StudyError, loop_svg, one, point_folder, read_floors, read_loop, read_rows, read_values, select, worst  # noqa: E402
 
 # THE PAPER'S FIGURES
 # Swings of Tables 1 to 4, and the swings of Tables 5 to 7.
@@ -149,6 +150,49 @@ def mismatch(rows):
     return table("Mismatch rows", ["row", "samples", "mean (V)", "sigma (mV)"], lines)
 
 
+# EXTRACTED AGAINST SCHEMATIC
+def key(entry):
+    return (entry["row"], entry["corner"], entry["temp"], entry["vddl"], entry["sample"])
+
+
+def where(entry):
+    text = f"{entry['corner']}, {entry['temp']:g} C, {entry['vddl']:g} V"
+    return text if entry["sample"] is None else f"{text}, sample {entry['sample']}"
+
+
+def shifts(extracted, schematic, limits):
+    """Per binding row: the worst value on each netlist with its point, the largest shift between them
+    at one point, and that shift as a share of the schematic's margin. Both runs must hold the same points."""
+    ours = {key(entry): entry for entry in extracted}
+    theirs = {key(entry): entry for entry in schematic}
+    if set(ours) != set(theirs):
+        missing = sorted(set(ours) ^ set(theirs), key=str)[:3]
+        raise StudyError(f"the two runs hold different points, such as {missing}")
+    lines, points = [], []
+    for row in sorted({entry["row"] for entry in extracted}):
+        pairs = [(theirs[k], ours[k]) for k in sorted(ours, key=str) if k[0] == row]
+        for before, after in pairs:
+            points.append([row, where(after), before["value"], after["value"], after["value"] - before["value"]])
+        if row not in limits or limits[row][2]:
+            continue
+        sense, limit, _ = limits[row]
+        was = worst([b for b, _ in pairs], sense)
+        now = worst([a for _, a in pairs], sense)
+        # Mismatch is drawn for each device of a netlist, and the extracted one holds every finger
+        # apart, so a sample of one is no sample of the other: their worst values are compared.
+        if was["sample"] is not None:
+            shift, at = now["value"] - was["value"], "worst against worst"
+        else:
+            before, after = max(pairs, key=lambda pair: (abs(pair[1]["value"] - pair[0]["value"]), str(key(pair[0]))))
+            shift, at = after["value"] - before["value"], where(after)
+        margin = limit - was["value"] if sense == "max" else was["value"] - limit
+        share = f"{abs(shift) / abs(margin) * 100:.0f} %" if margin else "no margin"
+        lines.append([row, f"{'at most' if sense == 'max' else 'at least'} {limit:g}", f"{was['value']:.4g} ({where(was)})",
+                      f"{now['value']:.4g} ({where(now)})", f"{shift:+.3g} ({at})", share])
+    text = table("Extracted against schematic", ["row", "limit", "schematic worst", "extracted worst", "largest shift", "shift / schematic margin"], lines)
+    return text, points
+
+
 # LOOPS
 def loops(rows, runs, out):
     written = []
@@ -171,12 +215,19 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/signoff/rx/spec", help="the folder of sign-off's bench runs")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--limits", default="signoff/rx.limits.toml")
+    parser.add_argument("--config", default="signoff/rx.toml", help="the configuration, for its own rows")
+    parser.add_argument("--schematic", help="spec/values.csv of a run of the same points on the schematic, to compare with")
     args = parser.parse_args(argv)
     rows = read_values(args.values)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     text = tables(rows)
     (Path(args.out) / "paper_tables.md").write_text(text)
     (Path(args.out) / "margins.md").write_text(margins(rows, read_floors(args.limits)) + "\n" + mismatch(rows))
+    if args.schematic:
+        text, points = shifts(rows, read_values(args.schematic), read_rows(args.limits, args.config))
+        (Path(args.out) / "extraction.md").write_text(text)
+        with open(Path(args.out) / "points.csv", "w", newline="") as stream:
+            csv.writer(stream).writerows([["row", "point", "schematic", "extracted", "shift"], *points])
     written = loops(rows, args.runs, args.out)
     print(f"study: wrote {Path(args.out) / 'paper_tables.md'}, {Path(args.out) / 'margins.md'} and {len(written)} loops")
 

@@ -216,6 +216,49 @@ class Tables(unittest.TestCase):
         return self.folder / "values.csv"
 
 
+class Shifts(unittest.TestCase):
+    LIMITS = {"v01_1p2": ("max", 0.78, False), "v10_1p2": ("min", 0.42, False), "nml": ("min", 0.1, True)}
+
+    def rows(self, netlist, v01, v10):
+        points = ("tt_3p3 temp=25 vddl=1.2", "ss_3p0 temp=-40 vddl=1.2")
+        return [["v01_1p2", where, value, "V", netlist] for where, value in zip(points, v01)] + \
+               [["v10_1p2", where, value, "V", netlist] for where, value in zip(points, v10)]
+
+    def compare(self, schematic, extracted):
+        with tempfile.TemporaryDirectory() as folder:
+            write_values(Path(folder) / "a.csv", schematic)
+            write_values(Path(folder) / "b.csv", extracted)
+            return tables.shifts(receiver.read_values(Path(folder) / "b.csv"), receiver.read_values(Path(folder) / "a.csv"), self.LIMITS)
+
+    def test_the_largest_shift_and_its_share_of_the_margin_in_both_orders(self):
+        for first, second in ((0.70, 0.72), (0.72, 0.70)):
+            text, points = self.compare(self.rows("schematic", (0.70, 0.70), (0.50, 0.50)), self.rows("extracted", (first, second), (0.50, 0.45)))
+            where = "tt_3p3, 25 C, 1.2 V" if first > second else "ss_3p0, -40 C, 1.2 V"
+            self.assertIn(f"| v01_1p2 | at most 0.78 | 0.7 (ss_3p0, -40 C, 1.2 V) | 0.72 ({where}) | +0.02 ({where}) | 25 % |", text)
+            self.assertIn("| v10_1p2 | at least 0.42 | 0.5 (ss_3p0, -40 C, 1.2 V) | 0.45 (ss_3p0, -40 C, 1.2 V) | -0.05 (ss_3p0, -40 C, 1.2 V) | 62 % |", text)
+            self.assertEqual(len(points), 4)
+
+    def test_sampled_rows_compare_their_worst_values(self):
+        schematic = [["v01_1p2", f"tt_3p3 temp=25 vddl=1.2 sample {index}", value, "V", "schematic"] for index, value in enumerate((0.70, 0.74))]
+        extracted = [["v01_1p2", f"tt_3p3 temp=25 vddl=1.2 sample {index}", value, "V", "layout"] for index, value in enumerate((0.75, 0.71))]
+        text, _ = self.compare(schematic, extracted)
+        self.assertIn("| v01_1p2 | at most 0.78 | 0.74 (tt_3p3, 25 C, 1.2 V, sample 1) | 0.75 (tt_3p3, 25 C, 1.2 V, sample 0) | +0.01 (worst against worst) | 25 % |", text)
+
+    def test_runs_of_different_points_fail(self):
+        with self.assertRaises(StudyError):
+            self.compare(self.rows("schematic", (0.70, 0.70), (0.5, 0.5)), self.rows("extracted", (0.70, 0.70), (0.5, 0.5))[:3])
+
+    def test_a_file_of_rows_without_limits_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "x.toml").write_text("[[spec]]\nname = \"a\"\nfigure = \"dc.v01\"\n")
+            with self.assertRaises(StudyError):
+                receiver.read_rows(Path(folder) / "x.toml")
+            with self.assertRaises(StudyError):
+                receiver.read_rows(Path(folder) / "none.toml")
+        rows = receiver.read_rows("signoff/rx.limits.toml", "signoff/rx.toml")
+        self.assertEqual(rows["v10_3p3_mismatch_raised"], ("min", 0.7, False))
+
+
 class Sweep(unittest.TestCase):
     SCHEMATIC = (".subckt ahv_rx_1 PAD Y VDD VDDL VSS\n"
                  "Xp1 out1 in1 s1 s1 sg13_hv_pmos w=3.6u l=0.40u ng=2 m=1\n"

@@ -7,6 +7,6 @@ module ahv_rx_1 (PAD, Y);
   assign Y = PAD;
 
   specify
-    (PAD => Y) = (1.293, 1.554);
+    (PAD => Y) = (1.266, 1.418);
   endspecify
 endmodule

@@ -26,10 +26,10 @@ make block         # place, route and stream the test block into build/block
 make island-block  # the island test cell's own small block, into build/test/block
 make block-test    # the block flow's own test cases
 make study         # the study scripts' tests (two of them simulate the schematic), then the paper's tables and the hysteresis loops from the last receiver run, into build/study
-make test          # all of the above, then cargo test, the bench tests, every sign-off run and make study
+make test          # all of the above, then cargo test, the bench and fault tests, every sign-off run and make study
 ```
 
-`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell), `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds) and `signoff/rx.toml` (the receiver's study rows, still on its schematic while the library signs off its layout).
+`make test` runs `signoff run` on `signoff/ahv.toml` (the library), `signoff/island.toml` (the island test cell), `signoff/ls.toml` (the level shifters at the supply pairs that no library corner holds) and `signoff/rx.toml` (the receiver's study rows on its extracted netlist, and the nhyst contact fault).
 
 On a fresh machine, `bash .ci/run` installs the Debian packages that are missing and runs `make test` with an empty HOME, the Rust toolchain from `/root/.rustup` and Cargo's own files in `build/cargo`. Each stage prints its elapsed time.
 
@@ -54,7 +54,7 @@ Every view is written under `build/`. After a deliberate change of a layout or a
 | `signoff/` | sign-off configurations, limits and the pending list |
 | `doc/` | specification, row template, cells, characterisation, test block, receiver study, design review |
 | `tests/cases/` | own test inputs: the island test cell and its block, and the stages of the characteriser's tests |
-| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy |
+| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy, and the nhyst fault's own test |
 | `.ci/run` | CI entry point |
 
 Built files go to `build/` and are never committed.

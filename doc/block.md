@@ -65,14 +65,14 @@ Measured in a clean clone on 2 cores, on the CI run.
 
 | item | value |
 |---|---|
-| die | 65.76 x 53.76 um |
-| core | 60.00 x 40.32 um (2419 um2) |
+| die | 77.76 x 53.76 um |
+| core | 72.00 x 40.32 um (2903 um2) |
 | rows | 6 |
-| cells | 80 `ahv_inv_1`, 2 `ahv_lsup_1`, 2 `ahv_lsdn_1` |
-| taps | 24, in 4 columns |
-| straps | 4 (VSS 2, VDD 1, VDDL 1) |
-| utilisation | 54.4 % of the core for the cells, 67.2 % with the taps |
-| worst slack, typical corner | 16.49 ns against a 20 ns virtual clock |
+| cells | 1 `ahv_rx_1`, 80 `ahv_inv_1`, 2 `ahv_lsup_1`, 2 `ahv_lsdn_1` |
+| taps | 18, in 3 columns |
+| straps | 3 (VSS, VDD and VDDL 1 each) |
+| utilisation | 52.9 % of the core for the cells, 60.9 % with the taps |
+| worst slack, typical corner | 15.13 ns against a 20 ns virtual clock, from `rx_pad` to `inv_y` |
 | routed item of sign-off | passes, with no DRC marker in the main and maximal decks |
 
 | stage | time (s) |
@@ -80,20 +80,22 @@ Measured in a clean clone on 2 cores, on the CI run.
 | floorplan | 0.01 |
 | taps | 0.00 |
 | power | 0.02 |
-| placement | 0.18 |
+| placement | 0.06 |
 | fill | 0.01 |
-| routing | 3.23 |
+| routing | 8.32 |
 | timing | 0.04 |
-| stream | 3 |
-| flow tests (`make block-test`) | 13 |
+| stream | 5 |
+| flow tests (`make block-test`) | 36 |
 
-These times are from the CI run of this change on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone). The full block wrote the same DEF with `BLOCK_THREADS` at 1, 2 and 8, and on the default 2 threads under `taskset -c 0`, `0,1` and `0-7` (OpenROAD 26Q2 on an 8-core development machine, not the CI run).
+These times are from the CI run of a888927 on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone), the first block with the receiver; the routing took 3.23 s without it. The other figures of the table are from the block of this change. The full block wrote the same DEF with `BLOCK_THREADS` at 1, 2 and 8, and on the default 2 threads under `taskset -c 0`, `0,1` and `0-7` (OpenROAD 26Q2 on an 8-core development machine, not the CI run).
 
 ## Timing
 
-OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times the chain from port to port against a 20 ns virtual clock, with an input transition of 0.08 ns and a 10 fF load on the output. The path from `inv_a` to `inv_y` is the worst and arrives at 3.514 ns, of which 3.485 ns is in the 80 cells and 0.028 ns in the wires (the run of the results table).
+OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times every path from port to port against a 20 ns virtual clock, with a 10 fF load on each output and an input transition of 0.08 ns. The receiver's port `rx_pad` gets the edge of a pad instead: 100 ps from 10 to 90 %, which is 0.075 ns from 20 to 80 %. Its swing is VDDL, because PAD's Liberty pin is related to VDDL and its thresholds are taken at VDDL/2 (Characterisation, section "Measurements"). The release-1 block thus times the path from the pad through the receiver and the chain of 80 inverters to `inv_y`.
 
-We checked this against the Liberty tables by hand. In the middle of the chain, each inverter sees about 0.035 ns of input transition and 5.7 fF of load (5.4 fF of pin and the wire). Interpolating `cell_rise` and `cell_fall` there (`bench/kit/liberty_delay.py`) gives 0.0424 ns rising and 0.0413 ns falling, 3.35 ns for 80 stages. The first stage, driven by 0.08 ns, and the last, which drives 16.3 fF to the port, add 0.05 ns, for 3.40 ns. OpenSTA finds 3.49 ns in the cells, 2.5 % more, which is the longer wires of the stages that change rows.
+That path is the worst. In the run of this change (block flow on the development machine, `build/block/timing.rpt`) it arrives at 4.871 ns, a slack of 15.129 ns, of which 1.402 ns is in the receiver (PAD falling to Y falling), 3.440 ns in the 80 inverters and 0.028 ns in the wires.
+
+We checked the receiver's arc against its Liberty table. PAD sees a transition of 0.0797 ns after the port's wire, and Y drives 6.5 fF (the first inverter and its wire). Between the table's entries at 0.08 ns and 2.1 and 7.1 fF, `cell_fall` interpolates to 1.376 + 0.883 x (1.405 - 1.376) = 1.402 ns, which is what OpenSTA reports (`bench/kit/liberty_delay.py --cell ahv_rx_1 --related PAD --slew 0.0797 --load 0.0065` gives 1.4018 ns). The chain's own check is unchanged: in the middle of the chain each inverter sees about 0.035 ns of input transition and 5.7 fF of load, and interpolating `cell_rise` and `cell_fall` there gives 0.0424 ns rising and 0.0413 ns falling, 3.35 ns for 80 stages.
 
 ## Island test block
 

@@ -224,7 +224,9 @@ The Liberty marks the cell `is_level_shifter` with `level_shifter_type : LH` and
 
 ### Layout
 
-The cell is 68 sites wide. From the left: npass and n2 in the substrate gap at the left edge, the island on s1 with p1's two fingers and its N+ tie on s1, n1 (4 fingers), n1b (7), nhyst (2), n4, the island on s2 with p3 and its tie on s2, n3, nr1 (2), nr2 (2) and the output inverter, and the two PMOS loads of the restore stage in columns of their own. ny, py, pr2 and pr1 stand in one full-height VDD NWell section with its own N+ tie, 5.68 um right of the island on s2 (NW.b1 asks 1.8). The islands lie 14.07 um apart, because the first stage's pull-down lies between them.
+The cell is 68 sites wide. From the left: npass, n2 and n1b (7 fingers) in the substrate gap at the left edge, the island on s1 with p1's two fingers and its N+ tie on s1, n1 (4 fingers), nhyst (2), n4, the island on s2 with p3 and its tie on s2, n3, nr1 (2), nr2 (2) and the output inverter, and the two PMOS loads of the restore stage in columns of their own. ny, py, pr2 and pr1 stand in one full-height VDD NWell section with its own N+ tie, 5.68 um right of the island on s2 (NW.b1 asks 1.8). The islands lie 7.75 um apart.
+
+The order keeps out1 short, because out1's rise through p1 is the slow edge of the receiver. With n1b between n1 and nhyst, as first drawn, out1 ran across n1b and carried 8.9 fF of wiring in the extracted netlist. With n1b moved left of the island it carries 6.4 fF, and at ss_3p6 and the 1.2 V swing the delay from PAD falling fell from 2.14 to 1.95 ns at 25 C and from 2.28 to 2.10 ns at 125 C (`signoff sim signoff/rx.toml tran --corner ss_3p6 --at temp=25,125 --at vddl=1.08,1.2` on both layouts). x now crosses the island on s1 on Metal1.
 
 Every device has the schematic's fingers as drawn. No two devices share a diffusion: the fingers of n1 (1.65 um) and n1b (1.67 um) differ, and the generator shares only equal widths, so x is joined on Metal1. nhyst's drain on s2 is a diffusion of its own between its two fingers, and the symbolic file marks nhyst `own_drains`, so that the generator refuses any placement that shares it (DR-6). The VDDL drains of n2 and n4 reach the VDDL rail, and the VDD gates of npass, n2 and n4 the VDD rail, through the router.
 

@@ -1,8 +1,8 @@
 # ahv_rx_1 receiver study
 
-ahv_rx_1 keeps the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, with its feedback device moved to the source of the first stage's pull-down, and follows it with a differential restore stage on VDD and an output inverter. This note gives the front end, the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point and the paper's tables beside ours. The cell has no layout yet, so every figure here is from the schematic, `cells/ahv_rx_1/ahv_rx_1.spice`.
+ahv_rx_1 keeps the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, with its feedback device moved to the source of the first stage's pull-down, and follows it with a differential restore stage on VDD and an output inverter. This note gives the front end, the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point on the extracted netlist beside the schematic's, the nhyst fault and the paper's tables beside ours. The layout is described in the cell note (Cells, section "ahv_rx_1").
 
-Unless a section names another run, the figures are from `signoff run signoff/rx.toml` on the schematic of this note (report in `build/signoff/rx`), and the sweep's from `python3 study/sweep.py -j 8` (table in `build/study/sweep/summary.md`).
+Unless a section names another run, the figures are from `signoff run signoff/rx.toml` of this change, on the netlist that `signoff` extracts from the cell's layout (report in `build/signoff/rx`). The schematic's figures beside them are from `signoff sim signoff/rx.toml dc tran impulse fmax stress --schematic --out build/rx_schematic` on the same points, and the sweep's from `python3 study/sweep.py -j 8` (table in `build/study/sweep/summary.md`), which runs on the schematic.
 
 ## Front end
 
@@ -116,39 +116,65 @@ Worst value of every dc row and its margin to the limit (`build/study/margins.md
 | 2.5 | 1.184, ss_3p6, 25 C, +516 mV | 0.734, fs_3p0, 125 C, +34 mV | 0.223, ff_3p0, 125 C, +98 mV |
 | 3.3 | 1.193, ss_3p6, 25 C, +807 mV | 0.741, fs_3p0, 125 C, +41 mV | 0.224, ff_3p0, 125 C, +59 mV |
 
+The extracted netlist adds capacitance and two resistors of the wiring, which a dc sweep does not see, and every dc row keeps the schematic's worst value within 1 uV.
+
 The mismatch rows (30 samples at tt_3p3 and 25 C) all pass.
 
 | swing (V) | v01 mean, sigma | v10 mean, sigma | hysteresis mean, sigma |
 |---|---|---|---|
-| 1.2 | 0.729 V, 3.6 mV | 0.575 V, 3.2 mV | 0.154 V, 1.9 mV |
-| 3.3 | 1.099 V, 4.9 mV | 0.835 V, 4.3 mV | 0.264 V, 3.7 mV |
+| 1.2 | 0.729 V, 2.5 mV | 0.575 V, 2.7 mV | 0.154 V, 1.5 mV |
+| 3.3 | 1.100 V, 3.1 mV | 0.836 V, 3.3 mV | 0.264 V, 2.3 mV |
 
-The margins at the low swings are thinner than three sigma of the mismatch at tt and 25 C: v01 at 1.08 V has 3 mV against 11 mV (three times 3.6 mV at 1.2 V), the hysteresis at 1.08 V and 1.8 V has 4 mV and 5 mV against 6 mV. No sizing of the sweep that meets every dc row has low-swing margins above three sigma, and the trial sizing of the review had 3 mV and 0 mV. A receiver at sf and a corner temperature with an unlucky pair of devices can therefore miss v01 or the hysteresis at 1.08 V by a few mV. Mismatch runs only at tt and 25 C, where the margins are 30 mV and more.
+On the schematic the same rows gave sigmas of 3.6, 3.2 and 1.9 mV at 1.2 V and 4.9, 4.3 and 3.7 mV at 3.3 V (the run of the schematic named above). The extracted netlist holds every finger as a device of its own, and mismatch is drawn for each device, so its samples are other draws, and 30 samples give a sigma to about 13 %.
+
+The margins at the low swings are thinner than three sigma of the mismatch at tt and 25 C: v01 at 1.08 V has 3 mV against 7.5 mV (three times 2.5 mV at 1.2 V), the hysteresis at 1.08 V and 1.8 V has 4 mV and 5 mV against 4.5 mV. No sizing of the sweep that meets every dc row has low-swing margins above three sigma, and the trial sizing of the review had 3 mV and 0 mV. A receiver at sf and a corner temperature with an unlucky pair of devices can therefore miss v01 or the hysteresis at 1.08 V by a few mV. Mismatch runs only at tt and 25 C, where the margins are 30 mV and more.
 
 The operating point of 13 of the 258 dc runs converged only through ngspice's transient fallback, which sign-off notes. With PAD at 0, the clamp nodes s1 and s2 and the node x are held only by subthreshold current. Nine of those points were run again with 2000 steps each way, in a deck of ours outside the repository, and gave the same v01 and v10 within 1 mV.
 
 ### Delay and the other rows
 
-| row | worst | point | limit |
-|---|---|---|---|
-| delay, PAD rising to Y rising | 2.41 ns (miss, 7 points, all at 1.08 V) | ss_3p6, 125 C, 1.08 V | 2 ns |
-| delay, PAD falling to Y falling | 2.40 ns (miss, 6 points, all at 1.08 V) | ss_3p6, 25 C, 1.08 V | 2 ns |
-| delay at 1.2 V, either edge | 1.89 ns (PAD falling, 1.86 ns rising) | ss_3p0, 125 C, 1.2 V | 2 ns |
-| impulse on a steady 1 | 2.9e-4 of VDD | ss_3p0, 125 C, 1.2 V | 0.1 |
-| impulse on a steady 0, 1.2 V to 1.8 V | 8.4e-6 of VDD | ss_3p0, 125 C, 1.5 V | 0.1 |
-| fmax | 404 MHz | ss_3p0, 125 C, 1.2 V | 100 MHz |
+| row | extracted worst | point | schematic worst | limit |
+|---|---|---|---|---|
+| delay, PAD rising to Y rising | 2.89 ns (miss, 19 points: 17 at 1.08 V, 2 at 1.2 V) | ss_3p6, 125 C, 1.08 V | 2.41 ns (7 points, all at 1.08 V) | 2 ns |
+| delay, PAD falling to Y falling | 2.91 ns (miss, 25 points: 22 at 1.08 V, 3 at 1.2 V) | ss_3p6, 25 C, 1.08 V | 2.40 ns (6 points, all at 1.08 V) | 2 ns |
+| delay at 1.2 V, either edge | 2.18 ns (PAD falling, 2.16 ns rising) | ss_3p0, 125 C, 1.2 V | 1.89 ns | 2 ns |
+| impulse on a steady 1 | 7.0e-4 of VDD | ss_3p0, 125 C, 1.2 V | 2.9e-4 | 0.1 |
+| impulse on a steady 0, 1.2 V to 1.8 V | 8.9e-6 of VDD | ss_3p0, 125 C, 1.5 V | 8.4e-6 | 0.1 |
+| fmax | 368 MHz | ss_3p0, -40 C, 1.2 V | 404 MHz | 100 MHz |
 
-At 1.08 V most of the delay lies after out1. out2 follows out1 through a second stage near its threshold, and the pull-downs of the restore stage, driven by about 1 V, must overcome its PMOS loads before the output inverter switches. Of the stretch rows, v10 of at least 0.8 V at 3.3 V is missed at 10 of 33 points (0.741 V). The half-swing impulse on a steady 0 flips Y at 17 of the 30 points at 2.5 V and 3.3 V, because it reaches above v01 (at most 1.19 V there), and the 1.65 V impulse flips it at 73 of 75 points on a steady 0 and at 28 on a steady 1.
+At 1.08 V most of the delay lies after out1. out2 follows out1 through a second stage near its threshold, and the pull-downs of the restore stage, driven by about 1 V, must overcome its PMOS loads before the output inverter switches. The layout adds about 0.3 ns at 1.2 V and 0.5 ns at 1.08 V (section "Extracted against schematic"), so the delay rows now miss at 1.2 V as well. Of the stretch rows, v10 of at least 0.8 V at 3.3 V is missed at 10 of 33 points (0.741 V). The half-swing impulse on a steady 0 flips Y at 15 of the 30 points at 2.5 V and 3.3 V, because it reaches above v01 (at most 1.19 V there), and the 1.65 V impulse flips it at 70 of 75 points on a steady 0 and at 17 on a steady 1.
+
+### Extracted against schematic
+
+`python3 study/tables.py --schematic build/rx_schematic/spec/values.csv` pairs the two runs point by point (`build/study/points.csv`, every row at every study point) and gives, for each binding row, the largest shift and its share of the schematic's margin (`build/study/extraction.md`):
+
+| row | schematic worst | extracted worst | largest shift, point | share of the margin |
+|---|---|---|---|---|
+| delay_rise | 2.409 ns | 2.888 ns | +0.488 ns, ss_3p6, 25 C, 1.08 V | 119 % |
+| delay_fall | 2.401 ns | 2.908 ns | +0.511 ns, ss_3p6, -40 C, 1.08 V | 127 % |
+| fmax | 404 MHz | 368 MHz | -166 MHz, tt_3p3, -40 C, 2.5 V | 54 % |
+| stress_vgs, stress_vds | 4.181 V | 4.071 V | -0.153 V, sf_3p0, -40 C, 3.3 V | 17 % |
+| stress_vgd | 4.115 V | 3.888 V | -0.236 V, ss_3p6, -40 C, 3.3 V | 29 % |
+| every dc row (v01, v10, hysteresis) | | | within 1 uV | 0 % |
+| impulse rows | | | +4.2e-4 of VDD at most | 0 % |
+| mismatch rows, worst against worst | | | 3.3 mV at most (hysteresis_3p3_mismatch) | 4 % at most |
+
+The shifts of more than 10 % of the margin have two causes.
+
+- Delay and fmax: the wiring of out1 (6.4 fF in the extracted netlist) and in1 (7.4 fF). out1 rises through the weak p1 from a clamped supply, so its extra load adds directly to the slowest edge, and in1 charges through npass. With n1b between n1 and nhyst, as the cell was first drawn, out1 carried 8.9 fF and the delay at 1.2 V was 0.1 to 0.2 ns longer (Cells, section "ahv_rx_1").
+- Device voltages: the same capacitance slows the edges of r and rb, so r undershoots less when rb falls (-0.43 V against -0.57 V on the schematic), and pr1 and pr2 see up to 0.24 V less. The rows still miss.
+
+The mismatch rows are compared worst against worst, because a sample of one netlist is no sample of the other.
 
 ### Device voltages
 
 | row | worst at VDD 3.0 V | worst at VDD 3.6 V | limit |
 |---|---|---|---|
-| largest gate-source voltage | 3.57 V, pr1 and pr2, ss_3p0, -40 C | 4.18 V, pr1 and pr2, ss_3p6, -40 C | 3.3 V |
-| largest gate-drain voltage | 3.49 V, pr1 and pr2, ss_3p0, -40 C | 4.12 V, pr1 and pr2, ss_3p6, -40 C | 3.3 V |
-| largest drain-source voltage | 3.57 V, pr1 and pr2, ss_3p0, -40 C | 4.18 V, pr1 and pr2, ss_3p6, -40 C | 3.3 V |
+| largest gate-source voltage | 3.43 V, pr1 and pr2, fs_3p0, -40 C | 4.07 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
+| largest gate-drain voltage | 3.27 V, fs_3p0, -40 C (holds) | 3.89 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
+| largest drain-source voltage | 3.43 V, pr1 and pr2, fs_3p0, -40 C | 4.07 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
 
-All three rows miss at every point.
+The gate-source and drain-source rows miss at every point, the gate-drain row at the 15 points at VDD 3.6 V. The paragraphs below were measured on the schematic before the layout, and the extracted figures differ as the previous section gives.
 
 - At VDD 3.6 V every device whose gate swings rail to rail on VDD sees 3.6 V (npass, nr1, nr2, pr1, pr2, ny and py), because the library's fast corner sets VDD to 3.6 V, as the kit's own I/O library does. No sizing of the receiver changes that.
 - At VDD 3.0 V only pr1 and pr2 exceed 3.3 V. When PAD rises on the 3.3 V swing, out1 falls fast and turns nr1 off, so r is held by no device when rb falls a moment later, and rb couples r below ground through the gate of pr1, down to -0.57 V at ss_3p0 and -40 C. Two fixes were swept (variants "r_capacitor" and "r_keeper", with the stress bench run on each by `signoff sim signoff/rx.toml stress --schematic --samples 0 --corner tt_3p0,ss_3p0,ff_3p0,sf_3p0,fs_3p0 --at temp=-40,25,125 --at vddl=3.3`). An NMOS of 1.0/1.0 um from r to VSS brings the worst at VDD 3.0 V to 3.38 V and the delay at 1.2 V to 2.03 ns, a miss. An NMOS keeper of 0.3/1.0 um from r to VSS with its gate on rb holds r near ground while rb falls and keeps every device within 3.26 V at VDD 3.0 V, but the delay at 1.2 V becomes 1.96 ns and at 1.08 V 2.79 ns. The keeper would leave 40 ps at 1.2 V for the layout's wiring, so we kept the 0.11 ns of the chosen sizing and left the stress rows open at VDD 3.0 V. `ahv_lsup_1` has the same core and was not measured for this.
@@ -156,40 +182,49 @@ All three rows miss at every point.
 
 The bench agrees with two hand checks at tt_3p0 and 25 C: npass reports exactly VDD (gate on VDD, source on PAD at 0 V), and pr1 reports 3.494 V, which is VDD less the lowest level of r that the same run measures on its own (-0.494 V).
 
-A hand calculation of the power from VDD at tt_3p3, 25 C and the 1.2 V swing: charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 66.9 uW measured, and the rest charges r, rb and the gates of the output inverter and feeds the contention in the restore stage, so the figure is neither halved nor doubled.
+A hand calculation of the power from VDD at tt_3p3, 25 C and the 1.2 V swing: charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 72.4 uW measured on the extracted netlist (66.9 uW on the schematic), and the rest charges r, rb, the wiring and the gates of the output inverter and feeds the contention in the restore stage, so the figure is neither halved nor doubled.
 
 ### The front end without nhyst
 
-`study/test_schematic.py` removes nhyst from a copy of the schematic and runs the dc bench at tt_3p3, 25 C and the 1.2 V and 3.3 V swings. v01 and v10 are still measured and the hysteresis falls below 0.1 x VDDL at both swings, while the chosen schematic keeps the floors there. The nhyst fault of the next issue relies on this.
+`study/test_schematic.py` removes nhyst from a copy of the schematic and runs the dc bench at tt_3p3, 25 C and the 1.2 V and 3.3 V swings. v01 and v10 are still measured and the hysteresis falls below 0.1 x VDDL at both swings, while the chosen schematic keeps the floors there.
+
+## The nhyst contact fault
+
+`tests/faults/rx_nhyst_contact.patch` is a deliberate test bug. In a copy of the project it makes the generator draw every drain column of nhyst without its contacts and opens nhyst's drain in the schematic, so that lvs still matches (DR-20 in the project's review table). nhyst's two fingers share one drain diffusion on s2, so its 4 contacts go.
+
+- The faults item of the run of this change rebuilt `ahvgen` in the copy, remade `ahv_rx_1` and ran `hysteresis_1p2` alone: every one of its 33 points missed, with 0 to 2.3 mV against the floor of 0.12 V.
+- Its own test (`tests/faults/test_rx_nhyst_contact.py`, `make test`) found that a KLayout XOR of the two layouts shows the 4 contacts of that column removed and nothing else, that the extracted netlists differ only in nhyst's drain, which is on a net of its own, and that at tt_3p3, 25 C and the 1.2 V swing v01 and v10 are both 0.573 V, a hysteresis of 0 against 0.155 V of the clean cell.
+
+Without the tap in the configuration, `signoff` left the substrate of the extracted receiver on a node of its own (`well_0_0_dw`), which only capacitance held. At tt_3p3, 25 C and 1.2 V v10 fell to 0.418 V and the hysteresis rose to 0.278 V, and the faulted cell kept 0.138 V of hysteresis, so the fault would have passed its row there. `signoff/rx.toml` now names `ahv_tap_1`, as `signoff/ls.toml` does, and the extracted dc rows equal the schematic's.
 
 ## Run time
 
-`signoff run signoff/rx.toml` on the chosen schematic, pinned to 2 cores (`taskset -c 0,1`), took 8 min 29 s, against the 15 minutes allowed. The same run on 8 cores took 2 min 12 s. In a whole CI run of a clean clone of b67b433 pinned to 2 cores, the stage `signoff rx` took 521 s and `make test` 1188 s. It holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse, 75 burst and 30 stress runs. The study tests of `make study` add about 6 s for their two simulations.
+`signoff run signoff/rx.toml` on the extracted netlist, with the fault's row, took 5 min 52 s pinned to 6 cores of the development machine (`taskset -c 2-7`), against 2 min 12 s on 8 cores for the schematic. It holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse, 75 burst and 30 stress runs, and the fault's 33 dc runs after `ahvgen` is rebuilt in the copy (56 s in all). The study tests of `make study` add about 6 s for their two simulations, and the fault's own test about a minute, most of it the build of `ahvgen`.
 
 ## The paper beside ours
 
-`make study` turns the values of the last sign-off run into the tables below (`build/study/paper_tables.md`) and draws the hysteresis loop at every swing at tt, 3.3 V and 25 C (`build/study/loop_swing_*.svg`). The tables are from the run named at the top of this note. They are not pass marks. Our figures are at tt, VDD = 3.3 V and 25 C, at the swing nearest the paper's (1.08 V beside 0.9 V, 3.3 V beside 5 V), and Tables 5 to 7 take each process at the VDD nearest 3.3 V, the lower on a tie. The paper's power is in mW and without its comparator, ours in uW for the whole cell.
+`make study` turns the values of the last sign-off run, on the extracted netlist, into the tables below (`build/study/paper_tables.md`) and draws the hysteresis loop at every swing at tt, 3.3 V and 25 C (`build/study/loop_swing_*.svg`). The tables are from the run named at the top of this note. They are not pass marks. Our figures are at tt, VDD = 3.3 V and 25 C, at the swing nearest the paper's (1.08 V beside 0.9 V, 3.3 V beside 5 V), and Tables 5 to 7 take each process at the VDD nearest 3.3 V, the lower on a tie. The paper's power is in mW and without its comparator, ours in uW for the whole cell.
 
 ### Table 1: rise and fall time and average power (77 MHz, 50 fF)
 
 | paper swing (V) | paper rise (ps) | paper fall (ps) | paper power (mW) | our swing (V) | our rise (ps) | our fall (ps) | our power from VDD (uW) | our power from VDDL (uW) |
 |---|---|---|---|---|---|---|---|---|
-| 0.9 | 447.82 | 558.72 | 4.6 | 1.2 | 666 | 286 | 66.9 | 4.76 |
-| 1.2 | 344.41 | 378.86 | 7.9 | 1.2 | 666 | 286 | 66.9 | 4.76 |
-| 1.5 | 260.05 | 263.62 | 8.4 | 1.5 | 661 | 284 | 64 | 7.81 |
-| 1.8 | 251.56 | 244.72 | 8.6 | 1.8 | 660 | 284 | 63.7 | 12 |
-| 2.5 | 244.05 | 239.94 | 9.07 | 2.5 | 660 | 283 | 64.5 | 28 |
-| 3.3 | 231.42 | 224.63 | 9.2 | 3.3 | 660 | 284 | 64.4 | 37.1 |
-| 5.0 | 223.16 | 217.27 | 9.4 | 3.3 | 660 | 284 | 64.4 | 37.1 |
+| 0.9 | 447.82 | 558.72 | 4.6 | 1.2 | 673 | 290 | 72.4 | 5.43 |
+| 1.2 | 344.41 | 378.86 | 7.9 | 1.2 | 673 | 290 | 72.4 | 5.43 |
+| 1.5 | 260.05 | 263.62 | 8.4 | 1.5 | 665 | 289 | 67.5 | 9 |
+| 1.8 | 251.56 | 244.72 | 8.6 | 1.8 | 663 | 288 | 67 | 13.9 |
+| 2.5 | 244.05 | 239.94 | 9.07 | 2.5 | 663 | 288 | 68 | 31.7 |
+| 3.3 | 231.42 | 224.63 | 9.2 | 3.3 | 663 | 288 | 67.9 | 42.1 |
+| 5.0 | 223.16 | 217.27 | 9.4 | 3.3 | 663 | 288 | 67.9 | 42.1 |
 
 ### Table 2: highest frequency
 
 | paper swing (V) | paper (MHz) | our swing (V) | ours (MHz) |
 |---|---|---|---|
-| 0.9 | 143 | 1.2 | 538 |
-| 1.2 | 344 | 1.2 | 538 |
-| 1.5 | 500 | 1.5 | 716 |
-| 1.8 | 500 | 1.8 | 788 |
+| 0.9 | 143 | 1.2 | 489 |
+| 1.2 | 344 | 1.2 | 489 |
+| 1.5 | 500 | 1.5 | 651 |
+| 1.8 | 500 | 1.8 | 716 |
 | 2.5 | 500 | 2.5 | 716 |
 | 3.3 | 500 | 3.3 | 716 |
 | 5.0 | 500 | 3.3 | 716 |
@@ -252,10 +287,10 @@ A hand calculation of the power from VDD at tt_3p3, 25 C and the 1.2 V swing: ch
 | NML (V) | 1.285 | 1.1 |  |
 | NMH (V) | 3.06 | 2.47 |  |
 | highest frequency (MHz) | 500 | 716 |  |
-| average power | 9.2 mW | 64.4 uW from VDD, 37.1 uW from VDDL |  |
+| average power | 9.2 mW | 67.9 uW from VDD, 42.1 uW from VDDL |  |
 
 At the 3.3 V swing our hysteresis is 0.264 V against the paper's 1.045 V. Both our thresholds stay inside the JEDEC window: v01 is 1.10 V against a VIH of 2.0 V and v10 0.833 V against a VIL of 0.8 V. The paper's v10 there is 0.24 V (from its Table 4), below the VIL. Our hysteresis at the high swings is bounded by v10 above VIL at fs and 125 C, and by v01, which the clamp of the first stage holds near 1.2 V. The paper also gives its loops at its five process corners without the -40 C and 125 C extremes that set our worst cases.
 
 ## Locking
 
-`signoff/rx.limits.toml` is locked. The run ends `SIGNOFF OPEN`, with the layout items of every row, the delay rows at 1.08 V and the device-voltage rows on the pending list.
+`signoff/rx.limits.toml` is locked. The run ends `SIGNOFF OPEN`, with the delay rows, the device-voltage rows and the tap's lvs (a row of the tool's) on the pending list.
