@@ -26,7 +26,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - The JEDEC window cannot be reached at the 2.5 V and 3.3 V swings. On the rising sweep nhyst is off, so v01 is the p1/n1 trip point. At ss, VDD = 3.0 V, -40 C the clamp gives s1 of about 2.0 V and p1 is back-biased by 1.3 V from its island. Every p1:n1 ratio that reached v01 = 1.13 V at the 3.3 V swing broke the v01 limit at 1.2 V (0.87 V against 0.78 V) and at 1.8 V (1.32 V against 1.17 V). With v10 at least 0.8 V, about 0.1 V of hysteresis would be left at 3.3 V. A rerun of the front-end deck at that corner also left the receiver latched at the 3.3 V swing, with no falling crossing.
      - high
      - JEDEC VIL and 0.1 x VDDL of hysteresis bind at 1.2, 1.5 and 1.8 V. v01 at most VIH binds at every swing. At 2.5 V and 3.3 V the v10 and hysteresis floors come from the sizing sweep, and the JEDEC VIL values there are stretch rows. The sweep checks that Y returns at every point, the dc bench reports a missing crossing as a failed row, and the limits are locked only after the sweep.
-     - The sizing sweep (``study/sweep.py``, ahv_rx_1 receiver study, section "Sizing sweep") and the dc rows of ``signoff run signoff/rx.toml``, on the schematic. Y returned on every falling sweep at all 198 points of every variant but ``p_feedback``, which latched at 30 points and is counted so, and the dc bench fails a run with no crossing. With the source-feedback front end every v01, v10 and hysteresis row holds at all 198 points on the schematic (ahv_rx_1 receiver study, section "DC rows").
+     - The sizing sweep (``study/sweep.py``, ahv_rx_1 receiver study, section "Sizing sweep") and the dc rows of ``signoff run signoff/rx.toml``, on the schematic. Y returned on every falling sweep at all 198 points of every variant but ``p_feedback``, which latched at 30 points and is counted so, and the dc bench fails a run with no crossing. With the source-feedback front end every v01, v10 and hysteresis row holds at all 198 points on the schematic, and on the extracted netlist with the same values (ahv_rx_1 receiver study, section "DC rows").
    * - DR-4
      - Power straps on Metal2 cross every row on the same 0.48 tracks the cells use, and the placer does not keep cells from under them. An island cell's VDDL jumper under a VDD strap gets the strap's Via1 and shorts VDD to VDDL, and other cell Metal2 within 0.21 breaks M2.b. The kit platform's power grid script would also put VDD on the top edge of R0 rows, where our VDDL rail runs.
      - high
@@ -36,7 +36,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - With 30 mismatch samples on every row and the full grid of points, each receiver bench runs 525 times. From measured pre-layout run times this is about 2,860 core-seconds, 24 min on 2 cores against 12 min planned, and CI would take about 67 min.
      - medium
      - Mismatch runs only on the dc rows, at 25 C and the 1.2 V and 3.3 V swings. tran, impulse and fmax run over the 75 corner points, and fmax comes from one run with a burst of rising rate, about 400 core-seconds in all. A whole run on 2 cores is timed before any limits file is locked, and CI prints each stage's time.
-     - The stage times CI prints. ``signoff run signoff/rx.toml`` took 6 min 35 s pinned to 2 cores on the schematic, against 8 min planned (ahv_rx_1 receiver study, section "Run time").
+     - The stage times CI prints. ``signoff run signoff/rx.toml`` took 6 min 35 s pinned to 2 cores on the schematic, against 8 min planned, and 14 min 52 s on the extracted netlist with the nhyst fault, against 15 min (ahv_rx_1 receiver study, section "Run time", with the cut proposed for when it passes).
    * - DR-6
      - n1 and nhyst share drain (out1) and source (VSS). With shared diffusion, deleting nhyst's drain contact either cuts n1's drain as well (out1 stuck high, Y never switches, v01 is not measured, and the run is void) or leaves a second contact that keeps nhyst connected (nothing fails).
      - medium
@@ -96,7 +96,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - The delay row at the 1.08 V swing is out of reach of buffering. At ss, VDD = 3.0 V, VDDL = 1.08 V and -40 C with 50 fF, the trial front end of the source-feedback receiver took 3.23 ns from PAD falling, with out1 at half swing after 1.50 ns. The restore stage and output inverter alone took 0.71 ns, and even an ideal buffer switching at out1's half swing left 2.07 ns. A wider p1 was faster but lost the hysteresis at ff and 125 C, and the nhyst that restored it broke v01 at sf and -40 C.
      - high
      - The sizing sweep carries the delay rows beside the dc rows, and the pull-up of out1 and the restore stage were changed and swept as topologies (ahv_rx_1 receiver study, section "Topologies"). Where nothing meets v01, the hysteresis and the delay together, the delay rows stay binding and stand in ``signoff/pending`` with their best values.
-     - ``study/sweep.py`` over 20 variants at the 198 points of the dc and delay rows, and the delay rows of ``signoff run signoff/rx.toml`` on the schematic. No topology or sizing met the delay at 1.08 V together with v01 and the hysteresis: the chosen sizing misses it at 7 of 198 points, all at 1.08 V (2.41 ns at ss_3p6), and holds it at 1.2 V with 1.89 ns. The delay rows stand in ``signoff/pending`` with these values (ahv_rx_1 receiver study, sections "Topologies" and "Delay and the other rows").
+     - ``study/sweep.py`` over 20 variants at the 198 points of the dc and delay rows, and the delay rows of ``signoff run signoff/rx.toml`` on the schematic. No topology or sizing met the delay at 1.08 V together with v01 and the hysteresis: the chosen sizing misses it on the schematic at 7 of 198 points, all at 1.08 V (2.41 ns at ss_3p6), and holds it at 1.2 V with 1.89 ns. On the extracted netlist the wiring of out1 and in1 adds about 0.3 ns at 1.2 V and 0.5 ns at 1.08 V: 25 points miss, 3 of them at 1.2 V (2.18 ns), worst 2.91 ns at ss_3p6. The delay rows stand in ``signoff/pending`` with the extracted values (ahv_rx_1 receiver study, sections "Topologies", "Delay and the other rows" and "Extracted against schematic").
    * - DR-20
      - The nhyst fault relied on one drain diffusion. The generator alternates source and drain per finger, so nhyst with three or more fingers has two drain diffusions, and removing the contacts of one of them left enough of nhyst for every hysteresis row to pass.
      - medium

@@ -99,11 +99,9 @@ fn two_islands_side_by_side_lie_exactly_nw_b1_apart_with_their_own_ties() {
     assert!(e.message.contains("NW.b1"), "{e}");
 }
 
-/// Listed miss: with N4 last, s2's wire from the second island's tie runs a near miss past its
-/// own strap that the bridge repair cannot close without coming too near another net, and the
-/// cell stops instead of being routed another way.
+/// With N4 last, s2's first route passes its own strap at a near miss that the bridge repair
+/// cannot close, so s2 is ripped up and routed again without near misses of its own metal.
 #[test]
-#[ignore = "listed miss: the bridge repair stops on s2 (signoff/pending, gen:miss:bridge_gap)"]
 fn two_islands_with_the_second_clamp_last() {
     let tech = tech();
     build_text(&tech, &two_islands(r#"[["N1"], ["N2"], ["P1"], ["P3"], ["N3"], ["N4"]]"#)).unwrap_or_else(|e| panic!("{e}"));

@@ -58,3 +58,14 @@ fn a_cell_that_cannot_route_stops_with_no_layout() {
     assert!(!work.join("out/gds").exists() && !work.join("out/lef").exists(), "views were written");
     let _ = std::fs::remove_dir_all(&work);
 }
+
+/// Listed misses of the router probe over random cells (signoff/pending, gen:miss:random_cells).
+#[test]
+#[ignore = "listed miss: two random cells that the router cannot route (signoff/pending, gen:miss:random_cells)"]
+fn random_cells_that_do_not_route() {
+    let tech = tech();
+    for name in ["ahv_test_miss_limit", "ahv_test_miss_gap"] {
+        let spec = CellSpec::load(&root().join(format!("tests/cases/{name}/{name}.toml")), &tech).unwrap();
+        ahvgen::build(&tech, &spec).unwrap_or_else(|e| panic!("{e}"));
+    }
+}

@@ -48,7 +48,7 @@ pub fn route_with_limit(request: &Request, limit: u32) -> Result<Routed> {
     let sizes = Sizes::new(tech);
     let centres: Vec<Nm> = terminals.iter().map(|t| (t.rect.x0 + t.rect.x1) / 2).collect();
     let grid = Grid::new(tech, &sizes, width, &centres, rail_nets);
-    let mut world = World { fixed: fixed.to_vec(), routed: BTreeMap::new(), width, height: tech.height, sizes: &sizes };
+    let mut world = World { fixed: fixed.to_vec(), routed: BTreeMap::new(), strict: BTreeSet::new(), width, height: tech.height, sizes: &sizes };
 
     // NET ORDER
     let mut nets: BTreeMap<String, Vec<&Terminal>> = BTreeMap::new();
@@ -69,6 +69,8 @@ pub fn route_with_limit(request: &Request, limit: u32) -> Result<Routed> {
     let mut access = BTreeMap::new();
     let mut ripped: BTreeMap<String, u32> = BTreeMap::new();
     let mut rip_ups = 0;
+    let named = |e: GenError| GenError::new(cell, e.item, e.message);
+    loop {
     while let Some(net) = queue.pop_front() {
         let ts = &nets[&net];
         let error = match job.net(&mut world, &net, ts, None) {
@@ -97,8 +99,24 @@ pub fn route_with_limit(request: &Request, limit: u32) -> Result<Routed> {
     }
 
     // REPAIRS
-    let named = |e: GenError| GenError::new(cell, e.item, e.message);
-    repair::bridge(&mut world).map_err(named)?;
+    // A gap in a net's own metal that cannot be closed rips that net up, and it is routed again
+    // with no near miss of its own metal allowed.
+    match repair::bridge(&mut world) {
+        Ok(()) => break,
+        Err(error) => {
+            let net = error.item.trim_start_matches("net ").to_string();
+            if world.strict.contains(&net) || rip_ups + 1 > limit || !nets.contains_key(&net) {
+                return Err(named(error));
+            }
+            world.strict.insert(net.clone());
+            world.routed.remove(&net);
+            access.remove(&net);
+            *ripped.entry(net.clone()).or_default() += 1;
+            queue.push_back(net);
+            rip_ups += 1;
+        }
+    }
+    }
     repair::fix_areas(&mut world, tech.area_rule("M1.d"), tech.area_rule("M2.d"), tech.grid()).map_err(named)?;
     let shapes = world.routed.into_values().flatten().collect();
     Ok(Routed { shapes, access, rip_ups })

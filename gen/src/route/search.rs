@@ -9,6 +9,8 @@ use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 pub struct World<'a> {
     pub fixed: Vec<Shape>,
     pub routed: BTreeMap<String, Vec<Shape>>,
+    /// Nets whose wires may not pass their own metal at a near miss, since the repair could not close one.
+    pub strict: BTreeSet<String>,
     pub width: i64,
     pub height: i64,
     pub sizes: &'a Sizes,
@@ -68,7 +70,7 @@ impl World<'_> {
                 };
                 let fault = if shape.on_net(net) && *layer != Layer::Via1 {
                     // A near miss along a shared projection is closed by the bridge repair; a diagonal one is refused.
-                    !rect.joins(&shape.rect) && !rect.spaced(&shape.rect, space) && !faces(rect, &shape.rect)
+                    !rect.joins(&shape.rect) && !rect.spaced(&shape.rect, space) && (self.strict.contains(net) || !faces(rect, &shape.rect))
                 } else if shape.on_net(net) && rect == &shape.rect {
                     false
                 } else {

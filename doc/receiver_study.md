@@ -199,7 +199,17 @@ Without the tap in the configuration, `signoff` left the substrate of the extrac
 
 ## Run time
 
-`signoff run signoff/rx.toml` on the extracted netlist, with the fault's row, took 5 min 52 s pinned to 6 cores of the development machine (`taskset -c 2-7`), against 2 min 12 s on 8 cores for the schematic. It holds 258 dc runs (60 of them mismatch samples), 228 transient, 75 impulse, 75 burst and 30 stress runs, and the fault's 33 dc runs after `ahvgen` is rebuilt in the copy (56 s in all). The study tests of `make study` add about 6 s for their two simulations, and the fault's own test about a minute, most of it the build of `ahvgen`.
+In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s, 8 s under the 15 minutes allowed: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. `make test` took 1789 s. The schematic's run took 521 s in CI before the layout. By the run folders' times, the spec rows took these core-seconds:
+
+| bench | runs | core-seconds |
+|---|---|---|
+| dc | 258 (60 of them mismatch samples) | 593 |
+| fmax | 75 | 482 |
+| tran | 228 | 361 |
+| impulse | 75 | 167 |
+| stress | 30 | 29 |
+
+The margin is thin, so we propose a cut for when the run passes 15 minutes. The burst of the fmax bench starts at 80 MHz, while the extracted receiver follows at least 368 MHz at every point. Starting the burst at 200 MHz drops its first 10 of 28 cycles, about a third of the bench's time (about 80 s on 2 cores), and no point. The study tests of `make study` add about 7 s for their two simulations, and the fault's own test 37 s, most of it the build of `ahvgen` in its copy.
 
 ## The paper beside ours
 
