@@ -29,13 +29,21 @@ pub struct Drawn {
 pub fn activ_y(tech: &Tech, spec: &CellSpec, device: &Device) -> Result<(Nm, Nm)> {
     let w = device.finger_w();
     let item = format!("device {}", device.name);
+    // A device of a split column keeps Cnt.e from its gate contact on the track beside the gate track.
+    let contact = tech.r("Cnt.a") / 2 + tech.r("Cnt.e");
     let (bottom, top, least, most) = match device.zone {
         Zone::N => {
-            let top = tech.nmos_gate_top();
+            let mut top = tech.nmos_gate_top();
+            if device.split {
+                top = top.min(tech.track_y(tech.gate_track - 1) - contact);
+            }
             (top - w, top, tech.nmos_zone.0, top)
         }
         Zone::P => {
-            let bottom = tech.pmos_gate_bottom();
+            let mut bottom = tech.pmos_gate_bottom();
+            if device.split {
+                bottom = bottom.max(tech.track_y(tech.gate_track + 1) + contact);
+            }
             let vdd = tech.rail("VDD").unwrap();
             let ceiling = tech.pmos_zone.1.min(vdd.y - vdd.width / 2 - tech.r("M1.b") + tech.r("Cnt.c") - tech.r("M1.c1"));
             (bottom, bottom + w, bottom, ceiling)
@@ -181,44 +189,55 @@ pub fn draw_devices(tech: &Tech, spec: &CellSpec, placement: &Placement) -> Resu
         let upper = placement.bands[1][c].as_ref().map(|f| &spec.devices[f.device]);
         let x = placement.gate_x[c];
         let poly = |l: Nm, y0: Nm, y1: Nm| Shape::new(Layer::GatPoly, Rect::new(x - l / 2, y0, x - l / 2 + l, y1), None);
-        let (net, track) = match (lower, upper) {
-            (Some(n), Some(p)) => {
-                if n.gate != p.gate || n.zone != Zone::N {
-                    return Err(GenError::new(
-                        &spec.name,
-                        format!("placement column {c}"),
-                        format!("devices {} and {} have different gates; split gate columns are not supported yet", n.name, p.name),
-                    ));
-                }
+        // One contact for each gate net of the column, with its track.
+        let mut contacts: Vec<(String, i64)> = Vec::new();
+        match (lower, upper) {
+            (Some(n), Some(p)) if n.gate == p.gate => {
                 let (yn, yp) = (activ_y(tech, spec, n)?, activ_y(tech, spec, p)?);
                 drawn.shapes.push(poly(n.l, yn.0 - gat_c, yn.1 + gat_c));
                 drawn.shapes.push(poly(p.l, yp.0 - gat_c, yp.1 + gat_c));
                 drawn.shapes.push(poly(n.l.min(p.l), yn.1 + gat_c, yp.0 - gat_c));
-                (n.gate.clone(), tech.gate_track)
+                contacts.push((n.gate.clone(), tech.gate_track));
+            }
+            (Some(n), Some(p)) => {
+                let (yn, yp) = (activ_y(tech, spec, n)?, activ_y(tech, spec, p)?);
+                let (tn, tp) = (tech.track_y(tech.gate_track - 1), tech.track_y(tech.gate_track + 1));
+                drawn.shapes.push(poly(n.l, yn.0 - gat_c, (tn + half).max(yn.1 + gat_c)));
+                drawn.shapes.push(poly(p.l, (tp - half).min(yp.0 - gat_c), yp.1 + gat_c));
+                contacts.push((n.gate.clone(), tech.gate_track - 1));
+                contacts.push((p.gate.clone(), tech.gate_track + 1));
             }
             (Some(d), None) | (None, Some(d)) => {
-                let track = if d.zone == Zone::Island { tech.island_gate_track } else { tech.gate_track };
+                let track = if d.zone == Zone::Island {
+                    tech.island_gate_track
+                } else if d.split {
+                    tech.gate_track + if d.zone == Zone::P { 1 } else { -1 }
+                } else {
+                    tech.gate_track
+                };
                 let yt = tech.track_y(track);
                 let y = activ_y(tech, spec, d)?;
                 let (y0, y1) = if d.zone == Zone::P { ((yt - half).min(y.0 - gat_c), y.1 + gat_c) } else { (y.0 - gat_c, (yt + half).max(y.1 + gat_c)) };
                 drawn.shapes.push(poly(d.l, y0, y1));
-                (d.gate.clone(), track)
+                contacts.push((d.gate.clone(), track));
             }
             (None, None) => continue,
-        };
-        let yt = tech.track_y(track);
-        let contact = Rect::centred(x, yt, cnt, cnt);
-        for d in [lower, upper].into_iter().flatten() {
-            let y = activ_y(tech, spec, d)?;
-            let clear = if y.1 <= contact.y0 { contact.y0 - y.1 } else { y.0 - contact.y1 };
-            if clear < tech.r("Cnt.e") {
-                return Err(GenError::new(&spec.name, format!("device {}", d.name), "its gate contact comes within Cnt.e of the Activ"));
-            }
         }
-        drawn.shapes.push(Shape::new(Layer::Cont, contact, None));
-        let pad = Rect::centred(x, yt, cnt + 2 * tech.r("M1.c1"), tech.m1_wire);
-        drawn.shapes.push(Shape::new(Layer::Metal1, pad, Some(&net)));
-        drawn.terminals.push(Terminal { net, rect: pad });
+        for (net, track) in contacts {
+            let yt = tech.track_y(track);
+            let contact = Rect::centred(x, yt, cnt, cnt);
+            for d in [lower, upper].into_iter().flatten() {
+                let y = activ_y(tech, spec, d)?;
+                let clear = if y.1 <= contact.y0 { contact.y0 - y.1 } else { y.0 - contact.y1 };
+                if clear < tech.r("Cnt.e") {
+                    return Err(GenError::new(&spec.name, format!("device {}", d.name), "its gate contact comes within Cnt.e of the Activ"));
+                }
+            }
+            drawn.shapes.push(Shape::new(Layer::Cont, contact, None));
+            let pad = Rect::centred(x, yt, cnt + 2 * tech.r("M1.c1"), tech.m1_wire);
+            drawn.shapes.push(Shape::new(Layer::Metal1, pad, Some(&net)));
+            drawn.terminals.push(Terminal { net, rect: pad });
+        }
     }
 
     // ISLAND WELLS AND TIES

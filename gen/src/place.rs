@@ -123,7 +123,7 @@ pub fn place(tech: &Tech, spec: &CellSpec) -> Result<Placement> {
         for c in 0..columns.saturating_sub(1) {
             if let (Some((a, _)), Some((b, _))) = (occupant[band][c], occupant[band][c + 1]) {
                 let (da, db) = (&spec.devices[a], &spec.devices[b]);
-                let alike = da.zone == db.zone && da.body == db.body && da.finger_w() == db.finger_w();
+                let alike = da.zone == db.zone && da.body == db.body && da.finger_w() == db.finger_w() && da.split == db.split;
                 if a != b && spec.share.contains(&(a.min(b), a.max(b))) && alike {
                     candidates.push((band, c));
                 }

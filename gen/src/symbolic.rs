@@ -147,6 +147,9 @@ pub struct Device {
     pub body: String,
     /// Its drain diffusions are never shared with another device's.
     pub own_drains: bool,
+    /// It shares a column with a device of the other band on another gate net, so each of the two
+    /// gets a contact of its own, on the tracks beside the gate track.
+    pub split: bool,
 }
 
 impl Device {
@@ -306,6 +309,7 @@ impl CellSpec {
                 zone,
                 body,
                 own_drains: device.own_drains,
+                split: false,
             });
         }
 
@@ -345,6 +349,15 @@ impl CellSpec {
                     }
                     if here.is_empty() {
                         return Err(err(format!("placement column {c}"), "is empty".into()));
+                    }
+                    if let [a, b] = here[..] {
+                        if devices[a].gate != devices[b].gate {
+                            if devices[a].zone == Zone::Island || devices[b].zone == Zone::Island {
+                                return Err(err(format!("placement column {c}"), "an island device cannot share a column with a device on another gate".into()));
+                            }
+                            devices[a].split = true;
+                            devices[b].split = true;
+                        }
                     }
                     columns.push(here);
                 }

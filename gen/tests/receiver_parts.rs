@@ -1,7 +1,7 @@
 mod common;
 use ahvgen::draw::islands_apart;
 use ahvgen::edge;
-use ahvgen::geom::Rect;
+use ahvgen::geom::{fmt_um, Nm, Rect};
 use ahvgen::layout::{Layer, Layout, Shape};
 use common::*;
 
@@ -201,3 +201,54 @@ fn gates_of_0p45_and_0p90_share_a_diffusion_with_the_contact_exactly_cnt_f_from_
     assert!(e.item == "device NL" && e.message.contains("L on twice that grid"), "{e}");
 }
 
+
+// SPLIT GATE COLUMNS
+
+fn tg_case() -> String {
+    std::fs::read_to_string(root().join("tests/cases/ahv_test_tg/ahv_test_tg.toml")).unwrap()
+}
+
+/// The pass pair of the transmission gate: its NMOS contact on the track below the gate track and
+/// its PMOS contact on the track above, each exactly Cnt.e from its own Activ.
+#[test]
+fn a_split_column_gives_each_gate_its_own_contact_exactly_cnt_e_from_its_activ() {
+    let tech = tech();
+    let layout = build_text(&tech, &tg_case()).unwrap_or_else(|e| panic!("{e}"));
+    let (below, above) = (tech.track_y(tech.gate_track - 1), tech.track_y(tech.gate_track + 1));
+    let pad_at = |net: &str, y: Nm| with_net(&layout, Layer::Metal1, net).any(|s| (s.rect.y0 + s.rect.y1) / 2 == y && s.rect.height() == tech.m1_wire);
+    assert!(pad_at("CK", below), "no CK gate pad on the track below the gate track");
+    assert!(pad_at("CKB", above), "no CKB gate pad on the track above the gate track");
+    let half = tech.r("Cnt.a") / 2;
+    let activ: Vec<Rect> = layout.on_layer(Layer::Activ).map(|s| s.rect).collect();
+    assert!(activ.iter().any(|a| below - half - a.y1 == tech.r("Cnt.e")), "no NMOS Activ exactly Cnt.e below its contact");
+    assert!(activ.iter().any(|a| a.y0 - (above + half) == tech.r("Cnt.e")), "no PMOS Activ exactly Cnt.e above its contact");
+}
+
+#[test]
+fn a_split_column_nmos_just_past_its_narrower_zone_is_refused() {
+    let tech = tech();
+    let most = tech.track_y(tech.gate_track - 1) - tech.r("Cnt.a") / 2 - tech.r("Cnt.e") - tech.nmos_zone.0;
+    let at = |w: Nm| tg_case().replacen("w = 1.0\nl = 0.45\ndrain = \"M\"", &format!("w = {}\nl = 0.45\ndrain = \"M\"", fmt_um(w)), 1);
+    assert_ne!(at(most), tg_case());
+    build_text(&tech, &at(most)).unwrap_or_else(|e| panic!("{e}"));
+    let e = build_text(&tech, &at(most + 5)).unwrap_err();
+    assert!(e.item == "device MNT" && e.message.contains("does not fit zone n"), "{e}");
+}
+
+#[test]
+fn an_island_device_on_another_gate_than_its_column_is_refused() {
+    let tech = tech();
+    let text = cell(
+        r#"["s1"]"#,
+        &[
+            device("N1", "n", 1.0, 0.45, 1, ["VDDL", "VDD", "s1"], "n", ""),
+            device("N2", "n", 1.0, 0.45, 1, ["Y", "A", "VSS"], "n", ""),
+            device("P1", "p", 1.0, 0.40, 1, ["Y", "A", "s1"], "island", "body = \"s1\""),
+            device("P2", "p", 1.0, 0.40, 1, ["Y", "s1", "VDD"], "p", ""),
+        ],
+        r#"[["N1"], ["N2"], ["P1", "P2"]]"#,
+        "[]",
+    );
+    let e = build_text(&tech, &text).unwrap_err();
+    assert!(e.item == "placement column 2" && e.message.contains("an island device cannot share a column"), "{e}");
+}

@@ -23,10 +23,11 @@ pub fn build_text(tech: &Tech, text: &str) -> Result<Layout, ahvgen::error::GenE
     ahvgen::build(tech, &spec)
 }
 
-/// Every library cell and every symbolic test cell, built.
+/// Every library cell and the symbolic test cells of the island and the transmission gate, built.
 pub fn all_cells(tech: &Tech) -> Vec<Layout> {
     let (mut files, _) = ahvgen::symbolic_files(&root().join("cells")).expect("the cells folder lists");
     files.push(root().join("tests/cases/ahv_test_island/ahv_test_island.toml"));
+    files.push(root().join("tests/cases/ahv_test_tg/ahv_test_tg.toml"));
     files.sort();
     files
         .iter()

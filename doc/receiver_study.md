@@ -199,17 +199,22 @@ Without the tap in the configuration, `signoff` left the substrate of the extrac
 
 ## Run time
 
-In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s, 8 s under the 15 minutes allowed: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. `make test` took 1789 s. The schematic's run took 521 s in CI before the layout. By the run folders' times, the spec rows took these core-seconds:
+In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. In the CI run of 6444340, with the same benches, it took 909 s, 9 s over the 15 minutes allowed. `make test` took 1789 s and 1816 s. The schematic's run took 521 s in CI before the layout. By the run folders' times in the second run, the spec rows took these core-seconds:
 
 | bench | runs | core-seconds |
 |---|---|---|
-| dc | 258 (60 of them mismatch samples) | 593 |
-| fmax | 75 | 482 |
-| tran | 228 | 361 |
-| impulse | 75 | 167 |
-| stress | 30 | 29 |
+| dc | 258 (60 of them mismatch samples) | 584 |
+| fmax | 75 | 456 |
+| tran | 228 | 378 |
+| impulse | 75 | 181 |
+| stress | 30 | 47 |
 
-The margin is thin, so we propose a cut for when the run passes 15 minutes. The burst of the fmax bench starts at 80 MHz, while the extracted receiver follows at least 368 MHz at every point. Starting the burst at 200 MHz drops its first 10 of 28 cycles, about a third of the bench's time (about 80 s on 2 cores), and no point. The study tests of `make study` add about 7 s for their two simulations, and the fault's own test 37 s, most of it the build of `ahvgen` in its copy.
+So the run sits at the limit. We tried two cuts that drop no point and took neither.
+
+- A burst of 26 cycles from 96.8 MHz (just below the 100 MHz limit) in place of 28 from 80 MHz shortens the fmax transient by 18 %, but it saved only 2 % of the bench's core-seconds (445 against 456, `signoff sim signoff/rx.toml fmax --samples 0` on 6 cores), because the fast cycles at the end of the burst take the time, and it moved fmax at two points (953 to 788 MHz at sf_3p3, -40 C, 2.5 V).
+- The dc sweep at 500 steps each way in place of 1000 saved 42 % of the dc bench (338 core-seconds against 584 for its 198 runs without mismatch, `signoff sim signoff/rx.toml dc --samples 0`), but it moved v01, v10 and the hysteresis by up to one step (3.3 mV at the 3.3 V swing), because Y jumps between two points of the sweep. At 1.08 V that would be up to 2.2 mV against margins of 3 and 4 mV.
+
+The cut we propose is to end the fmax transient once Y has missed a cycle, since the cycles past the receiver's fmax (368 to 1049 MHz) are the costly part of the bench and decide nothing. It needs a stop condition in the deck that ngspice can evaluate during the transient, which we have not written. Until then the run time stands in `signoff/pending`. The study tests of `make study` add about 7 s for their two simulations, and the fault's own test 37 s, most of it the build of `ahvgen` in its copy.
 
 ## The paper beside ours
 
