@@ -36,7 +36,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - With 30 mismatch samples on every row and the full grid of points, each receiver bench runs 525 times. From measured pre-layout run times this is about 2,860 core-seconds, 24 min on 2 cores against 12 min planned, and CI would take about 67 min.
      - medium
      - Mismatch runs only on the dc rows, at 25 C and the 1.2 V and 3.3 V swings. tran, impulse and fmax run over the 75 corner points, and fmax comes from one run with a burst of rising rate, about 400 core-seconds in all. A whole run on 2 cores is timed before any limits file is locked, and CI prints each stage's time.
-     - The stage times CI prints. ``signoff run signoff/rx.toml`` took 6 min 35 s pinned to 2 cores on the schematic, against 8 min planned, and 14 min 52 s and 15 min 9 s in two CI runs on the extracted netlist with the nhyst fault, against 15 min (ahv_rx_1 receiver study, section "Run time", with the cut we propose).
+     - The stage times CI prints. ``signoff run signoff/rx.toml`` took 6 min 35 s pinned to 2 cores on the schematic, against 8 min planned, and 14 min 52 s, 15 min 9 s and 15 min 51 s in three CI runs on the extracted netlist with the nhyst fault, against 15 min (ahv_rx_1 receiver study, section "Run time", with the cut we propose).
    * - DR-6
      - n1 and nhyst share drain (out1) and source (VSS). With shared diffusion, deleting nhyst's drain contact either cuts n1's drain as well (out1 stuck high, Y never switches, v01 is not measured, and the run is void) or leaves a second contact that keeps nhyst connected (nothing fails).
      - medium

@@ -199,7 +199,7 @@ Without the tap in the configuration, `signoff` left the substrate of the extrac
 
 ## Run time
 
-In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. In the CI run of 6444340, with the same benches, it took 909 s, 9 s over the 15 minutes allowed. `make test` took 1789 s and 1816 s. The schematic's run took 521 s in CI before the layout. By the run folders' times in the second run, the spec rows took these core-seconds:
+In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. With the same benches it took 909 s in the CI run of 6444340 and 951 s in that of 39ad795, 9 s and 51 s over the 15 minutes allowed. `make test` took 1789, 1816 and 1950 s. The schematic's run took 521 s in CI before the layout. By the run folders' times in the second run, the spec rows took these core-seconds:
 
 | bench | runs | core-seconds |
 |---|---|---|
