@@ -364,7 +364,7 @@ pub fn draw_ties(tech: &Tech, spec: &CellSpec, width: Nm) -> Result<Drawn> {
     let (cnt, enclose) = (tech.r("Cnt.a"), tech.r("Cnt.c"));
     let tie_w = cnt + 2 * enclose;
     let tie_h = snap_up(tech.area_rule("Act.d") as Nm / tie_w + 1, grid);
-    let x = snap_down(width / 2, grid);
+    let x = (tech.tap_tie.0 + tech.tap_tie.1) / 2;
     for tie in &spec.ties {
         let item = match tie.kind {
             TieKind::Ntap => "tie ntap",

@@ -266,12 +266,9 @@ impl CellSpec {
                 return Err(err(item, "has no fingers".into()));
             }
             let (w, l) = (um(device.w), um(device.l));
-            let (l_min, l_rule) = match polarity {
-                Polarity::Nmos => (tech.r("Gat.a3"), "Gat.a3"),
-                Polarity::Pmos => (tech.r("Gat.a4"), "Gat.a4"),
-            };
-            if l < l_min {
-                return Err(err(item, format!("L {} um is under the kit's minimum {} um ({l_rule})", device.l, crate::geom::fmt_um(l_min))));
+            let rated = tech.rated_length[&device.kind];
+            if l < rated {
+                return Err(err(item, format!("L {} um is under the rated length {} um of {}", device.l, crate::geom::fmt_um(rated), device.kind)));
             }
             if w % device.fingers as Nm != 0 {
                 return Err(err(item, format!("W {} um does not split evenly into {} fingers", device.w, device.fingers)));

@@ -1,5 +1,5 @@
 use crate::error::{GenError, Result};
-use crate::geom::{snap_up, um, Nm};
+use crate::geom::{snap_down, snap_up, um, Nm};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -24,6 +24,7 @@ struct TechFile {
     kit: String,
     layers: BTreeMap<String, [i16; 2]>,
     rules: BTreeMap<String, f64>,
+    lengths: BTreeMap<String, f64>,
     site: SiteFile,
     metal1: Metal1File,
     metal2: Metal2File,
@@ -107,7 +108,7 @@ struct EdgesFile {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct TapsFile {
-    max_pitch: f64,
+    tie: [f64; 2],
 }
 
 /// The rule for shapes near the shared top and bottom edges: a layer's space rule, and the
@@ -158,8 +159,14 @@ pub struct Tech {
     pub island_side_clearance: Nm,
     pub island_top_max: Nm,
     pub edges: EdgeRule,
-    pub tap_pitch: Nm,
+    /// Least gate length of each device model, the length its rating holds from.
+    pub rated_length: BTreeMap<String, Nm>,
+    /// x range of the tie Activ in the tap cell.
+    pub tap_tie: (Nm, Nm),
 }
+
+/// Device models with the layout rule of their shortest drawable gate.
+pub const MODELS: [(&str, &str); 2] = [("sg13_hv_nmos", "Gat.a3"), ("sg13_hv_pmos", "Gat.a4")];
 
 impl Tech {
     pub fn load(path: &Path) -> Result<Tech> {
@@ -238,11 +245,37 @@ impl Tech {
             island_side_clearance: um(file.island.side_clearance),
             island_top_max: um(file.island.top_max),
             edges,
-            tap_pitch: um(file.taps.max_pitch),
+            rated_length: file.lengths.iter().map(|(k, v)| (k.clone(), um(*v))).collect(),
+            tap_tie: (um(file.taps.tie[0]), um(file.taps.tie[1])),
         };
+        for model in tech.rated_length.keys() {
+            if !MODELS.iter().any(|(m, _)| m == model) {
+                return Err(GenError::new(name, format!("lengths {model}"), "is not a device model the generator draws"));
+            }
+        }
+        for (model, rule) in MODELS {
+            let Some(&length) = tech.rated_length.get(model) else {
+                return Err(GenError::new(name, format!("lengths {model}"), "missing from [lengths]"));
+            };
+            if length < tech.r(rule) {
+                return Err(GenError::new(name, format!("lengths {model}"), format!("is shorter than the layout rule {rule}")));
+            }
+            if length % (2 * grid) != 0 {
+                return Err(GenError::new(name, format!("lengths {model}"), "is not on twice the manufacturing grid"));
+            }
+        }
+        let tie_width = tech.r("Cnt.a") + 2 * tech.r("Cnt.c");
+        if tech.tap_tie.1 - tech.tap_tie.0 != tie_width || tech.tap_tie.0 < tech.side_margin {
+            return Err(GenError::new(
+                name,
+                "taps tie",
+                format!("must be {} um wide (Cnt.a and Cnt.c) and keep the side margin", crate::geom::fmt_um(tie_width)),
+            ));
+        }
         let lengths = [
             tech.site_width, tech.height, tech.m1_pitch, tech.m1_wire, tech.m2_pitch, tech.m2_offset, tech.m2_wire,
             tech.nwell_bottom, tech.side_nwell, tech.psd_bottom, tech.psd_top, tech.side_margin, tech.thick_gate_grow,
+            tech.tap_tie.0, tech.tap_tie.1,
         ];
         if grid <= 0 || lengths.iter().any(|v| v.rem_euclid(grid) != 0) {
             return Err(GenError::new(name, "template", "a length is off the manufacturing grid"));
@@ -268,6 +301,14 @@ impl Tech {
     pub fn area_rule(&self, name: &str) -> i128 {
         let value = self.r(name) as i128;
         value * 1000
+    }
+
+    /// The longest tap column pitch, in whole sites, at which the point midway between two columns lies
+    /// within LU.a and LU.b of both ties.
+    pub fn max_tap_pitch(&self) -> Nm {
+        let reach = self.r("LU.a").min(self.r("LU.b"));
+        let tie = self.tap_tie.1 - self.tap_tie.0;
+        snap_down(2 * reach + tie, self.site_width)
     }
 
     pub fn grid(&self) -> Nm {

@@ -24,14 +24,31 @@ fn width_just_under_a_contacted_diffusion_fails() {
     inverter_with(&tech, "w = 1.0", "w = 0.30").expect("0.30 um is a contacted diffusion");
 }
 
+/// The inverter with its NMOS and PMOS at the given lengths, the NMOS listed first or last.
+fn inverter_at(tech: &ahvgen::tech::Tech, ln: &str, lp: &str, pmos_first: bool) -> Result<ahvgen::layout::Layout, ahvgen::error::GenError> {
+    let text = inverter_text().replacen("l = 0.60", &format!("l = {ln}"), 1).replacen("l = 0.50", &format!("l = {lp}"), 1);
+    let start = text.find("[[device]]").unwrap();
+    let second = start + 1 + text[start + 1..].find("[[device]]").unwrap();
+    let end = text.find("[placement]").unwrap();
+    let (head, nmos, pmos, tail) = (&text[..start], &text[start..second], &text[second..end], &text[end..]);
+    assert!(nmos.contains("sg13_hv_nmos") && pmos.contains("sg13_hv_pmos"), "the inverter lists its NMOS first");
+    let text = if pmos_first { format!("{head}{pmos}{nmos}{tail}") } else { text.clone() };
+    build_text(tech, &text)
+}
+
 #[test]
-fn lengths_just_under_the_kit_minimum_fail() {
+fn rated_lengths_are_drawn_and_shorter_gates_are_refused_in_either_device_order() {
     let tech = tech();
-    let e = inverter_with(&tech, "l = 0.45", "l = 0.44").unwrap_err();
-    assert!(e.message.contains("(Gat.a3)") && e.item == "device MN", "{e}");
-    let e = inverter_with(&tech, "l = 0.40", "l = 0.39").unwrap_err();
-    assert!(e.message.contains("(Gat.a4)") && e.item == "device MP", "{e}");
-    inverter_with(&tech, "l = 0.45", "l = 0.46").expect("a longer NMOS is legal");
+    for pmos_first in [false, true] {
+        inverter_at(&tech, "0.60", "0.50", pmos_first).expect("the rated lengths are drawn");
+        let e = inverter_at(&tech, "0.595", "0.50", pmos_first).unwrap_err();
+        assert_eq!((e.cell.as_str(), e.item.as_str()), ("ahv_inv_1", "device MN"), "{e}");
+        assert!(e.message.contains("under the rated length 0.600 um of sg13_hv_nmos"), "{e}");
+        let e = inverter_at(&tech, "0.60", "0.495", pmos_first).unwrap_err();
+        assert_eq!((e.cell.as_str(), e.item.as_str()), ("ahv_inv_1", "device MP"), "{e}");
+        assert!(e.message.contains("under the rated length 0.500 um of sg13_hv_pmos"), "{e}");
+        inverter_at(&tech, "0.45", "0.40", pmos_first).expect_err("the layout rules' minimum lengths are refused");
+    }
 }
 
 #[test]
@@ -74,8 +91,8 @@ fn a_net_that_cannot_be_routed_fails() {
 fn the_wider_gate_of_a_column_sets_both_bands_contacts() {
     // The N gate is the wider one in the first case and the P gate in the second.
     let tech = tech();
-    for (ln, lp) in [("0.50", "0.40"), ("0.45", "0.60")] {
-        let text = inverter_text().replacen("l = 0.45", &format!("l = {ln}"), 1).replacen("l = 0.40", &format!("l = {lp}"), 1);
+    for (ln, lp) in [("0.70", "0.50"), ("0.60", "0.80")] {
+        let text = inverter_text().replacen("l = 0.60", &format!("l = {ln}"), 1).replacen("l = 0.50", &format!("l = {lp}"), 1);
         let layout = build_text(&tech, &text).unwrap();
         let conts: Vec<_> = rects(&layout, ahvgen::layout::Layer::Cont).into_iter().filter(|c| c.y1 < 2300 || c.y0 > 2800).collect();
         let columns = |lower: bool| {
@@ -121,7 +138,7 @@ function = "!(A & B)"
 name = "MA"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "Y"
 gate = "A"
 source = "X"
@@ -130,7 +147,7 @@ zone = "n"
 name = "MB"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "X"
 gate = "B"
 source = "VSS"

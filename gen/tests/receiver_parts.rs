@@ -33,11 +33,11 @@ fn supplies_cell() -> String {
     cell(
         r#"["n1", "n2"]"#,
         &[
-            device("MNP", "n", 1.0, 0.45, 1, ["n1", "VDD", "A"], "n", ""),
-            device("MNL", "n", 1.0, 0.45, 1, ["VDDL", "n1", "n2"], "n", ""),
-            device("MN", "n", 1.0, 0.45, 1, ["Y", "n2", "VSS"], "n", ""),
-            device("MP", "p", 1.0, 0.40, 1, ["Y", "n2", "VDD"], "p", ""),
-            device("MPK", "p", 0.3, 0.40, 1, ["n1", "VSS", "VDD"], "p", ""),
+            device("MNP", "n", 1.0, 0.60, 1, ["n1", "VDD", "A"], "n", ""),
+            device("MNL", "n", 1.0, 0.60, 1, ["VDDL", "n1", "n2"], "n", ""),
+            device("MN", "n", 1.0, 0.60, 1, ["Y", "n2", "VSS"], "n", ""),
+            device("MP", "p", 1.0, 0.50, 1, ["Y", "n2", "VDD"], "p", ""),
+            device("MPK", "p", 0.3, 0.50, 1, ["n1", "VSS", "VDD"], "p", ""),
         ],
         r#"[["MNP"], ["MNL"], ["MN", "MP"], ["MPK"]]"#,
         "[]",
@@ -70,12 +70,12 @@ fn two_islands(columns: &str) -> String {
     cell(
         r#"["s1", "s2", "o1"]"#,
         &[
-            device("N1", "n", 1.0, 0.45, 1, ["VDDL", "VDD", "s1"], "n", ""),
-            device("P1", "p", 1.0, 0.40, 1, ["o1", "A", "s1"], "island", "body = \"s1\""),
-            device("P3", "p", 1.0, 0.40, 1, ["Y", "o1", "s2"], "island", "body = \"s2\""),
-            device("N4", "n", 1.0, 0.45, 1, ["VDDL", "VDD", "s2"], "n", ""),
-            device("N2", "n", 1.0, 0.45, 1, ["o1", "A", "VSS"], "n", ""),
-            device("N3", "n", 1.0, 0.45, 1, ["Y", "o1", "VSS"], "n", ""),
+            device("N1", "n", 1.0, 0.60, 1, ["VDDL", "VDD", "s1"], "n", ""),
+            device("P1", "p", 1.0, 0.50, 1, ["o1", "A", "s1"], "island", "body = \"s1\""),
+            device("P3", "p", 1.0, 0.50, 1, ["Y", "o1", "s2"], "island", "body = \"s2\""),
+            device("N4", "n", 1.0, 0.60, 1, ["VDDL", "VDD", "s2"], "n", ""),
+            device("N2", "n", 1.0, 0.60, 1, ["o1", "A", "VSS"], "n", ""),
+            device("N3", "n", 1.0, 0.60, 1, ["Y", "o1", "VSS"], "n", ""),
         ],
         columns,
         "[]",
@@ -132,11 +132,11 @@ fn own_drain_cell(share: &str, own: bool) -> String {
     cell(
         r#"["s2", "x"]"#,
         &[
-            device("N1", "n", 2.0, 0.45, 2, ["Y", "A", "x"], "n", ""),
-            device("NH", "n", 2.0, 0.45, 2, ["s2", "Y", "x"], "n", own),
-            device("N4", "n", 1.0, 0.45, 1, ["VDDL", "VDD", "s2"], "n", ""),
-            device("N0", "n", 1.0, 0.45, 1, ["x", "A", "VSS"], "n", ""),
-            device("P1", "p", 1.0, 0.40, 1, ["Y", "A", "VDD"], "p", ""),
+            device("N1", "n", 2.0, 0.60, 2, ["Y", "A", "x"], "n", ""),
+            device("NH", "n", 2.0, 0.60, 2, ["s2", "Y", "x"], "n", own),
+            device("N4", "n", 1.0, 0.60, 1, ["VDDL", "VDD", "s2"], "n", ""),
+            device("N0", "n", 1.0, 0.60, 1, ["x", "A", "VSS"], "n", ""),
+            device("P1", "p", 1.0, 0.50, 1, ["Y", "A", "VDD"], "p", ""),
         ],
         r#"[["N0"], ["N1", "P1"], ["N1"], ["NH"], ["NH"], ["N4"]]"#,
         share,
@@ -171,9 +171,9 @@ fn mixed_lengths(long: f64) -> String {
     cell(
         r#"["m"]"#,
         &[
-            device("NS", "n", 1.0, 0.45, 1, ["m", "A", "VSS"], "n", ""),
+            device("NS", "n", 1.0, 0.60, 1, ["m", "A", "VSS"], "n", ""),
             device("NL", "n", 1.0, long, 1, ["Y", "A", "m"], "n", ""),
-            device("P1", "p", 1.0, 0.40, 1, ["Y", "A", "VDD"], "p", ""),
+            device("P1", "p", 1.0, 0.50, 1, ["Y", "A", "VDD"], "p", ""),
         ],
         r#"[["NS"], ["NL"], ["P1"]]"#,
         r#"[["NS", "NL"]]"#,
@@ -181,13 +181,13 @@ fn mixed_lengths(long: f64) -> String {
 }
 
 #[test]
-fn gates_of_0p45_and_0p90_share_a_diffusion_with_the_contact_exactly_cnt_f_from_both() {
+fn gates_of_0p60_and_1p20_share_a_diffusion_with_the_contact_exactly_cnt_f_from_both() {
     let tech = tech();
-    let layout = build_text(&tech, &mixed_lengths(0.90)).unwrap_or_else(|e| panic!("{e}"));
+    let layout = build_text(&tech, &mixed_lengths(1.20)).unwrap_or_else(|e| panic!("{e}"));
     let nmos_top = tech.nmos_gate_top();
     let mut gates: Vec<Rect> = layout.on_layer(Layer::GatPoly).map(|s| s.rect).filter(|r| r.y0 < nmos_top && r.y1 > nmos_top - 100).collect();
     gates.sort_by_key(|r| r.x0);
-    assert_eq!(gates.iter().map(|r| r.width()).collect::<Vec<_>>()[..2], [450, 900]);
+    assert_eq!(gates.iter().map(|r| r.width()).collect::<Vec<_>>()[..2], [600, 1200]);
     let between = layout
         .on_layer(Layer::Cont)
         .map(|s| s.rect)
@@ -197,7 +197,7 @@ fn gates_of_0p45_and_0p90_share_a_diffusion_with_the_contact_exactly_cnt_f_from_
     assert_eq!(gates[1].x0 - between.x1, tech.r("Cnt.f"));
     assert_eq!(layout.on_layer(Layer::Activ).filter(|s| s.rect.y1 <= nmos_top).count(), 1, "one NMOS diffusion");
 
-    let e = build_text(&tech, &mixed_lengths(0.905)).unwrap_err();
+    let e = build_text(&tech, &mixed_lengths(1.205)).unwrap_err();
     assert!(e.item == "device NL" && e.message.contains("L on twice that grid"), "{e}");
 }
 
@@ -228,7 +228,7 @@ fn a_split_column_gives_each_gate_its_own_contact_exactly_cnt_e_from_its_activ()
 fn a_split_column_nmos_just_past_its_narrower_zone_is_refused() {
     let tech = tech();
     let most = tech.track_y(tech.gate_track - 1) - tech.r("Cnt.a") / 2 - tech.r("Cnt.e") - tech.nmos_zone.0;
-    let at = |w: Nm| tg_case().replacen("w = 1.0\nl = 0.45\ndrain = \"M\"", &format!("w = {}\nl = 0.45\ndrain = \"M\"", fmt_um(w)), 1);
+    let at = |w: Nm| tg_case().replacen("w = 1.0\nl = 0.60\ndrain = \"M\"", &format!("w = {}\nl = 0.60\ndrain = \"M\"", fmt_um(w)), 1);
     assert_ne!(at(most), tg_case());
     build_text(&tech, &at(most)).unwrap_or_else(|e| panic!("{e}"));
     let e = build_text(&tech, &at(most + 5)).unwrap_err();
@@ -241,10 +241,10 @@ fn an_island_device_on_another_gate_than_its_column_is_refused() {
     let text = cell(
         r#"["s1"]"#,
         &[
-            device("N1", "n", 1.0, 0.45, 1, ["VDDL", "VDD", "s1"], "n", ""),
-            device("N2", "n", 1.0, 0.45, 1, ["Y", "A", "VSS"], "n", ""),
-            device("P1", "p", 1.0, 0.40, 1, ["Y", "A", "s1"], "island", "body = \"s1\""),
-            device("P2", "p", 1.0, 0.40, 1, ["Y", "s1", "VDD"], "p", ""),
+            device("N1", "n", 1.0, 0.60, 1, ["VDDL", "VDD", "s1"], "n", ""),
+            device("N2", "n", 1.0, 0.60, 1, ["Y", "A", "VSS"], "n", ""),
+            device("P1", "p", 1.0, 0.50, 1, ["Y", "A", "s1"], "island", "body = \"s1\""),
+            device("P2", "p", 1.0, 0.50, 1, ["Y", "s1", "VDD"], "p", ""),
         ],
         r#"[["N1"], ["N2"], ["P1", "P2"]]"#,
         "[]",

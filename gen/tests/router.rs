@@ -59,13 +59,23 @@ fn a_cell_that_cannot_route_stops_with_no_layout() {
     let _ = std::fs::remove_dir_all(&work);
 }
 
-/// Listed misses of the router probe over random cells (signoff/pending, gen:miss:random_cells).
+/// The two cells that stopped the first router probe at gate lengths of 0.45 and 0.40 um route at
+/// the rated lengths, where the columns stand further apart.
 #[test]
-#[ignore = "listed miss: two random cells that the router cannot route (signoff/pending, gen:miss:random_cells)"]
-fn random_cells_that_do_not_route() {
+fn the_first_probes_misses_route_at_the_rated_lengths() {
     let tech = tech();
-    for name in ["ahv_test_miss_limit", "ahv_test_miss_gap"] {
+    for name in ["ahv_test_probe_limit", "ahv_test_probe_gap"] {
         let spec = CellSpec::load(&root().join(format!("tests/cases/{name}/{name}.toml")), &tech).unwrap();
         ahvgen::build(&tech, &spec).unwrap_or_else(|e| panic!("{e}"));
     }
+}
+
+/// Listed miss of the router probe (gen/examples/router_probe.rs, seed 1, 144 cells; signoff/pending,
+/// gen:miss:random_cells).
+#[test]
+#[ignore = "listed miss: a random cell that the router cannot route (signoff/pending, gen:miss:random_cells)"]
+fn random_cells_that_do_not_route() {
+    let tech = tech();
+    let spec = CellSpec::load(&root().join("tests/cases/ahv_test_miss_blocked/ahv_test_miss_blocked.toml"), &tech).unwrap();
+    ahvgen::build(&tech, &spec).unwrap_or_else(|e| panic!("{e}"));
 }

@@ -116,9 +116,55 @@ fn template_numbers_agree_with_the_rules() {
     assert_eq!(tech.side_margin, tech.r("NW.c1.dig"));
     assert!(2 * tech.thick_gate_grow >= tech.r("TGO.e"));
     assert_eq!(tech.height, 16 * tech.m1_pitch);
-    assert!(2 * tech.r("LU.a") >= tech.tap_pitch);
     assert_eq!(tech.psd_top, tech.height - tech.r("pSD.b") / 2);
     for rail in &tech.rails {
         assert_eq!(rail.y % tech.m1_pitch, 0, "rail {} is off the track grid", rail.net);
     }
+}
+
+fn template_with(from: &str, to: &str) -> Result<ahvgen::tech::Tech, ahvgen::error::GenError> {
+    let text = std::fs::read_to_string(root().join("tech/ahv_template.toml")).unwrap();
+    assert!(text.contains(from), "the template no longer holds {from}");
+    ahvgen::tech::Tech::parse("case", &text.replacen(from, to, 1))
+}
+
+#[test]
+fn rated_lengths_below_the_layout_rules_or_missing_are_refused() {
+    let e = template_with("sg13_hv_nmos = 0.60", "sg13_hv_nmos = 0.44").unwrap_err();
+    assert!(e.item == "lengths sg13_hv_nmos" && e.message.contains("Gat.a3"), "{e}");
+    let e = template_with("sg13_hv_pmos = 0.50", "sg13_hv_pmos = 0.39").unwrap_err();
+    assert!(e.item == "lengths sg13_hv_pmos" && e.message.contains("Gat.a4"), "{e}");
+    let e = template_with("sg13_hv_pmos = 0.50\n", "").unwrap_err();
+    assert!(e.item == "lengths sg13_hv_pmos" && e.message.contains("missing"), "{e}");
+    let e = template_with("sg13_hv_nmos = 0.60", "sg13_hv_nmos = 0.60\nnokit_nmos = 0.60").unwrap_err();
+    assert_eq!(e.item, "lengths nokit_nmos");
+    template_with("sg13_hv_nmos = 0.60", "sg13_hv_nmos = 0.45").expect("a rated length at the layout rule loads");
+}
+
+/// DR-26: the tap pitch follows from LU.a, LU.b and where the tap draws its ties. Midway between two
+/// columns at the pitch, an Activ lies within both rules of a tie, and one site more puts it past them.
+#[test]
+fn the_tap_pitch_keeps_the_point_midway_between_ties_within_lu() {
+    let tech = tech();
+    let pitch = tech.max_tap_pitch();
+    assert_eq!(pitch % tech.site_width, 0);
+    let midway = |p: Nm| (p - (tech.tap_tie.1 - tech.tap_tie.0)) / 2;
+    let reach = tech.r("LU.a").min(tech.r("LU.b"));
+    assert!(midway(pitch) <= reach && midway(pitch + tech.site_width) > reach, "pitch {pitch}");
+    assert_eq!(pitch, 83 * tech.site_width);
+
+    let tap = all_cells(&tech).into_iter().find(|l| l.name == "ahv_tap_1").unwrap();
+    let ties: Vec<Rect> = tap.on_layer(Layer::Activ).map(|s| s.rect).collect();
+    assert_eq!(ties.len(), 2);
+    for tie in ties {
+        assert_eq!((tie.x0, tie.x1), tech.tap_tie, "a tie of ahv_tap_1 is not where the template puts it");
+    }
+
+    // 83 sites put the midpoint 19.77 um from both ties, so LU.b at 19.77 keeps them and 0.005 less does not.
+    let at = template_with("\"LU.b\" = 20.0", "\"LU.b\" = 19.77").unwrap();
+    assert_eq!(at.max_tap_pitch(), 83 * tech.site_width);
+    let lower = template_with("\"LU.b\" = 20.0", "\"LU.b\" = 19.765").unwrap();
+    assert_eq!(lower.max_tap_pitch(), 82 * tech.site_width, "the lesser of LU.a and LU.b sets the pitch");
+    let e = template_with("tie = [0.81, 1.11]", "tie = [0.81, 1.12]").unwrap_err();
+    assert_eq!(e.item, "taps tie");
 }

@@ -15,7 +15,7 @@ supply = "VDDL"
 name = "MN"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "Y"
 gate = "A"
 source = "VSS"
@@ -25,7 +25,7 @@ zone = "n"
 name = "MPI"
 type = "sg13_hv_pmos"
 w = 9.0
-l = 0.40
+l = 0.50
 fingers = 5
 drain = "Y"
 gate = "A"

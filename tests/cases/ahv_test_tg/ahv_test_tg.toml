@@ -21,7 +21,7 @@ function = "!(A & CK)"
 name = "MNI"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "CKB"
 gate = "CK"
 source = "VSS"
@@ -31,7 +31,7 @@ zone = "n"
 name = "MPI"
 type = "sg13_hv_pmos"
 w = 1.5
-l = 0.40
+l = 0.50
 drain = "CKB"
 gate = "CK"
 source = "VDD"
@@ -41,7 +41,7 @@ zone = "p"
 name = "MNT"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "M"
 gate = "CK"
 source = "A"
@@ -51,7 +51,7 @@ zone = "n"
 name = "MPT"
 type = "sg13_hv_pmos"
 w = 1.5
-l = 0.40
+l = 0.50
 drain = "M"
 gate = "CKB"
 source = "A"
@@ -61,7 +61,7 @@ zone = "p"
 name = "MNO"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "Y"
 gate = "M"
 source = "VSS"
@@ -71,7 +71,7 @@ zone = "n"
 name = "MPO"
 type = "sg13_hv_pmos"
 w = 1.5
-l = 0.40
+l = 0.50
 drain = "Y"
 gate = "M"
 source = "VDD"

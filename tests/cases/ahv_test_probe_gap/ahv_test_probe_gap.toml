@@ -1,6 +1,6 @@
-# Listed miss: a random cell of the router probe whose net n0, routed again after a gap in its own metal, finds no path.
+# A random cell of the first router probe whose own-metal gap could not be closed at gate lengths of 0.45 and 0.40 um, and that routes at the rated lengths.
 [cell]
-name = "ahv_test_miss_gap"
+name = "ahv_test_probe_gap"
 nets = ["n0", "n1"]
 
 [[pin]]
@@ -20,7 +20,7 @@ function = "A"
 name = "MN0"
 type = "sg13_hv_nmos"
 w = 1.2
-l = 0.45
+l = 0.60
 drain = "n0"
 gate = "n1"
 source = "Y"
@@ -30,7 +30,7 @@ zone = "n"
 name = "MP0"
 type = "sg13_hv_pmos"
 w = 2.0
-l = 0.40
+l = 0.50
 drain = "n0"
 gate = "n1"
 source = "n0"
@@ -40,7 +40,7 @@ zone = "p"
 name = "MN1"
 type = "sg13_hv_nmos"
 w = 0.8
-l = 0.45
+l = 0.60
 drain = "n1"
 gate = "A"
 source = "Y"
@@ -50,7 +50,7 @@ zone = "n"
 name = "MP1"
 type = "sg13_hv_pmos"
 w = 1.0
-l = 0.40
+l = 0.50
 drain = "Y"
 gate = "A"
 source = "n1"
@@ -60,7 +60,7 @@ zone = "p"
 name = "MN2"
 type = "sg13_hv_nmos"
 w = 0.6
-l = 0.45
+l = 0.60
 drain = "n0"
 gate = "n1"
 source = "VSS"
@@ -70,7 +70,7 @@ zone = "n"
 name = "MP2"
 type = "sg13_hv_pmos"
 w = 1.0
-l = 0.40
+l = 0.50
 drain = "n0"
 gate = "n1"
 source = "VDD"
@@ -80,7 +80,7 @@ zone = "p"
 name = "MN3"
 type = "sg13_hv_nmos"
 w = 0.8
-l = 0.45
+l = 0.60
 drain = "n1"
 gate = "n1"
 source = "n1"
@@ -90,7 +90,7 @@ zone = "n"
 name = "MP3"
 type = "sg13_hv_pmos"
 w = 0.6
-l = 0.40
+l = 0.50
 drain = "n0"
 gate = "n1"
 source = "n0"
@@ -100,7 +100,7 @@ zone = "p"
 name = "MN4"
 type = "sg13_hv_nmos"
 w = 1.2
-l = 0.45
+l = 0.60
 drain = "n0"
 gate = "A"
 source = "Y"
@@ -110,7 +110,7 @@ zone = "n"
 name = "MP4"
 type = "sg13_hv_pmos"
 w = 0.6
-l = 0.40
+l = 0.50
 drain = "n1"
 gate = "A"
 source = "n0"
@@ -120,7 +120,7 @@ zone = "p"
 name = "MN5"
 type = "sg13_hv_nmos"
 w = 1.0
-l = 0.45
+l = 0.60
 drain = "n0"
 gate = "B"
 source = "n0"
@@ -130,7 +130,7 @@ zone = "n"
 name = "MP5"
 type = "sg13_hv_pmos"
 w = 1.0
-l = 0.40
+l = 0.50
 drain = "Y"
 gate = "B"
 source = "n0"

@@ -1,6 +1,6 @@
-# Listed miss: a random cell of the router probe whose nets still block one another after 64 rip-ups.
+# A random cell of the first router probe that still blocked one net after 64 rip-ups at gate lengths of 0.45 and 0.40 um, and routes at the rated lengths.
 [cell]
-name = "ahv_test_miss_limit"
+name = "ahv_test_probe_limit"
 nets = ["n0", "n1", "n2", "n3"]
 
 [[pin]]
@@ -20,7 +20,7 @@ function = "A"
 name = "MN0"
 type = "sg13_hv_nmos"
 w = 1.2
-l = 0.45
+l = 0.60
 drain = "n2"
 gate = "A"
 source = "n1"
@@ -30,7 +30,7 @@ zone = "n"
 name = "MP0"
 type = "sg13_hv_pmos"
 w = 2.0
-l = 0.40
+l = 0.50
 drain = "n3"
 gate = "A"
 source = "Y"
@@ -40,7 +40,7 @@ zone = "p"
 name = "MN1"
 type = "sg13_hv_nmos"
 w = 0.6
-l = 0.45
+l = 0.60
 drain = "n3"
 gate = "n2"
 source = "n0"
@@ -50,7 +50,7 @@ zone = "n"
 name = "MP1"
 type = "sg13_hv_pmos"
 w = 2.0
-l = 0.40
+l = 0.50
 drain = "n1"
 gate = "n2"
 source = "n0"
@@ -60,7 +60,7 @@ zone = "p"
 name = "MN2"
 type = "sg13_hv_nmos"
 w = 0.6
-l = 0.45
+l = 0.60
 drain = "n1"
 gate = "B"
 source = "n0"
@@ -70,7 +70,7 @@ zone = "n"
 name = "MP2"
 type = "sg13_hv_pmos"
 w = 1.0
-l = 0.40
+l = 0.50
 drain = "n2"
 gate = "B"
 source = "Y"
@@ -80,7 +80,7 @@ zone = "p"
 name = "MN3"
 type = "sg13_hv_nmos"
 w = 0.8
-l = 0.45
+l = 0.60
 drain = "n3"
 gate = "n1"
 source = "n1"
@@ -90,7 +90,7 @@ zone = "n"
 name = "MP3"
 type = "sg13_hv_pmos"
 w = 0.6
-l = 0.40
+l = 0.50
 drain = "n1"
 gate = "n1"
 source = "n3"
@@ -100,7 +100,7 @@ zone = "p"
 name = "MN4"
 type = "sg13_hv_nmos"
 w = 1.2
-l = 0.45
+l = 0.60
 drain = "n1"
 gate = "B"
 source = "n3"
@@ -110,7 +110,7 @@ zone = "n"
 name = "MP4"
 type = "sg13_hv_pmos"
 w = 2.0
-l = 0.40
+l = 0.50
 drain = "Y"
 gate = "B"
 source = "n0"
