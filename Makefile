@@ -103,7 +103,7 @@ ISLAND_BLOCK = build/test/block
 island-block: all island
 	@rm -rf $(ISLAND_BLOCK)
 	@$(helpers) stage "island block flow" logged $(ISLAND_BLOCK)/flow.log env BLOCK_NETLIST=tests/cases/island_block.v \
-		BLOCK_TOP=ahv_island_block BLOCK_ROWS=3 BLOCK_WIDTH=72.0 BLOCK_OUT=$(ISLAND_BLOCK) \
+		BLOCK_TOP=ahv_island_block BLOCK_ROWS=3 BLOCK_WIDTH=81.6 BLOCK_OUT=$(ISLAND_BLOCK) \
 		BLOCK_EXTRA_LEFS=build/test/lef/ahv_test_island.lef BLOCK_EXTRA_LIBS=$(ISLAND_LIB) \
 		openroad -no_init -no_splash -exit block/flow.tcl
 	@$(helpers) stage "island block stream" logged $(ISLAND_BLOCK)/stream.log klayout -zz -r block/stream.py \

@@ -23,7 +23,7 @@ set netlist [setting BLOCK_NETLIST block/ahv_block.v]
 set sdc [setting BLOCK_SDC block/ahv_block.sdc]
 set top [setting BLOCK_TOP ahv_block]
 set row_count [setting BLOCK_ROWS 6]
-set core_width [setting BLOCK_WIDTH 72.0]
+set core_width [setting BLOCK_WIDTH 81.6]
 set out [setting BLOCK_OUT build/block]
 set threads [setting BLOCK_THREADS 2]     ;# fixed, so the result does not follow the core count
 set margin_rows [setting BLOCK_MARGIN_ROWS 1]
@@ -37,7 +37,7 @@ set fill_masters {ahv_fill_8 ahv_fill_4 ahv_fill_2 ahv_fill_1}
 set supplies {VSS VDD VDDL}
 
 # FLOW NUMBERS (um)
-set column_pitch 28.0   ;# tap columns, the grid's own choice below the template's latch-up bound
+set column_pitch 28.0   ;# tap columns, the grid's own choice below the latch-up pitch
 set first_column 1.5    ;# first tap column from the row start
 set strap_width 1.64    ;# TopMetal1 straps and their via stacks
 set edge_reach 0.63     ;# stacks on the core's edge rails reach this far past it on TopMetal1
@@ -113,6 +113,16 @@ proc template_string {template key} {
     fail "[dict get $template path] has no $key"
   }
   return [dict get $tables $key]
+}
+
+# Returns the two numbers of an entry such as "tie = [0.81, 1.11]".
+proc template_pair {template key} {
+  set value [template_string $template $key]
+  if {![regexp {^\[\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\]$} $value -> first second]
+      || ![string is double -strict $first] || ![string is double -strict $second]} {
+    fail "[dict get $template path]: $key = $value is not a pair of numbers"
+  }
+  return [list $first $second]
 }
 
 # Returns {y width} of a net's rail.
@@ -191,7 +201,8 @@ set template [read_template $template_file]
 set site_name [template_string $template site.name]
 set site_width [template_number $template site.width]
 set row_height [template_number $template site.height]
-set latchup_pitch [template_number $template taps.max_pitch]
+lassign [template_pair $template taps.tie] tie_left tie_right
+set latchup_reach [expr {min([template_number $template rules.LU.a], [template_number $template rules.LU.b])}]
 set metal2_pitch [template_number $template metal2.pitch]
 set metal2_offset [template_number $template metal2.offset]
 lassign [template_rail $template VSS] vss_y rail_width
@@ -200,8 +211,21 @@ lassign [template_rail $template VDD] vdd_y vdd_width
 if {$vss_y != 0 || $vddl_y != $row_height || $vddl_width != $rail_width} {
   fail "the followpins need VSS on the bottom edge and VDDL on the top edge at one width, and the template has VSS at $vss_y and VDDL at $vddl_y"
 }
+if {$tie_right <= $tie_left} {
+  fail "the template's taps.tie of $tie_left to $tie_right um is no range"
+}
+
+# LATCH-UP PITCH
+# The point midway between two tap columns lies furthest from their ties, so the
+# columns stand at most twice the lesser of LU.a and LU.b, plus the tie's width,
+# apart, in whole sites.
+proc midway_reach {gap_sites} {
+  return [expr {($gap_sites * $::site_width - ($::tie_right - $::tie_left)) / 2.0}]
+}
+set latchup_gap [expr {int(floor((2 * $latchup_reach + $tie_right - $tie_left) / $site_width + 1e-9))}]
+set latchup_pitch [format %.2f [expr {$latchup_gap * $site_width}]]
 if {$column_pitch > $latchup_pitch} {
-  fail "the column pitch of $column_pitch um is beyond the template's taps.max_pitch of $latchup_pitch um"
+  fail "the column pitch of $column_pitch um is beyond the latch-up pitch of $latchup_pitch um (LU.a and LU.b of $latchup_reach um)"
 }
 foreach {name value least} [list BLOCK_ROWS $row_count 1 BLOCK_THREADS $threads 1 BLOCK_MARGIN_ROWS $margin_rows 0] {
   if {![string is integer -strict $value] || $value < $least} {
@@ -333,12 +357,10 @@ set top_metal [$tech findLayer TopMetal1]
 set strap_pitch [expr {[um $strap_width] + 2 * [$top_metal getSpacing]}]
 set min_gap [expr {int(ceil(double($strap_pitch) / [um $site_width]))}]
 set max_gap [expr {int(floor($column_pitch / $site_width + 1e-9))}]
-set latchup_gap [expr {int(floor($latchup_pitch / $site_width + 1e-9))}]
 set span [expr {$core_sites - $tap_sites}]
 
 # The widest cell of the netlist must fit between two taps. Where it needs more
-# than the flow's own pitch, the columns may stand up to the template's latch-up
-# bound apart.
+# than the flow's own pitch, the columns may stand up to the latch-up pitch apart.
 set widest ""
 set widest_sites 0
 foreach inst [$block getInsts] {
@@ -350,7 +372,7 @@ foreach inst [$block getInsts] {
 }
 set fit_gap [expr {$widest_sites + $tap_sites}]
 if {$fit_gap > $latchup_gap} {
-  fail "$widest is $widest_sites sites wide and fits between no two tap columns within the template's taps.max_pitch of $latchup_pitch um"
+  fail "$widest is $widest_sites sites wide and fits between no two tap columns within the latch-up pitch of $latchup_pitch um: midway between columns $fit_gap sites apart an Activ lies [format %.3f [midway_reach $fit_gap]] um from a tie, beyond LU.a and LU.b of $latchup_reach um"
 }
 if {$fit_gap > $max_gap} {
   set max_gap $latchup_gap
@@ -387,6 +409,8 @@ if {[lindex $columns 0] * $site_width > $first_column
     || [lindex $columns end] != $span} {
   fail "tap columns at sites $columns break the column rules"
 }
+note [format "tap columns at most %d sites apart: an Activ midway lies %.3f um from a tie (LU.a and LU.b %g um)" \
+  [tcl::mathfunc::max {*}$gaps] [midway_reach [tcl::mathfunc::max {*}$gaps]] $latchup_reach]
 
 set taps {}
 set row_index 0

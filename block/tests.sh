@@ -66,9 +66,13 @@ fi
 # TEMPLATES AND VIEWS WITH ONE FAULT EACH
 sed 's/^height = 6.72/height = "tall"/' tech/ahv_template.toml >"$out/height.toml"
 sed '/^\[\[rail\]\]/,/^$/{/net = "VDD"/,/^$/d}' tech/ahv_template.toml >"$out/no_vdd.toml"
-sed 's/^max_pitch = 36.0/max_pitch = 27.9/' tech/ahv_template.toml >"$out/latchup.toml"
-sed 's/^max_pitch = 36.0/max_pitch = 34.56/' tech/ahv_template.toml >"$out/latchup_receiver.toml"
-sed 's/^max_pitch = 36.0/max_pitch = 34.55/' tech/ahv_template.toml >"$out/latchup_short.toml"
+# lu VALUE FILE writes the template with LU.a and LU.b at VALUE.
+lu() {
+	sed -e "s/^\"LU.a\" = 20.0$/\"LU.a\" = $1/" -e "s/^\"LU.b\" = 20.0$/\"LU.b\" = $1/" tech/ahv_template.toml >"$2"
+	[[ $(grep -cE "^\"LU.[ab]\" = $1$" "$2") == 2 ]] || report "FAIL  template: LU.a and LU.b were not set to $1"
+}
+lu 13.7 "$out/latchup.toml"
+sed 's/^tie = .*/tie = "left"/' tech/ahv_template.toml >"$out/tie.toml"
 { cat tech/ahv_template.toml; echo "this line is no entry"; } >"$out/garbled.toml"
 mkdir -p "$out/narrow_tap"
 cp lef/*.lef "$out/narrow_tap/"
@@ -82,20 +86,33 @@ passes three_columns "${narrow[@]}" BLOCK_WIDTH=12.48 BLOCK_STOP=power
 stops too_narrow "net VDDL would have no strap" "${narrow[@]}" BLOCK_WIDTH=12.0 BLOCK_STOP=power
 stops die_margin "the edge rails' stacks reach 0.63 um" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_MARGIN_ROWS=0
 stops tap_too_narrow "reaches past its tap" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_LEF_DIR="$out/narrow_tap" BLOCK_STOP=power
-stops latchup_pitch "beyond the template's taps.max_pitch" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/latchup.toml"
+stops latchup_pitch "beyond the latch-up pitch of 27.36 um" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/latchup.toml"
 stops template_height "site.height = tall is not a positive number" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/height.toml"
 stops template_rail "exactly one [[rail]] of net VDD" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/no_vdd.toml"
+stops template_tie "taps.tie = left is not a pair of numbers" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/tie.toml"
 stops template_garbled "is not a TOML entry" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/garbled.toml"
 stops template_missing "cannot read the template" "${narrow[@]}" BLOCK_WIDTH=20.16 BLOCK_TEMPLATE="$out/none.toml"
 stops netlist_missing "cannot read $out/none.v" BLOCK_ROWS=3 BLOCK_WIDTH=20.16 BLOCK_NETLIST="$out/none.v"
 stops width_off_grid "is not a whole number of 0.48 um sites" "${narrow[@]}" BLOCK_WIDTH=20.0
 stops no_rows "BLOCK_ROWS must be a count of at least 1" "${narrow[@]}" BLOCK_ROWS=0 BLOCK_WIDTH=20.16
 
-# The receiver, 68 sites, needs tap columns 72 sites apart: three of them fit in 148 sites (71.04 um)
-# and within a taps.max_pitch of 34.56 um.
-passes wide_cell_fits BLOCK_WIDTH=71.04 BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_receiver.toml"
-stops wide_cell_core "ahv_rx_1 is 68 sites wide, so tap columns stand at least 72 sites apart" BLOCK_WIDTH=70.56 BLOCK_STOP=taps
-stops wide_cell_latchup "ahv_rx_1 is 68 sites wide and fits between no two tap columns" BLOCK_WIDTH=71.04 BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_short.toml"
+# THE WIDEST CELL AT THE LATCH-UP PITCH
+# The receiver with a tap beside it sets the least column gap. With LU.a and LU.b moved to the
+# distance of the point midway between two such columns from their ties, its farthest Activ lies
+# exactly at the rule, and 0.005 um less puts it just past. A core one site short of three such
+# columns stops.
+rx_sites=$(awk '/^MACRO ahv_rx_1/ { inside = 1 } inside && /SIZE/ { printf "%d", $2 / 0.48 + 0.5; exit }' lef/ahv_rx_1.lef)
+tie_width=$(awk -F'[][,]' '/^tie = / { printf "%.3f", $3 - $2 }' tech/ahv_template.toml)
+gap=$((rx_sites + 4))
+midway=$(awk -v gap="$gap" -v tie="$tie_width" 'BEGIN { printf "%.3f", (gap * 0.48 - tie) / 2 }')
+past=$(awk -v at="$midway" 'BEGIN { printf "%.3f", at - 0.005 }')
+fits=$(awk -v gap="$gap" 'BEGIN { printf "%.2f", (2 * gap + 4) * 0.48 }')
+short=$(awk -v gap="$gap" 'BEGIN { printf "%.2f", (2 * gap + 3) * 0.48 }')
+lu "$midway" "$out/latchup_at.toml"
+lu "$past" "$out/latchup_past.toml"
+passes wide_cell_at_lu BLOCK_WIDTH="$fits" BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_at.toml"
+stops wide_cell_past_lu "ahv_rx_1 is $rx_sites sites wide and fits between no two tap columns" BLOCK_WIDTH="$fits" BLOCK_STOP=taps BLOCK_TEMPLATE="$out/latchup_past.toml"
+stops wide_cell_core "ahv_rx_1 is $rx_sites sites wide, so tap columns stand at least $gap sites apart" BLOCK_WIDTH="$short" BLOCK_STOP=taps
 
 # REPEATABILITY
 # pinned COUNT NAME VAR=VALUE... runs the flow on the first COUNT CPUs only.

@@ -107,3 +107,13 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - low
      - The sweep writes only finger widths that the template allows (NMOS 1.82 um, island PMOS 1.89 um, VDD PMOS 2.23 um), computed from ``tech/ahv_template.toml`` as ``ahvgen`` draws them, with the schematic's fingers as the layout will draw them. Its variant writer refuses a wider finger, and the chosen schematic has no finger wider.
      - Study tests ``test_the_template_gives_the_generators_finger_limits``, ``test_a_finger_at_each_limit_fits_and_one_just_past_it_fails`` and ``test_every_variant_of_the_chosen_schematic_fits_the_template`` (``make study``). ``ahvgen`` was run once on copies of ``ahv_lsup_1`` at each limit and just past it: NMOS fingers of 1.82 um, island PMOS fingers of 1.89 um and a VDD PMOS of 2.23 um are drawn, and 1.825 um, 1.90 um and 2.235 um are refused.
+   * - DR-23
+     - The process specification rates V_GS at 3.3 V at 27 C "for L_G >= 0,6 um" (HV-NMOS, section 2.4) and "for L_G >= 0,5 um" (HV-PMOS, section 2.5), and gives no rating at shorter gates. Every cell was drawn at the layout rules' 0.45 and 0.40 um, so no device of the library was inside its rating. At V_GS = V_DS = 3.3 V and 125 C a 1 um NMOS at 0.6 um carries 75 % of its current at 0.45 um, so cells grow and slow down.
+     - high
+     - ``tech/ahv_template.toml`` holds 0.60 um (``sg13_hv_nmos``) and 0.50 um (``sg13_hv_pmos``) as the least lengths, with the specification's sections, and ``ahvgen`` refuses a shorter gate with the cell and device named. Every library cell, the island test cell and the generator's test cells are drawn at these lengths or longer, and the cells are re-sized at them.
+     - Generator test ``rated_lengths_are_drawn_and_shorter_gates_are_refused_in_either_device_order`` (0.60 and 0.50 um drawn, 0.595 and 0.495 um refused, with either device listed first) and ``rated_lengths_below_the_layout_rules_or_missing_are_refused`` (``cargo test``). Every sign-off run of ``signoff/ahv.toml``, ``island.toml``, ``ls.toml`` and ``rx.toml``, on cells drawn at the rated lengths.
+   * - DR-26
+     - At the rated lengths the receiver grew from 68 to 76 sites before any re-sizing, and the block flow needed the widest cell plus the 4-site tap within the template's tap pitch of 36 um (75 sites), so it would fit between no two tap columns.
+     - high
+     - The tap pitch is derived from LU.a and LU.b (20 um from any Activ to its tie, layout rules section 7.2.2) and the ties' place in ``ahv_tap_1`` (``[taps] tie`` of the template, x = 0.81 to 1.11 um, where ``ahvgen`` draws them). The point midway between two columns lies furthest from both ties, so the columns stand at most 83 sites (39.84 um) apart, where that point lies 19.77 um from a tie, and no cell may be wider than 79 sites. The flow derives the same bound, states the midway distance of its widest gap, and stops with the cell named where the widest cell does not fit. The receiver's sizing sweep bounds its width by the same rule.
+     - Generator test ``the_tap_pitch_keeps_the_point_midway_between_ties_within_lu`` (the pitch at the rule and one site past it, the ties where the template puts them, and the lesser of LU.a and LU.b). Block flow tests ``wide_cell_at_lu`` (LU.a and LU.b moved to the midway distance of the receiver's least column gap: the flow runs), ``wide_cell_past_lu`` (0.005 um less: "fits between no two tap columns"), ``wide_cell_core`` and ``latchup_pitch`` (``make block-test``). The routed items of ``signoff/ahv.toml`` and ``signoff/island.toml``, whose blocks (81.60 um) place the receiver between tap columns 83 sites apart.

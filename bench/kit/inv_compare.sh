@@ -15,4 +15,4 @@ cp "$kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" "$run/"
 	for f in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi '$kit/libs.tech/ngspice/osdi/$f.osdi'"; done
 } > "$run/.spiceinit"
 sed -i "s#\.\./\.\./build/extracted#$PWD/build/extracted#" "$run/inv_compare.sp"
-cd "$run" && ngspice -b inv_compare.sp 2>&1 | grep -E "rise_ps|fall_ps|Error"
+cd "$run" && ngspice -b inv_compare.sp 2>&1 | grep -E "rise_ps|fall_ps|leakage_pw|energy_per_cycle_fj|Error"

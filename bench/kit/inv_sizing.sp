@@ -5,9 +5,9 @@ ahv_inv_1 pre-layout sizing: switching threshold, delays, saturation current rat
 .temp 25
 .param supply=3.3 ratio=2.2
 
-* INVERTER
-xmn out in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-xmp out in vdd vdd sg13_hv_pmos w={ratio*1e-6} l=0.40u ng=1
+* INVERTER AT THE RATED LENGTHS
+xmn out in 0 0 sg13_hv_nmos w=1u l=0.60u ng=1
+xmp out in vdd vdd sg13_hv_pmos w={ratio*1e-6} l=0.50u ng=1
 cload out 0 10f
 
 * SUPPLY AND INPUT
@@ -16,9 +16,9 @@ vin in 0 dc 0 pulse(0 {supply} 1n 100p 100p 2n 4n)
 
 * SATURATION CURRENT PER UM, VGS = VDS = SUPPLY
 vnsat nsat 0 {supply}
-xnsat nsat nsat 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xnsat nsat nsat 0 0 sg13_hv_nmos w=1u l=0.60u ng=1
 vpsat psat 0 {supply}
-xpsat 0 0 psat psat sg13_hv_pmos w=1u l=0.40u ng=1
+xpsat 0 0 psat psat sg13_hv_pmos w=1u l=0.50u ng=1
 
 .csparam supply={supply}
 .csparam ratio={ratio}

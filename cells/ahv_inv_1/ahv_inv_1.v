@@ -7,6 +7,6 @@ module ahv_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.072, 0.068);
+    (A => Y) = (0.084, 0.083);
   endspecify
 endmodule

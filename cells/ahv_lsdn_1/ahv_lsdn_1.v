@@ -7,6 +7,6 @@ module ahv_lsdn_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.254, 0.604);
+    (A => Y) = (0.381, 0.985);
   endspecify
 endmodule

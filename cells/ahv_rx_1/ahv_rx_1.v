@@ -7,6 +7,6 @@ module ahv_rx_1 (PAD, Y);
   assign Y = PAD;
 
   specify
-    (PAD => Y) = (1.266, 1.418);
+    (PAD => Y) = (2.076, 2.292);
   endspecify
 endmodule

@@ -57,8 +57,8 @@ fn widths_just_over_their_zone_fail() {
     inverter_with(&tech, "w = 1.0", "w = 1.82").expect("1.82 um fills the NMOS zone");
     let e = inverter_with(&tech, "w = 1.0", "w = 1.83").unwrap_err();
     assert!(e.message.contains("does not fit zone n"), "{e}");
-    inverter_with(&tech, "w = 2.2", "w = 2.58").expect("2.58 um fills the PMOS zone");
-    let e = inverter_with(&tech, "w = 2.2", "w = 2.59").unwrap_err();
+    inverter_with(&tech, "w = 2.4", "w = 2.58").expect("2.58 um fills the PMOS zone");
+    let e = inverter_with(&tech, "w = 2.4", "w = 2.59").unwrap_err();
     assert!(e.message.contains("does not fit zone p"), "{e}");
 }
 

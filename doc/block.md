@@ -6,7 +6,7 @@ The test block places and routes the library's row cells with OpenROAD and strea
 
 ## Floorplan
 
-The core is 72.00 um wide and holds 6 rows of 150 sites, so that three tap columns leave room for the receiver between them (section "Taps"). Its origin lies on whole rows and sites (a multiple of 6.72 um in y and of 0.48 um in x), so the Metal1 and Metal2 tracks fall on the cells' own. The rows alternate R0 and MX from the bottom, and the VSS and VDDL rails pair up at the row boundaries.
+The core is 81.60 um wide and holds 6 rows of 170 sites, so that three tap columns at the latch-up pitch leave room for the receiver between them (section "Taps"). Its origin lies on whole rows and sites (a multiple of 6.72 um in y and of 0.48 um in x), so the Metal1 and Metal2 tracks fall on the cells' own. The rows alternate R0 and MX from the bottom, and the VSS and VDDL rails pair up at the row boundaries.
 
 The flow reads the kit's technology LEF from the PDK, not a flow's copy, because the two differ in the TopMetal1 pitch. The kit's LEF puts the Metal2 tracks at offset 0, and `make_tracks` moves them to 0.24 um, on the site centres. The site, the Metal2 tracks and the rail positions are read from `tech/ahv_template.toml`, and numbers that only the flow uses are set once at the top of `block/flow.tcl`.
 
@@ -17,18 +17,18 @@ The die leaves one row (6.72 um) above and below the core, because the stacks on
 The flow places `ahv_tap_1` in columns with its own odb loop, not with `tapcell`, which staggers the taps and left a 60 um stretch of one row untapped at a 30 um distance. The taps are locked and sit at the same sites in every row.
 
 - The first column is at the row start and the last at the row end, and the columns between them are spaced evenly.
-- Columns are at most 28 um apart where no cell needs more, so every Activ lies within 14 um of a tie. The template's limit of 36 um (`taps.max_pitch`) is the latch-up bound of LU.a and LU.b (20 um), and the flow stops if its pitch ever exceeds it.
+- Columns are at most 28 um apart where no cell needs more, so every Activ lies within 14 um of a tie. The latch-up pitch bounds them: LU.a and LU.b (20 um) and the ties' place in the tap (`[taps] tie` of the template) allow at most 83 sites (39.84 um), where the point midway between two columns lies 19.77 um from both ties (Row template, section "Taps and fill"). The flow derives that pitch from the template, prints the midway distance of its widest gap, and stops if its own pitch ever exceeds it.
 - There are at least three columns, so that VSS, VDD and VDDL each get a strap. With one column every 28 um, a 2-row block 40 um wide would have two columns and no VDDL strap.
 - Columns are at least 5.28 um (11 sites) apart: the strap width and twice the TopMetal1 spacing. pdngen keeps that distance between the VDD straps of its second pass and the straps it has already drawn. Three columns therefore need a core of at least 12.48 um, and a narrower core stops the flow with "net VDDL would have no strap".
-- The widest cell of the netlist must fit between two columns. `ahv_rx_1` is 68 sites wide, so with the 4-site tap its columns stand at least 72 sites (34.56 um) apart. Where that is more than the flow's 28 um, the columns may stand up to the template's 36 um apart, which keeps every Activ within 18 um of a tie. Three such columns need a core of at least 148 sites (71.04 um). A narrower core, or a cell that would need more than 36 um, stops the flow with the cell named.
+- The widest cell of the netlist must fit between two columns. With the 4-site tap, `ahv_rx_1` needs its columns at least its own width plus 4 sites apart. Where that is more than the flow's 28 um, the columns may stand up to the latch-up pitch apart, and three such columns need a core of twice that gap plus 4 sites. A narrower core, or a cell wider than 79 sites, stops the flow with the cell named.
 
 `ahv_tap_1` is 4 sites (1.92 um) wide, so that the 1.64 um via stacks of the straps stay inside it on Metal2 to Metal5.
 
 | column | site | x from core start (um) | strap |
 |---|---|---|---|
 | 1 | 0 | 0.00 | VSS |
-| 2 | 73 | 35.04 | VDD |
-| 3 | 146 | 70.08 | VDDL |
+| 2 | 83 | 39.84 | VDD |
+| 3 | 166 | 79.68 | VDDL |
 
 ## Power grid
 
@@ -99,7 +99,7 @@ We checked the receiver's arc against its Liberty table. PAD sees a transition o
 
 ## Island test block
 
-`make island-block` runs the same flow on `tests/cases/island_block.v`, 3 rows of 72.00 um with 3 tap columns, into `build/test/block/`. It places two island test cells, one of which feeds an up shifter and the receiver, and a down shifter among inverters, so that the VDDL jumpers of island cells meet cells of the next row at the placer's own offsets. The flow reads the test cell's LEF and its own Liberty beside the library's (`BLOCK_EXTRA_LEFS`, `BLOCK_EXTRA_LIBS`), and the routed item of `signoff run signoff/island.toml` judges the result.
+`make island-block` runs the same flow on `tests/cases/island_block.v`, 3 rows of 81.60 um with 3 tap columns, into `build/test/block/`. It places two island test cells, one of which feeds an up shifter and the receiver, and a down shifter among inverters, so that the VDDL jumpers of island cells meet cells of the next row at the placer's own offsets. The flow reads the test cell's LEF and its own Liberty beside the library's (`BLOCK_EXTRA_LEFS`, `BLOCK_EXTRA_LIBS`), and the routed item of `signoff run signoff/island.toml` judges the result.
 
 ## Tests
 
@@ -114,12 +114,12 @@ We checked the receiver's arc against its Liberty table. PAD sees a transition o
 | too_narrow | 3 rows, 12.00 um | "net VDDL would have no strap" |
 | die_margin | no row beyond the core | the die is short of the stacks' 0.63 um |
 | tap_too_narrow | a 3-site tap | a stack reaches past its tap |
-| latchup_pitch | `taps.max_pitch` of 27.9 um | the 28 um column pitch is refused |
-| template_height, template_rail, template_garbled, template_missing | a broken template | the flow names the fault |
+| latchup_pitch | LU.a and LU.b at 13.7 um, a latch-up pitch of 27.36 um | the 28 um column pitch is refused |
+| template_height, template_rail, template_tie, template_garbled, template_missing | a broken template | the flow names the fault |
 | netlist_missing, width_off_grid, no_rows | a missing netlist, a width off the site grid, no rows | the flow names the fault |
-| wide_cell_fits | the block in 71.04 um, with `taps.max_pitch` at 34.56 um | three columns 72 sites apart |
-| wide_cell_core | the block in 70.56 um | "ahv_rx_1 is 68 sites wide, so tap columns stand at least 72 sites apart" |
-| wide_cell_latchup | the block in 71.04 um, with `taps.max_pitch` at 34.55 um | "ahv_rx_1 is 68 sites wide and fits between no two tap columns" |
+| wide_cell_at_lu | the receiver's least column gap (its width plus 4 sites), three such columns, and LU.a and LU.b moved to the distance of the point midway between them from their ties | three columns, the receiver's farthest Activ exactly at the rule |
+| wide_cell_past_lu | the same with LU.a and LU.b 0.005 um less | "ahv_rx_1 is N sites wide and fits between no two tap columns" |
+| wide_cell_core | a core one site short of three such columns | "ahv_rx_1 is N sites wide, so tap columns stand at least G sites apart" |
 | repeatable | the block up to routing, pinned to 1 CPU and to 2 | the same DEF |
 | stream_narrow | the narrow block's DEF and every cell's GDS | a GDS |
 | stream_missing_cell | the same without the inverter's GDS | "no layout for ahv_inv_1" |

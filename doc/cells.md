@@ -27,42 +27,58 @@ The inverter gives Y = !A between VDD and VSS.
 
 | device | model | W (um) | L (um) | fingers | drain | gate | source | body |
 |---|---|---|---|---|---|---|---|---|
-| MN | sg13_hv_nmos | 1.0 | 0.45 | 1 | Y | A | VSS | VSS |
-| MP | sg13_hv_pmos | 2.2 | 0.40 | 1 | Y | A | VDD | VDD |
+| MN | sg13_hv_nmos | 1.0 | 0.60 | 1 | Y | A | VSS | VSS |
+| MP | sg13_hv_pmos | 2.4 | 0.50 | 1 | Y | A | VDD | VDD |
 
-Both lengths are the kit's minimum for the 3.3 V devices (Gat.a3 for the NFET, Gat.a4 for the PFET, SG13G2 Layout Rules, section 5.8).
+Both lengths are the rated lengths of the thick-oxide devices (specification, section "Device voltages"), 0.15 and 0.10 um longer than the layout rules' minimum (Gat.a3, Gat.a4).
 
-The width is set along the row by the NMOS. A contacted hv device with a 0.45 gate needs 1.13 um of Activ (on each side of the gate, 0.11 from gate to contact, a 0.16 contact and 0.07 of Activ beyond it). With the 0.31 side margin on both sides that is 1.75 um, which rounds up to 4 sites (1.92 um). Vertically, the NMOS fits the NMOS zone (up to 1.82) and the PMOS fits the PMOS zone (up to about 2.58) as one finger each.
+The width is set along the row by the NMOS. A contacted hv device with a 0.60 gate needs 1.28 um of Activ (on each side of the gate, 0.11 from gate to contact, a 0.16 contact and 0.07 of Activ beyond it). With the 0.31 side margin on both sides that is 1.90 um, which still rounds up to 4 sites (1.92 um). Vertically, the NMOS fits the NMOS zone (up to 1.82) and the PMOS fits the PMOS zone (up to about 2.58) as one finger each.
 
-The kit's 1.2 V `sg13g2_inv_1` is 1.44 x 3.78 = 5.44 um2 (its LEF in the kit's `sg13g2_stdcell` library). Our inverter takes 2.37 times that area. The row is taller because of the thick-oxide rules (the 0.62 P/N gap, 0.40 from pSD to every gate, a third rail for VDDL). The devices are also larger, with gates of 0.45 and 0.40 against the kit cell's 0.13 and widths of 1.0 and 2.2 against 0.74 and 1.12.
+The kit's 1.2 V `sg13g2_inv_1` is 1.44 x 3.78 = 5.44 um2 (its LEF in the kit's `sg13g2_stdcell` library). Our inverter takes 2.37 times that area. The row is taller because of the thick-oxide rules (the 0.62 P/N gap, 0.40 from pSD to every gate, a third rail for VDDL). The devices are also larger, with gates of 0.60 and 0.50 against the kit cell's 0.13 and widths of 1.0 and 2.4 against 0.74 and 1.12.
 
 ### Sizing
 
-The NMOS is 1.0 um wide at minimum length, and the PMOS is sized against it. Per um of width at VGS = VDS = VDD, the NMOS carries 2.12 times the current of the PMOS at typ, 2.33 times at slow and 1.89 times at fast. A P:N width ratio of 2.2 therefore puts rise and fall delay close together and the switching threshold near VDD/2 at all three library corners.
+The NMOS is 1.0 um wide at its rated length, and the PMOS is sized against it. Per um of width at VGS = VDS = VDD, the NMOS carries 2.22 times the current of the PMOS at typ, 2.27 times at slow and 2.12 times at fast (2.12, 2.33 and 1.89 at the old lengths of 0.45 and 0.40 um). A P:N width ratio of 2.4 therefore puts rise and fall delay close together and the switching threshold near VDD/2 at all three library corners.
 
-Pre-layout run of `bench/kit/inv_sizing.sp` (through `bench/kit/inv_sizing.sh`), tt/ss/ff at the library corners, P:N = 2.2:
+Pre-layout run of `bench/kit/inv_sizing.sp` (through `RATIOS="1.6 1.8 2.0 2.2 2.4 2.6" bench/kit/inv_sizing.sh`), tt/ss/ff at the library corners, P:N = 2.4:
 
 | corner | process, VDD, temp | In/Ip per um | VM (V) | VM/VDD | tpHL (ps) | tpLH (ps) | tpLH/tpHL | fall 20-80 % (ps) | rise 20-80 % (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | tt, 3.3 V, 25 C | 2.12 | 1.567 | 0.475 | 64.6 | 67.2 | 1.04 | 51.3 | 57.5 |
-| slow | ss, 3.0 V, 125 C | 2.33 | 1.470 | 0.490 | 87.7 | 93.1 | 1.06 | 73.2 | 88.5 |
-| fast | ff, 3.6 V, -40 C | 1.89 | 1.694 | 0.470 | 52.2 | 52.9 | 1.01 | 41.9 | 42.1 |
+| typ | tt, 3.3 V, 25 C | 2.22 | 1.591 | 0.482 | 81.0 | 80.4 | 0.99 | 63.1 | 67.7 |
+| slow | ss, 3.0 V, 125 C | 2.27 | 1.496 | 0.499 | 118.6 | 114.1 | 0.96 | 100.1 | 106.2 |
+| fast | ff, 3.6 V, -40 C | 2.12 | 1.698 | 0.472 | 61.0 | 61.6 | 1.01 | 46.1 | 48.6 |
 
 The bench drives the inverter with a 0 to VDD ramp of 100 ps into 10 fF. Delays are taken at 50 % of VDD and the threshold VM where Vout = Vin on a DC sweep. The saturation currents come from 1 um wide devices at the inverter's lengths. Source and drain areas are the models' pre-layout estimates, and there is no wiring capacitance.
 
-The same run at three ratios (NMOS fixed at 1.0 um):
+The same run at other ratios (NMOS fixed at 1.0 um):
 
 | P:N | tpLH/tpHL typ | slow | fast | VM/VDD typ | slow | fast |
 |---|---|---|---|---|---|---|
-| 1.8 | 1.19 | 1.24 | 1.15 | 0.458 | 0.474 | 0.451 |
-| 2.2 | 1.04 | 1.06 | 1.01 | 0.475 | 0.490 | 0.470 |
-| 2.6 | 0.93 | 0.94 | 0.91 | 0.489 | 0.503 | 0.486 |
+| 1.8 | 1.22 | 1.21 | 1.22 | 0.459 | 0.476 | 0.446 |
+| 2.2 | 1.05 | 1.03 | 1.07 | 0.475 | 0.492 | 0.464 |
+| 2.4 | 0.99 | 0.96 | 1.01 | 0.482 | 0.499 | 0.472 |
+| 2.6 | 0.94 | 0.90 | 0.96 | 0.489 | 0.505 | 0.479 |
 
-At 2.2 the two delays stay within 6 % of each other at every corner, and VM lies between 0.47 and 0.49 of VDD. A ratio of 2.6 would bring VM a little closer to VDD/2, but it makes the rise 6 to 9 % faster than the fall, and a 2.6 um PMOS no longer fits the PMOS zone as one finger. At 1.8 the rise is 15 to 24 % slower than the fall.
+At 2.4 the two delays stay within 4 % of each other at every corner, and VM lies between 0.47 and 0.50 of VDD. The 2.2 of the old lengths now leaves the rise 3 to 7 % slower than the fall. A ratio of 2.6 makes the rise 4 to 10 % faster than the fall and fits the PMOS zone as one finger only just (2.58 um). A wider NMOS to win back the speed of the old lengths would need a PMOS of about 3.2 um in two fingers and a wider cell.
 
 These are pre-layout figures for choosing the sizes. The library's delays come from the extracted netlist (Characterisation), and `cells/ahv_inv_1/ahv_inv_1.v` carries the typical Liberty's delays in its specify block.
 
 To repeat the run, set `PDK_ROOT` and call `bench/kit/inv_sizing.sh`. Each corner and ratio runs ngspice in batch mode, single-threaded, in its own folder `build/sizing/CORNER_pnRATIO`, and the table is written to `build/sizing/summary.txt`.
+
+### Before and after the rated lengths, against the kit
+
+At typ (tt, 25 C), 10 fF, a 100 ps input slew (20 to 80 %), from `bench/kit/inv_compare.sh`, which interpolates the committed typical Liberty and simulates the extracted cell and the kit's schematic at the same point. Energy is drawn from the cell's supply over one rise and one fall of A, with the load's C x VDD^2 included. Leakage is the total supply power with A held low and high.
+
+| figure | ahv_inv_1 at 0.45/0.40 um | ahv_inv_1 at 0.60/0.50 um | sg13g2_inv_1 (1.2 V devices) |
+|---|---|---|---|
+| width (sites) and area (um2) | 4, 12.90 | 4, 12.90 | 1.44 um wide, 5.44 |
+| A falling to Y rising, Liberty (ps) | 77.4 | 90.2 | 75.9 |
+| A rising to Y falling, Liberty (ps) | 71.2 | 87.9 | 72.0 |
+| the same, simulated (ps) | 78.7 / 72.4 | 91.3 / 89.0 | 79.8 / 74.5 |
+| energy per cycle (fJ) | 150.0 | 150.3 | 17.6 |
+| leakage, A low / A high (pW) | 0.39 / 0.95 | 0.08 / 0.74 | 40.7 / 54.1 |
+
+The "before" column was run on the cell of commit d5d4b18, the "after" column on this change. At the rated lengths the inverter is 17 % slower rising and 23 % slower falling, because the NMOS carries 75 % of its former current. The energy is almost all the load's 108.9 fJ (10 fF at 3.3 V) and hardly moves. Against the kit's inverter, whose 1.2 V swing costs a ninth of the energy, ours is 19 % slower rising and 22 % slower falling into 10 fF.
 
 ## ahv_lsup_1
 

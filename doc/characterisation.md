@@ -84,7 +84,7 @@ At typ, with an input slew of 100 ps and a load of 10 fF, interpolated in the Li
 
 | cell | supply | rise (ps) | fall (ps) | simulated again, rise / fall (ps) |
 |---|---|---|---|---|
-| ahv_inv_1 | 3.3 V | 77.4 | 71.2 | 78.7 / 72.4 |
+| ahv_inv_1 | 3.3 V | 90.2 | 87.9 | 91.3 / 89.0 |
 | sg13g2_inv_1 (kit, `sg13g2_stdcell_typ_1p20V_25C.lib`) | 1.2 V | 75.9 | 72.0 | 79.8 / 74.5 |
 
-The check of the kit's cell uses its plain schematic netlist, without wiring capacitance. The two inverters are about equally fast into 10 fF, and ours has an input capacitance of 5.4 fF at typ. The areas are compared in the cell note (Cells, section "ahv_inv_1").
+The check of the kit's cell uses its plain schematic netlist, without wiring capacitance. At the rated gate lengths our inverter is about 20 % slower than the kit's into 10 fF, and its input capacitance is 7.2 fF at typ (5.4 fF at the old lengths). The areas, the energy and the leakage are compared in the cell note (Cells, section "ahv_inv_1").

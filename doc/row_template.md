@@ -75,6 +75,8 @@ Before this rule the pSD band of a PMOS cell reached the top edge over its full 
 | NMOS | y = 0.30 to 2.21 | end at or below y = 2.12 | 1.82 |
 | PMOS | y = 2.83 to the VDD rail | start at or above y = 2.92 | about 2.58 |
 
+Every gate is at least 0.60 um long for `sg13_hv_nmos` and 0.50 um for `sg13_hv_pmos`, the lengths from which the process specification rates the devices (specification, section "Device voltages"). The template holds them in `[lengths]`, and `ahvgen` refuses a shorter gate with the cell and device named. The column pitch follows the longest gate of each column.
+
 The zone edges follow from the NWell and pSD edges at y = 2.52.
 
 - NMOS Activ keeps NW.d1 (0.31) from the NWell, so it ends at 2.21.
@@ -110,6 +112,6 @@ A supply that no diffusion column can reach straight on Metal1 is routed like a 
 
 `ahv_tap_1` (4 sites) ties the VDD NWell with an N+ tie under the VDD rail and the substrate with a P+ tie under the VSS rail. The P+ tie is raised above the rail's centre line (its pSD from y = 0.155, half of pSD.b, and its Activ from y = 0.185) and joined to the rail by a Metal1 tab. This keeps its pSD at least half of pSD.b from the row edge, so the mirrored tap in the row below stays pSD.b away. It also keeps 0.40 (pSD.j1) to NMOS gates of the mirrored row, which may start at y = 0.30 on their side.
 
-Taps are placed at most 36 um apart, so every Activ lies within the 20 um of LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on TopMetal1 over the tap columns only.
+Both ties lie at x = 0.81 to 1.11 in the tap (`[taps] tie` of the template, where `ahvgen` draws them). LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2) ask every P+ Activ in the NWell and every N+ Activ in the substrate to lie within 20 um of a tie. An Activ between two tap columns lies furthest from both ties at the midpoint, (P - 0.30) / 2 from each for a column pitch P, so the columns stand at most 2 x 20 + 0.30 = 40.30 um apart, which is 83 sites (39.84 um). The midpoint then lies 19.77 um from both ties. The widest cell with a 4-site tap beside it must fit in that pitch, so no cell is wider than 79 sites (37.92 um). A row end must also lie within 20 um of a tap. The block places taps in fixed columns, and they carry the via stacks of the power grid, whose straps run on TopMetal1 over the tap columns only.
 
 The fill cells `ahv_fill_1`, `_2`, `_4` and `_8` contain the rails, the VDD NWell band, ThickGateOx, DigiBnd and prBoundary, and nothing else.

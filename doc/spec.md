@@ -83,7 +83,16 @@ The paper's second stage, an HBT comparator, is later work. In its place a diffe
 
 ### Device voltages
 
-No device may see more than 3.3 V across any pair of its terminals, the V_GS maximum of the kit's thick-oxide MOS ("SG13G2 Process Specification", Rev. 1.2, sections 2.4 and 2.5). The document gives no other rating, so the same value is held across gate-drain and drain-source (its BVDSS of at least 5.3 V is a breakdown voltage, not a rating). `bench/rx/stress.sp` toggles PAD on the 3.3 V swing for two periods at 77 MHz and reports the largest gate-source, gate-drain and drain-source voltage of every device, transients included. Note that the library's fast corner runs VDD at 3.6 V, as the kit's own I/O library does (`sg13g2_io_fast_1p32V_3p6V_m40C`), so every device whose gate swings rail to rail on VDD sees 3.6 V there.
+The process specification rates both thick-oxide devices at a V_GS of at most 3.3 V at 27 C, "for L_G >= 0,6 um" for the HV-NMOS (section 2.4) and "for L_G >= 0,5 um" for the HV-PMOS (section 2.5) ("SG13G2 Process Specification", Rev. 1.2). It gives no rating at shorter gates and no separate V_DS or V_GD maximum (its BVDSS of at least 5.3 V is a breakdown voltage, not a rating). Every device of every cell is therefore drawn at 0.60 um (NMOS) and 0.50 um (PMOS) or longer. The row template holds these lengths as the least that the generator draws (Row template, section "Device zones"), and the layout rules' minimum lengths of 0.45 and 0.40 um (Gat.a3, Gat.a4) are never used.
+
+The rating is a maximum at the nominal 3.3 V supply, and we read it this way for real circuits:
+
+- At every VDD, no device may see more than the larger of 3.3 V and VDD, plus 0.1 V, across any pair of its terminals, transients included. That is 3.4 V at VDD 3.0 and 3.3 V, and 3.7 V at VDD 3.6 V.
+- No node may go past a rail, below VSS or above the highest supply, by more than 0.1 V.
+
+The 0.1 V covers the few tens of millivolts that an output stage couples past its rails at an edge. The rail row catches a node that is left floating or coupled hard. The library's fast corner runs VDD at 3.6 V, as the kit's own I/O library does (`sg13g2_io_fast_1p32V_3p6V_m40C`), so every gate that swings on VDD sees 3.6 V there whatever the circuit. The hv model cards carry safe-operating-area parameters of 3.0 V (VGS_MAX, VGD_MAX, VDS_MAX), which are switched off (SWSOA = 0) and lie below the nominal supply. They are not limits of ours.
+
+The stress benches toggle the input and report the largest gate-source, gate-drain and drain-source voltage of every device and the furthest excursion of every node past a rail, transients included. They run on the receiver (`bench/rx/stress.sp`, `signoff/rx.toml`) and on both level shifters (`bench/ls/`, `signoff/ls.toml`) at every process at VDD 3.0, 3.3 and 3.6 V, and on the flip-flop and the isolation AND when those are drawn.
 
 ## Receiver study
 
@@ -144,7 +153,8 @@ These hold at every study point of the row.
 | impulse excursion on a steady 0 | 1.2, 1.5, 1.8 V | at most 0.1 of VDD |
 | delay PAD to Y | all | at most 2 ns |
 | fmax | all | at least 100 MHz |
-| largest gate-source, gate-drain and drain-source voltage of any device | 3.3 V, at every process at VDD 3.0 and 3.6 V | at most 3.3 V |
+| largest gate-source, gate-drain and drain-source voltage of any device, PAD toggling | all, at every process at VDD 3.0, 3.3 and 3.6 V | at most the larger of 3.3 V and VDD, plus 0.1 V |
+| furthest excursion of any node past a rail, PAD toggling | all, at the same points | at most 0.1 V |
 
 The mismatch rows hold the limits of the rows at their swing. v10 of the 3.3 V mismatch row is held at 0.7 V by a row of `signoff/rx.toml`, because the locked limits still give it the fixed 0.5 V.
 
