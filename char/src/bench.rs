@@ -95,8 +95,9 @@ impl Setup<'_> {
             let _ = writeln!(s, "let p = -(v(VDD)*i(vvdd) + v(VDDL)*i(vvddl))");
             let _ = writeln!(s, "meas tran e integ p from=0 to={stop}n");
             let _ = writeln!(s, "meas tran p0 find p at={}n", START_NS / 2.0);
-            // The last time point can carry a spurious current, so the settled power is read before it.
-            let _ = writeln!(s, "meas tran p1 find p at={}n", stop - 0.1 * settle * settle_ns(*load));
+            // The settled supply current rings from point to point (tens of uA after a fast edge at
+            // fast), so the power after the edge is averaged over the last tenth of the window.
+            let _ = writeln!(s, "meas tran p1 avg p from={}n to={stop}n", stop - 0.1 * settle * settle_ns(*load));
             let _ = writeln!(s, "echo \"ahvchar load={k} d=$&d s=$&s e=$&e p0=$&p0 p1=$&p1 t={stop}\"");
             let _ = writeln!(s, "destroy all");
         }

@@ -195,3 +195,37 @@ fn a_slew_just_past_the_ceiling_at_the_last_load_lowers_the_limit() {
     let limits = characterise::load_limits(&e, &typ(), &[rc_pair("Y", "Z")], &within).unwrap().0;
     assert!(!limits.contains_key(&("rc_pair".to_string(), "Z".to_string())), "{limits:?}");
 }
+
+/// After a 10 ps edge at fast the supply current rings from point to point, so a power read at one
+/// point could pass for tens of fJ of leakage. Each edge's internal energy must match the energy that
+/// one full cycle of A draws in the same half, less the load's C x VDD^2 on the rising output.
+#[test]
+fn internal_energy_of_a_fast_edge_matches_a_full_cycle() {
+    let fast = Corner { name: "fast".into(), process: "ff".into(), vdd: 3.6, vddl: 1.32, temp: -40.0 };
+    let grid = Grid { slews: vec![0.01], loads: vec![0.001], cap_slew: 0.01, cap_load: 0.001, max_transition: 5.0 };
+    let text = std::fs::read_to_string(root().join("tests/cases/cmos_stage.toml")).unwrap();
+    let cell = Cell::parse("cmos_stage", &text).unwrap();
+    let e = env("cmos_energy", 1);
+    let (cells, _) = characterise::corner(&e, &fast, &[cell], &grid, &Default::default(), &Default::default()).unwrap();
+    let arc = &cells[0].arcs[0];
+    let (rise, fall) = (arc.rise_energy.values[0][0], arc.fall_energy.values[0][0]);
+
+    let ramp = characterise::full_ramp(0.01);
+    let netlist = root().join("tests/cases/cmos_stage.spice");
+    let deck = format!(
+        "* full cycle of cmos_stage\n.lib '{models}' mos_ff\n.temp -40\n.include '{netlist}'\nxdut A Y VDD VDDL VSS cmos_stage\n\
+         vvdd VDD 0 3.6\nvvddl VDDL 0 1.32\nvvss VSS 0 0\ncload Y 0 1f\n\
+         va A 0 pwl(0 3.6 0.1n 3.6 {a}n 0 5n 0 {b}n 3.6)\n.control\ntran 1p 10n 0 1p\n\
+         let p = -(v(VDD)*i(vvdd) + v(VDDL)*i(vvddl))\nmeas tran erise integ p from=0 to=4.9n\nmeas tran efall integ p from=4.9n to=10n\n\
+         echo \"ahvchar erise=$&erise efall=$&efall\"\nquit\n.endc\n.end\n",
+        models = e.models.display(),
+        netlist = netlist.display(),
+        a = 0.1 + ramp,
+        b = 5.0 + ramp,
+    );
+    let rows = ahvchar::ngspice::run(&e.work.join("cycle"), &deck, &e.osdi).unwrap();
+    let load = 1e-15 * 3.6 * 3.6;
+    let (cycle_rise, cycle_fall) = ((rows[0]["erise"] - load) * 1e12, rows[0]["efall"] * 1e12);
+    assert!((rise - cycle_rise).abs() < 0.002, "rise: {rise} pJ in the table against {cycle_rise} pJ over a cycle");
+    assert!((fall - cycle_fall).abs() < 0.002, "fall: {fall} pJ in the table against {cycle_fall} pJ over a cycle");
+}

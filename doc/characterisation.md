@@ -51,7 +51,7 @@ An output that cannot drive 0.2 pF within the 2 ns ceiling gets a limit of its o
 - **Time step.** The largest step of an edge is a tenth of the shortest output edge the load allows (10 ps plus 3 ps per fF). A level shifter regenerates, so its output edge is far faster than a slow input ramp. With the ramp alone setting the step, the up shifter's rise slew at 500 ps and 1 fF came out 6 % to 14 % high, and sign-off's arcs item caught it. The input ramp itself does not set the step of an edge, because ngspice takes the corners of the PWL source as breakpoints. A step of a 25th of the 10 ps ramp had made one edge of the receiver (28 devices in the extracted netlist) take 35 s, against 6.8 s without it, with the delays and slews of its seven loads within 0.1 % and 0.2 % of each other (tt, PAD rising at 10 ps). The charge measurement of pin capacitance, which integrates the input's own current over its ramp, keeps a step of at most a 25th of the ramp.
 - **Window.** An edge is simulated up to 3 ns after its input ramp, or 60 ns per pF of load where that is longer. An output that needs more at the slow corner gets a longer window there: the load-limit runs give its delay plus twice its slew at every load, and the window is widened by that over the usual one, rounded up to a half. The run of this change widened Y of ahv_rx_1 and of ahv_lsdn_1 two times and Y of ahv_lsup_1 1.5 times. At the other corners an edge whose measure falls outside its window is run once more with four times the window.
 - **Arcs and side states.** Each output's function gives, for each input, the side states under which the output follows it, and whether it follows positively or negatively. Each state is simulated, and the tables keep the slowest state entry by entry.
-- **Energy.** The internal energy of an edge is the energy drawn from VDD and VDDL over the whole edge, less the leakage over the same time, and less C_load x V^2 on a rising output, whose supply charges the load. It is written in pJ as `rise_power` and `fall_power`. On a falling output it can be negative, because the rising input pushes charge into VDD through the PMOS gate.
+- **Energy.** The internal energy of an edge is the energy drawn from VDD and VDDL over the whole edge, less the leakage over the same time, and less C_load x V^2 on a rising output, whose supply charges the load. It is written in pJ as `rise_power` and `fall_power`. On a falling output it can be negative, because the rising input pushes charge into VDD through the PMOS gate. The leakage is taken from the supply power before the edge and its average over the last tenth of the window. After a 10 ps edge at fast the supply current rings from one time point to the next by tens of uA, and a power read at a single point once passed for 24 fJ of leakage: the inverter's fall energy at 10 ps and 1 fF came out -6.7 fJ against -30.5 fJ over a full cycle, and sign-off's arcs item failed on it. The characteriser's test `internal_energy_of_a_fast_edge_matches_a_full_cycle` compares both edges of a CMOS stage with one full cycle at that point.
 - **Pin capacitance.** Charge over swing of the input source, on a rising and a falling edge at 80 ps and 10 fF. `capacitance` is the larger of the two.
 - **Leakage.** The power from all supplies at DC in every input state, with `when` for each, and its mean as `cell_leakage_power`, in pW.
 
