@@ -4,13 +4,13 @@ ahv_lsdn_1 pre-layout sizing: output levels and delays at one point, 10 fF, 100 
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param vdd=3.6 vddl=1.08
-.param wn1=1.0 wp1=1.8 wn2=1.8 wp2=3.6
+.param wn1=1.0 wn1_ng=1 wp1=1.8 wp1_ng=1 wn2=1.8 wn2_ng=1 wp2=3.6 wp2_ng=2
 
 * SHIFTER
-xmn1 inb a 0 0 sg13_hv_nmos w={wn1*1e-6} l=0.45u ng=1
-xmp1 inb a vddl vddl sg13_hv_pmos w={wp1*1e-6} l=0.40u ng=1
-xmp2 y inb vddl vddl sg13_hv_pmos w={wp2*1e-6} l=0.40u ng=2
-xmn2 y inb 0 0 sg13_hv_nmos w={wn2*1e-6} l=0.45u ng=1
+xmn1 inb a 0 0 sg13_hv_nmos w={wn1*1e-6} l=0.60u ng={wn1_ng}
+xmp1 inb a vddl vddl sg13_hv_pmos w={wp1*1e-6} l=0.50u ng={wp1_ng}
+xmp2 y inb vddl vddl sg13_hv_pmos w={wp2*1e-6} l=0.50u ng={wp2_ng}
+xmn2 y inb 0 0 sg13_hv_nmos w={wn2*1e-6} l=0.60u ng={wn2_ng}
 cload y 0 10f
 
 * SUPPLIES AND INPUT

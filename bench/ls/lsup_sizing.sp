@@ -4,17 +4,17 @@ ahv_lsup_1 pre-layout sizing: output levels and delays at one point, 10 fF, 100 
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param vdd=3.6 vddl=1.08
-.param wn=2.4 wp=0.3 lp=0.6 wpi=3.6
+.param wn=3.6 wn_ng=2 wp=0.3 wp_ng=1 lp=0.6 wpi=5.4 wpi_ng=3 wni=1.8 wni_ng=1 wn3=1.8 wn3_ng=1 wp3=3.3 wp3_ng=2
 
 * SHIFTER
-xmpi inb a vddl vddl sg13_hv_pmos w={wpi*1e-6} l=0.40u ng=2
-xmni inb a 0 0 sg13_hv_nmos w=1.2u l=0.45u ng=1
-xmn1 outb a 0 0 sg13_hv_nmos w={wn*1e-6} l=0.45u ng=2
-xmn2 out inb 0 0 sg13_hv_nmos w={wn*1e-6} l=0.45u ng=2
-xmp1 outb out vdd vdd sg13_hv_pmos w={wp*1e-6} l={lp*1e-6} ng=1
-xmp2 out outb vdd vdd sg13_hv_pmos w={wp*1e-6} l={lp*1e-6} ng=1
-xmn3 y outb 0 0 sg13_hv_nmos w=1.2u l=0.45u ng=1
-xmp3 y outb vdd vdd sg13_hv_pmos w=2.2u l=0.40u ng=1
+xmpi inb a vddl vddl sg13_hv_pmos w={wpi*1e-6} l=0.50u ng={wpi_ng}
+xmni inb a 0 0 sg13_hv_nmos w={wni*1e-6} l=0.60u ng={wni_ng}
+xmn1 outb a 0 0 sg13_hv_nmos w={wn*1e-6} l=0.60u ng={wn_ng}
+xmn2 out inb 0 0 sg13_hv_nmos w={wn*1e-6} l=0.60u ng={wn_ng}
+xmp1 outb out vdd vdd sg13_hv_pmos w={wp*1e-6} l={lp*1e-6} ng={wp_ng}
+xmp2 out outb vdd vdd sg13_hv_pmos w={wp*1e-6} l={lp*1e-6} ng={wp_ng}
+xmn3 y outb 0 0 sg13_hv_nmos w={wn3*1e-6} l=0.60u ng={wn3_ng}
+xmp3 y outb vdd vdd sg13_hv_pmos w={wp3*1e-6} l=0.50u ng={wp3_ng}
 cload y 0 10f
 
 * SUPPLIES AND INPUT

@@ -1,3 +1,5 @@
+import os
+import tempfile
 import unittest
 
 import ls_sizing as sizing
@@ -24,12 +26,75 @@ class Figures(unittest.TestCase):
             sizing.deck(".lib cornerMOShv.lib mos_tt\n.temp 25\n.param wn=2.4\n", "ss", 125, 3.6, 1.08, {"wn": 2.4})
 
     def test_both_decks_take_their_sizes(self):
+        limits = sizing.template_limits()
         for shifter, (deck_file, sweep, _) in sizing.SHIFTERS.items():
             template = open(sizing.os.path.join(sizing.HERE, deck_file)).read()
-            sizes = {name: values.split()[0] for name, values in sweep.items()}
+            sizes = sizing.deck_sizes({name: values.split()[0] for name, values in sweep.items()}, sizing.KINDS[shifter], limits)
             text = sizing.deck(template, "sf", -40, 3.0, 1.08, sizes)
             self.assertIn(".lib cornerMOShv.lib mos_sf\n", text, shifter)
             self.assertIn(".param " + " ".join(f"{k}={v}" for k, v in sizes.items()) + "\n", text, shifter)
+            for name in sizes:
+                self.assertIn("{" + name, template, f"{shifter}: the deck does not use {name}")
+
+
+class Template(unittest.TestCase):
+    LIMITS = ({"nmos": 1.82, "island": 1.89, "pmos": 2.23}, {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5})
+    KINDS = {"wn": "nmos", "wpi": "island", "wp": "pmos", "lp": "sg13_hv_pmos", "ln": "sg13_hv_nmos"}
+
+    def test_the_template_gives_the_limits(self):
+        self.assertEqual(sizing.template_limits(), self.LIMITS)
+
+    def test_a_missing_or_garbled_template_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(sizing.RunError):
+                sizing.template_limits(os.path.join(folder, "none.toml"))
+            garbled = os.path.join(folder, "template.toml")
+            with open(garbled, "w") as handle:
+                handle.write("[rules\n")
+            with self.assertRaises(sizing.RunError):
+                sizing.template_limits(garbled)
+            text = open(sizing.TEMPLATE).read().replace("sg13_hv_pmos = 0.50", "")
+            with open(garbled, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(sizing.RunError):
+                sizing.template_limits(garbled)
+
+    def test_a_finger_at_each_limit_is_one_and_just_past_it_two(self):
+        for name, kind in (("wn", "nmos"), ("wpi", "island"), ("wp", "pmos")):
+            limit = self.LIMITS[0][kind]
+            self.assertEqual(sizing.deck_sizes({name: str(limit)}, self.KINDS, self.LIMITS)[f"{name}_ng"], "1")
+            self.assertEqual(sizing.deck_sizes({name: f"{limit + 0.005:.3f}"}, self.KINDS, self.LIMITS)[f"{name}_ng"], "2")
+            self.assertEqual(sizing.deck_sizes({name: f"{3 * limit:.3f}"}, self.KINDS, self.LIMITS)[f"{name}_ng"], "3")
+
+    def test_a_length_under_the_rated_one_fails(self):
+        for name, rated in (("lp", 0.5), ("ln", 0.6)):
+            self.assertEqual(sizing.deck_sizes({name: str(rated)}, self.KINDS, self.LIMITS), {name: str(rated)})
+            with self.assertRaises(sizing.RunError):
+                sizing.deck_sizes({name: f"{rated - 0.005:.3f}"}, self.KINDS, self.LIMITS)
+
+    def test_a_garbled_or_unknown_size_fails(self):
+        for sizes in ({"wn": "1.2.3"}, {"wn": "0"}, {"wn": "-1"}, {"wq": "1.0"}):
+            with self.assertRaises(sizing.RunError, msg=str(sizes)):
+                sizing.deck_sizes(sizes, self.KINDS, self.LIMITS)
+
+    def test_no_deck_holds_a_length_under_the_rated_one(self):
+        lengths = self.LIMITS[1]
+        for deck_file, _, _ in sizing.SHIFTERS.values():
+            template = open(os.path.join(sizing.HERE, deck_file)).read()
+            self.assertGreater(sizing.fixed_lengths(template, lengths), 0, deck_file)
+        self.assertEqual(sizing.fixed_lengths("xm1 d g s b sg13_hv_nmos w=1u l=0.60u ng=1\n", lengths), 1)
+        with self.assertRaises(sizing.RunError):
+            sizing.fixed_lengths("xm1 d g s b sg13_hv_nmos w=1u l=0.595u ng=1\n", lengths)
+        with self.assertRaises(sizing.RunError):
+            sizing.fixed_lengths("xm1 d g s b sg13_hv_pmos w=1u l=0.495u ng=1\n", lengths)
+
+    def test_every_sweep_value_is_a_size_the_template_allows(self):
+        limits = sizing.template_limits()
+        for shifter, (_, sweep, _) in sizing.SHIFTERS.items():
+            self.assertEqual(set(sweep), set(sizing.KINDS[shifter]), shifter)
+            for name, values in sweep.items():
+                for value in values.split():
+                    sizing.deck_sizes({name: value}, sizing.KINDS[shifter], limits)
 
 
 class Worst(unittest.TestCase):
