@@ -19,38 +19,34 @@ let vgd_max = 0
 let vds_max = 0
 
 * INPUT INVERTER ON VDDL
-let vgs = vecmax(abs(v(A)))
-let vgd = peak(v(A), v(xdut.INB))
-let vds = vecmax(abs(v(xdut.INB)))
-let stress_mn1 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mn1 = vecmax(abs(v(A)))
+let vgd_mn1 = peak(v(A), v(xdut.INB))
+let vds_mn1 = vecmax(abs(v(xdut.INB)))
+let vgs_max = max2(vgs_max, vgs_mn1)
+let vgd_max = max2(vgd_max, vgd_mn1)
+let vds_max = max2(vds_max, vds_mn1)
 
-let vgs = peak(v(A), v(VDDL))
-let vgd = peak(v(A), v(xdut.INB))
-let vds = peak(v(xdut.INB), v(VDDL))
-let stress_mp1 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mp1 = peak(v(A), v(VDDL))
+let vgd_mp1 = peak(v(A), v(xdut.INB))
+let vds_mp1 = peak(v(xdut.INB), v(VDDL))
+let vgs_max = max2(vgs_max, vgs_mp1)
+let vgd_max = max2(vgd_max, vgd_mp1)
+let vds_max = max2(vds_max, vds_mp1)
 
 * OUTPUT INVERTER ON VDDL
-let vgs = peak(v(xdut.INB), v(VDDL))
-let vgd = peak(v(xdut.INB), v(Y))
-let vds = peak(v(Y), v(VDDL))
-let stress_mp2 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mp2 = peak(v(xdut.INB), v(VDDL))
+let vgd_mp2 = peak(v(xdut.INB), v(Y))
+let vds_mp2 = peak(v(Y), v(VDDL))
+let vgs_max = max2(vgs_max, vgs_mp2)
+let vgd_max = max2(vgd_max, vgd_mp2)
+let vds_max = max2(vds_max, vds_mp2)
 
-let vgs = vecmax(abs(v(xdut.INB)))
-let vgd = peak(v(xdut.INB), v(Y))
-let vds = vecmax(abs(v(Y)))
-let stress_mn2 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mn2 = vecmax(abs(v(xdut.INB)))
+let vgd_mn2 = peak(v(xdut.INB), v(Y))
+let vds_mn2 = vecmax(abs(v(Y)))
+let vgs_max = max2(vgs_max, vgs_mn2)
+let vgd_max = max2(vgd_max, vgd_mn2)
+let vds_max = max2(vds_max, vds_mn2)
 
 * NODES PAST A RAIL
 * A is a driven node and sits exactly on VSS while low, so rail_max is never below zero.
@@ -61,7 +57,10 @@ let rail_y = max2(-vecmin(v(Y)), vecmax(v(Y)) - highest)
 let rail_max = max2(max2(rail_a, rail_inb), rail_y)
 
 print vgs_max vgd_max vds_max rail_max
-print stress_mn1 stress_mp1 stress_mp2 stress_mn2
+print vgs_mn1 vgd_mn1 vds_mn1
+print vgs_mp1 vgd_mp1 vds_mp1
+print vgs_mp2 vgd_mp2 vds_mp2
+print vgs_mn2 vgd_mn2 vds_mn2
 print rail_a rail_inb rail_y
 .endc
 .end

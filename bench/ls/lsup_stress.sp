@@ -19,72 +19,64 @@ let vgd_max = 0
 let vds_max = 0
 
 * INPUT INVERTER ON VDDL
-let vgs = peak(v(A), v(VDDL))
-let vgd = peak(v(A), v(xdut.INB))
-let vds = peak(v(xdut.INB), v(VDDL))
-let stress_mpi = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mpi = peak(v(A), v(VDDL))
+let vgd_mpi = peak(v(A), v(xdut.INB))
+let vds_mpi = peak(v(xdut.INB), v(VDDL))
+let vgs_max = max2(vgs_max, vgs_mpi)
+let vgd_max = max2(vgd_max, vgd_mpi)
+let vds_max = max2(vds_max, vds_mpi)
 
-let vgs = vecmax(abs(v(A)))
-let vgd = peak(v(A), v(xdut.INB))
-let vds = vecmax(abs(v(xdut.INB)))
-let stress_mni = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mni = vecmax(abs(v(A)))
+let vgd_mni = peak(v(A), v(xdut.INB))
+let vds_mni = vecmax(abs(v(xdut.INB)))
+let vgs_max = max2(vgs_max, vgs_mni)
+let vgd_max = max2(vgd_max, vgd_mni)
+let vds_max = max2(vds_max, vds_mni)
 
 * PULL-DOWNS
-let vgs = vecmax(abs(v(A)))
-let vgd = peak(v(A), v(xdut.OUTB))
-let vds = vecmax(abs(v(xdut.OUTB)))
-let stress_mn1 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mn1 = vecmax(abs(v(A)))
+let vgd_mn1 = peak(v(A), v(xdut.OUTB))
+let vds_mn1 = vecmax(abs(v(xdut.OUTB)))
+let vgs_max = max2(vgs_max, vgs_mn1)
+let vgd_max = max2(vgd_max, vgd_mn1)
+let vds_max = max2(vds_max, vds_mn1)
 
-let vgs = vecmax(abs(v(xdut.INB)))
-let vgd = peak(v(xdut.INB), v(xdut.OUT))
-let vds = vecmax(abs(v(xdut.OUT)))
-let stress_mn2 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mn2 = vecmax(abs(v(xdut.INB)))
+let vgd_mn2 = peak(v(xdut.INB), v(xdut.OUT))
+let vds_mn2 = vecmax(abs(v(xdut.OUT)))
+let vgs_max = max2(vgs_max, vgs_mn2)
+let vgd_max = max2(vgd_max, vgd_mn2)
+let vds_max = max2(vds_max, vds_mn2)
 
 * CROSS-COUPLED LOADS
-let vgs = peak(v(xdut.OUT), v(VDD))
-let vgd = peak(v(xdut.OUT), v(xdut.OUTB))
-let vds = peak(v(xdut.OUTB), v(VDD))
-let stress_mp1 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mp1 = peak(v(xdut.OUT), v(VDD))
+let vgd_mp1 = peak(v(xdut.OUT), v(xdut.OUTB))
+let vds_mp1 = peak(v(xdut.OUTB), v(VDD))
+let vgs_max = max2(vgs_max, vgs_mp1)
+let vgd_max = max2(vgd_max, vgd_mp1)
+let vds_max = max2(vds_max, vds_mp1)
 
-let vgs = peak(v(xdut.OUTB), v(VDD))
-let vgd = peak(v(xdut.OUTB), v(xdut.OUT))
-let vds = peak(v(xdut.OUT), v(VDD))
-let stress_mp2 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mp2 = peak(v(xdut.OUTB), v(VDD))
+let vgd_mp2 = peak(v(xdut.OUTB), v(xdut.OUT))
+let vds_mp2 = peak(v(xdut.OUT), v(VDD))
+let vgs_max = max2(vgs_max, vgs_mp2)
+let vgd_max = max2(vgd_max, vgd_mp2)
+let vds_max = max2(vds_max, vds_mp2)
 
 * OUTPUT INVERTER ON VDD
-let vgs = vecmax(abs(v(xdut.OUTB)))
-let vgd = peak(v(xdut.OUTB), v(Y))
-let vds = vecmax(abs(v(Y)))
-let stress_mn3 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mn3 = vecmax(abs(v(xdut.OUTB)))
+let vgd_mn3 = peak(v(xdut.OUTB), v(Y))
+let vds_mn3 = vecmax(abs(v(Y)))
+let vgs_max = max2(vgs_max, vgs_mn3)
+let vgd_max = max2(vgd_max, vgd_mn3)
+let vds_max = max2(vds_max, vds_mn3)
 
-let vgs = peak(v(xdut.OUTB), v(VDD))
-let vgd = peak(v(xdut.OUTB), v(Y))
-let vds = peak(v(Y), v(VDD))
-let stress_mp3 = max2(max2(vgs, vgd), vds)
-let vgs_max = max2(vgs_max, vgs)
-let vgd_max = max2(vgd_max, vgd)
-let vds_max = max2(vds_max, vds)
+let vgs_mp3 = peak(v(xdut.OUTB), v(VDD))
+let vgd_mp3 = peak(v(xdut.OUTB), v(Y))
+let vds_mp3 = peak(v(Y), v(VDD))
+let vgs_max = max2(vgs_max, vgs_mp3)
+let vgd_max = max2(vgd_max, vgd_mp3)
+let vds_max = max2(vds_max, vds_mp3)
 
 * NODES PAST A RAIL
 * A is a driven node and sits exactly on VSS while low, so rail_max is never below zero.
@@ -99,7 +91,14 @@ meas tran out_min min v(xdut.OUT)
 meas tran out_max max v(xdut.OUT)
 
 print vgs_max vgd_max vds_max rail_max
-print stress_mpi stress_mni stress_mn1 stress_mn2 stress_mp1 stress_mp2 stress_mn3 stress_mp3
+print vgs_mpi vgd_mpi vds_mpi
+print vgs_mni vgd_mni vds_mni
+print vgs_mn1 vgd_mn1 vds_mn1
+print vgs_mn2 vgd_mn2 vds_mn2
+print vgs_mp1 vgd_mp1 vds_mp1
+print vgs_mp2 vgd_mp2 vds_mp2
+print vgs_mn3 vgd_mn3 vds_mn3
+print vgs_mp3 vgd_mp3 vds_mp3
 print rail_a rail_inb rail_out rail_outb rail_y
 .endc
 .end

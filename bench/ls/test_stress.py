@@ -67,16 +67,19 @@ class UpShifter(unittest.TestCase):
         values = self.figures("out_low", {"OUT": (-0.15, 3e-9)})
         self.assertAlmostEqual(values["rail_max"], 0.15, places=6)
         self.assertAlmostEqual(values["rail_out"], 0.15, places=6)
-        self.assertAlmostEqual(values["stress_mp1"], VDD + 0.15, places=6)
+        self.assertAlmostEqual(values["vgs_mp1"], VDD + 0.15, places=6)
+        self.assertAlmostEqual(values["vds_mp2"], VDD + 0.15, places=6)
+        self.assertAlmostEqual(values["vds_mn2"], 0.15, places=6)
         self.assertAlmostEqual(values["vgs_max"], VDD + 0.15, places=6)
         self.assertAlmostEqual(values["vds_max"], VDD + 0.15, places=6)
-        self.assertAlmostEqual(values["stress_mp3"], VDD, places=6)
+        self.assertAlmostEqual(values["vgs_mp3"], 0.0, places=6)
+        self.assertAlmostEqual(values["vgd_mp3"], VDD, places=6)
 
     def test_an_overshoot_past_the_higher_supply_is_positive(self):
         values = self.figures("y_high", {"Y": (VDD + 0.12, 3e-9)})
         self.assertAlmostEqual(values["rail_max"], 0.12, places=6)
         self.assertAlmostEqual(values["rail_y"], 0.12, places=6)
-        self.assertAlmostEqual(values["stress_mn3"], VDD + 0.12, places=6)
+        self.assertAlmostEqual(values["vds_mn3"], VDD + 0.12, places=6)
 
     def test_the_larger_of_two_excursions_wins_in_either_order(self):
         for name, spikes, node in (("outb_worse", {"OUT": (-0.10, 3e-9), "OUTB": (-0.25, 8e-9)}, "rail_outb"),
@@ -88,7 +91,8 @@ class UpShifter(unittest.TestCase):
 
     def test_gate_drain_is_the_difference_of_two_moving_nodes(self):
         values = self.figures("outb_high", {"OUTB": (VDD + 0.05, 3e-9), "OUT": (-0.08, 3e-9)})
-        self.assertAlmostEqual(values["stress_mp1"], VDD + 0.13, places=6)
+        self.assertAlmostEqual(values["vgd_mp1"], VDD + 0.13, places=6)
+        self.assertAlmostEqual(values["vgd_mp2"], VDD + 0.13, places=6)
         self.assertAlmostEqual(values["vgd_max"], VDD + 0.13, places=6)
 
     def test_the_check_deck_agrees_in_either_order(self):
