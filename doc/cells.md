@@ -5,8 +5,8 @@ The library holds the inverter, the two level shifters, the receiver, the tap an
 | cell | sites | size (um) | area (um2) | contents |
 |---|---|---|---|---|
 | ahv_inv_1 | 4 | 1.92 x 6.72 | 12.90 | one hv NMOS, one hv PMOS |
-| ahv_lsup_1 | 26 | 12.48 x 6.72 | 83.87 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
-| ahv_lsdn_1 | 18 | 8.64 x 6.72 | 58.06 | four hv devices, both PMOS in one VDDL island |
+| ahv_lsup_1 | 37 | 17.76 x 6.72 | 119.35 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
+| ahv_lsdn_1 | 24 | 11.52 x 6.72 | 77.41 | four hv devices, both PMOS in one VDDL island |
 | ahv_rx_1 | 68 | 32.64 x 6.72 | 219.34 | fifteen hv devices, two islands on their own sources and a VDD NWell section with its own tie |
 | ahv_tap_1 | 4 | 1.92 x 6.72 | 12.90 | N+ well tie, P+ substrate tie |
 | ahv_fill_1 | 1 | 0.48 x 6.72 | 3.23 | rails and layers only |
@@ -76,80 +76,123 @@ The up level shifter gives Y = A, with A on the VDDL swing and Y on VDD. An inpu
 
 | device | model | W (um) | L (um) | fingers | drain | gate | source | body |
 |---|---|---|---|---|---|---|---|---|
-| MPI | sg13_hv_pmos | 3.6 | 0.40 | 2 | INB | A | VDDL | VDDL (island) |
-| MNI | sg13_hv_nmos | 1.2 | 0.45 | 1 | INB | A | VSS | VSS |
-| MN1 | sg13_hv_nmos | 2.4 | 0.45 | 2 | OUTB | A | VSS | VSS |
-| MN2 | sg13_hv_nmos | 2.4 | 0.45 | 2 | OUT | INB | VSS | VSS |
-| MP1 | sg13_hv_pmos | 0.3 | 0.60 | 1 | OUTB | OUT | VDD | VDD |
-| MP2 | sg13_hv_pmos | 0.3 | 0.60 | 1 | OUT | OUTB | VDD | VDD |
-| MN3 | sg13_hv_nmos | 1.2 | 0.45 | 1 | Y | OUTB | VSS | VSS |
-| MP3 | sg13_hv_pmos | 2.2 | 0.40 | 1 | Y | OUTB | VDD | VDD |
+| MPI | sg13_hv_pmos | 7.2 | 0.50 | 4 | INB | A | VDDL | VDDL (island) |
+| MNI | sg13_hv_nmos | 1.2 | 0.60 | 1 | INB | A | VSS | VSS |
+| MN1 | sg13_hv_nmos | 4.8 | 0.60 | 3 | OUTB | A | VSS | VSS |
+| MN2 | sg13_hv_nmos | 4.8 | 0.60 | 3 | OUT | INB | VSS | VSS |
+| MP1 | sg13_hv_pmos | 0.3 | 0.50 | 1 | OUTB | OUT | VDD | VDD |
+| MP2 | sg13_hv_pmos | 0.3 | 0.50 | 1 | OUT | OUTB | VDD | VDD |
+| MN3 | sg13_hv_nmos | 1.2 | 0.60 | 1 | Y | OUTB | VSS | VSS |
+| MP3 | sg13_hv_pmos | 2.2 | 0.50 | 1 | Y | OUTB | VDD | VDD |
 
-The Liberty marks the cell with `is_level_shifter`, `level_shifter_type : LH` and the input and output voltage ranges of the library corners, and A with `level_shifter_data_pin`. A is related to VDDL and Y to VDD, so the characteriser drives A to VDDL and times it at VDDL/2.
+Every device is at the rated length of its model. The Liberty marks the cell with `is_level_shifter`, `level_shifter_type : LH` and the input and output voltage ranges of the library corners, and A with `level_shifter_data_pin`. A is related to VDDL and Y to VDD, so the characteriser drives A to VDDL and times it at VDDL/2. A carries 34.5 fF at typ (17.0 fF before the re-sizing), because MN1 and MPI have doubled.
 
 ### Layout
 
-The cell is 26 sites wide. MN1 sits in the substrate gap at the left edge, where no PMOS may stand. The island with MPI and its N+ tie follows, at least 2.42 from the edge. MNI, MN2 and MN3 share one diffusion on VSS. MP3, MP2 and MP1 stand in one full-height VDD NWell section that starts 2.49 right of the island (NW.b1 asks 1.8) and runs out to the right edge, with its own N+ tie under the VDD rail. The VDDL jumper lands on the widening of the VDDL rail inside the cell (Row template, section "Second-supply islands"). The width is set by the ten gate columns, of which the two loads stand in columns of their own, because no NMOS shares a gate with them.
+The cell is 37 sites wide (17.76 um) and has 14 gate columns. MN1's three fingers sit in the substrate gap at the left edge, where no PMOS may stand. The island with MPI's four fingers and its N+ tie follows, from 4.07 to 8.95 um. MN2's three fingers come next, then MNI and MN3, which share one diffusion on VSS. MN2's fingers (1.6 um) do not share with MNI (1.2 um), because the generator shares only equal widths. MP3, MP2 and MP1 stand in one full-height VDD NWell section that starts 4.43 um right of the island (NW.b1 asks 1.8) and runs out to the right edge, with its own N+ tie under the VDD rail. The VDDL jumper lands on the widening of the VDDL rail inside the cell (Row template, section "Second-supply islands"). The two loads stand in columns of their own, because no NMOS shares a gate with them. The router needs one rip-up for this cell.
 
 ### Sizing
 
-The pull-downs must win against the loads where the pull-downs are weakest and the loads strongest, at VDD = 3.6 V and VDDL = 1.08 V (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V"). We sized the cell on its schematic over those 15 points with `bench/ls/ls_sizing.py lsup` (deck `bench/ls/lsup_sizing.sp`, 10 fF, 100 ps input edges), with the loads at 0.3 um wide and the island PMOS at 3.6 um. The worst of the 15 points for each sizing:
+The pull-downs must win against the loads where the pull-downs are weakest and the loads strongest, at VDD = 3.6 V and VDDL = 1.08 V (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V"). We sized the cell on its schematic over those 15 points with `bench/ls/ls_sizing.py lsup` (deck `bench/ls/lsup_sizing.sp`, 10 fF, 100 ps input edges, this branch's head). Every width is simulated with the fewest fingers that fit its zone (NMOS up to 1.82 um, island PMOS up to 1.89 um, VDD PMOS up to 2.23 um), as the generator draws it, and the script refuses a swept length under the rated one. The loads are 0.3 um wide, MNI 1.2 um, MN3 1.2 um and MP3 2.2 um. The worst of the 15 points for each sizing, which was ss and 125 C in every case:
 
-| pull-downs W (um) | loads L (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
-|---|---|---|---|---|---|
-| 1.8 | 0.45 | 1.368 | sf, 25 C | 2.103 | sf, 25 C |
-| 1.8 | 0.60 | 1.149 | ss, 125 C | 1.492 | ss, 25 C |
-| 1.8 | 0.80 | 1.045 | ss, 125 C | 1.484 | ss, 125 C |
-| 2.4 | 0.45 | 0.836 | ss, 125 C | 1.222 | ss, 125 C |
-| 2.4 | 0.60 | 0.769 | ss, 125 C | 1.244 | ss, 125 C |
-| 2.4 | 0.80 | 0.700 | ss, 125 C | 1.366 | ss, 125 C |
-| 3.6 | 0.45 | 0.516 | ss, 125 C | 1.099 | ss, 125 C |
-| 3.6 | 0.60 | 0.477 | ss, 125 C | 1.203 | ss, 125 C |
-| 3.6 | 0.80 | 0.451 | ss, 125 C | 1.374 | ss, 125 C |
+| pull-downs W (um) | loads L (um) | MPI W (um) | A rise to Y rise (ns) | A fall to Y fall (ns) |
+|---|---|---|---|---|
+| 3.6 | 0.5 | 5.4 | 0.959 | 1.559 |
+| 3.6 | 0.5 | 7.2 | 0.969 | 1.460 |
+| 3.6 | 0.6 | 5.4 | 0.892 | 1.597 |
+| 3.6 | 0.6 | 7.2 | 0.897 | 1.502 |
+| 3.6 | 0.8 | 5.4 | 0.798 | 1.747 |
+| 3.6 | 0.8 | 7.2 | 0.799 | 1.659 |
+| 4.8 | 0.5 | 5.4 | 0.698 | 1.513 |
+| 4.8 | 0.5 | 7.2 | 0.700 | 1.406 |
+| 4.8 | 0.6 | 5.4 | 0.654 | 1.592 |
+| 4.8 | 0.6 | 7.2 | 0.655 | 1.488 |
+| 4.8 | 0.8 | 5.4 | 0.607 | 1.789 |
+| 4.8 | 0.8 | 7.2 | 0.607 | 1.690 |
+| 6.0 | 0.5 | 5.4 | 0.547 | 1.515 |
+| 6.0 | 0.5 | 7.2 | 0.547 | 1.397 |
+| 6.0 | 0.6 | 5.4 | 0.525 | 1.608 |
+| 6.0 | 0.6 | 7.2 | 0.525 | 1.492 |
+| 6.0 | 0.8 | 5.4 | 0.501 | 1.822 |
+| 6.0 | 0.8 | 7.2 | 0.501 | 1.712 |
 
-Y settled within 0.01 % of each rail at every point of every sizing. The falling delay is the longer one, because INB must rise through the island PMOS, driven by only VDDL, before MN2 pulls OUT down against MP2. Longer loads fight the pull-downs less but slow the rising node, so the falling delay has its minimum near L = 0.45 to 0.6. We chose 2.4 um pull-downs with 0.6 um loads. With 1.8 um pull-downs and 0.45 um loads the falling delay breaks the 2 ns row at sf, 25 C (2.10 ns), and the other 1.8 um sizings keep less than 30 % of margin. Pull-downs of 3.6 um gain 10 % of falling delay, but they add 17 % to the gate width that a VDDL driver must charge on A (17 fF with 2.4 um) and half again to the load of INB on the island PMOS.
+Y settled to within 1.4e-7 of VDD of each rail at every point of every sizing. The falling delay is the longer one, because INB must rise through MPI, driven by only VDDL, before MN2 pulls OUT down against MP2, and only then does MP1 lift OUTB. At the rated lengths the falling delay is shortest with the shortest loads at every width, so the loads stay at 0.5 um, the rated length. The falling delay flattens from 4.8 um pull-downs on (1.406 ns, against 1.397 ns at 6.0 um), and the 7.2 um island PMOS gains about 0.1 ns over 5.4 um at every width. We chose 4.8 um pull-downs, 0.5 um loads and a 7.2 um island PMOS, which keep about 30 % of margin on the schematic, as the sizing at the old lengths did. Pull-downs of 3.6 um keep 27 %, and pull-downs of 6.0 um would add a quarter to MN1 on A and to MN2 on INB for 9 ps.
+
+MNI, MN3 and MP3 keep their widths. A wider output inverter loads OUTB, whose rise through MP1 is the last step of the falling edge. With MN3 and MP3 at 1.8 and 3.3 um the worst delays became 0.831 and 1.552 ns, and MNI at 1.8 um gained nothing (1.423 ns), from `bench/ls/ls_sizing.py lsup --size wn=4.8 --size lp=0.5 --size wpi=7.2 --size wni="1.2 1.8" --size wn3="1.2 1.8" --size wp3="2.2 3.3"`. The plan's review found the 15-point rows met with every width 1.5 times the old one (1.02 and 1.73 ns at ss, 125 C). Our deck gives 1.081 and 1.796 ns for that sizing with 0.3 um loads and 1.441 and 2.043 ns with 0.45 um loads (`bench/ls/ls_sizing.py lsup --size wn=3.6 --size wp="0.3 0.45" --size lp=0.6 --size wpi=5.4 --size wni=1.8 --size wn3=1.8 --size wp3=3.3`). We did not find what the review's probe drew differently.
 
 ### Binding rows after extraction
 
-`signoff run signoff/ls.toml` holds the extracted cell to its rows at the same 15 points. The run of this change gave:
+`signoff run signoff/ls.toml` (this branch's head) holds the extracted cell to its rows at the same 15 points:
 
 | point | A rise to Y rise (ns) | A fall to Y fall (ns) | Y high / VDD | Y low / VDD |
 |---|---|---|---|---|
-| tt, -40 C | 0.485 | 0.886 | 1.000 | 1.2e-11 |
-| tt, 25 C | 0.567 | 0.995 | 1.000 | 1.4e-10 |
-| tt, 125 C | 0.634 | 1.137 | 1.000 | 5.6e-08 |
-| ss, -40 C | 0.712 | 1.236 | 1.000 | 1.1e-12 |
-| ss, 25 C | 0.825 | 1.350 | 1.000 | 1.6e-11 |
-| ss, 125 C | 0.879 | 1.450 | 1.000 | 2.3e-08 |
-| ff, -40 C | 0.350 | 0.680 | 1.000 | 2.9e-10 |
-| ff, 25 C | 0.410 | 0.779 | 1.000 | 1.2e-09 |
-| ff, 125 C | 0.474 | 0.929 | 1.000 | 1.6e-07 |
-| sf, -40 C | 0.649 | 0.994 | 1.000 | 6.4e-11 |
-| sf, 25 C | 0.745 | 1.125 | 1.000 | 4.4e-10 |
-| sf, 125 C | 0.792 | 1.242 | 1.000 | 1.0e-07 |
-| fs, -40 C | 0.387 | 0.875 | 1.000 | 1.7e-12 |
-| fs, 25 C | 0.456 | 0.965 | 1.000 | 3.7e-11 |
-| fs, 125 C | 0.528 | 1.102 | 1.000 | 3.2e-08 |
+| tt, -40 C | 0.455 | 1.077 | 1.000 | 1.6e-11 |
+| tt, 25 C | 0.571 | 1.222 | 1.000 | 1.5e-10 |
+| tt, 125 C | 0.670 | 1.403 | 1.000 | 5.2e-08 |
+| ss, -40 C | 0.593 | 1.404 | 1.000 | 1.4e-12 |
+| ss, 25 C | 0.738 | 1.546 | 1.000 | 1.5e-11 |
+| ss, 125 C | 0.836 | 1.700 | 1.000 | 2.6e-08 |
+| ff, -40 C | 0.355 | 0.855 | 1.000 | 3.8e-10 |
+| ff, 25 C | 0.446 | 0.990 | 1.000 | 1.4e-09 |
+| ff, 125 C | 0.536 | 1.175 | 1.000 | 1.2e-07 |
+| sf, -40 C | 0.562 | 1.099 | 1.000 | 8.4e-11 |
+| sf, 25 C | 0.708 | 1.278 | 1.000 | 4.8e-10 |
+| sf, 125 C | 0.802 | 1.457 | 1.000 | 8.4e-08 |
+| fs, -40 C | 0.385 | 1.108 | 1.000 | 2.2e-12 |
+| fs, 25 C | 0.481 | 1.228 | 1.000 | 3.5e-11 |
+| fs, 125 C | 0.578 | 1.397 | 1.000 | 3.3e-08 |
 
-The worst delays, 0.88 ns rising and 1.45 ns falling at ss and 125 C, lie 14 % and 17 % above the schematic's.
+The worst delays, 0.84 ns rising and 1.70 ns falling at ss and 125 C, lie 19 % and 21 % above the schematic's and keep 15 % of margin on the falling edge.
+
+### Device voltages
+
+`bench/ls/lsup_stress.sp` toggles A on the VDDL swing for two periods of 10 ns with 100 ps edges (10 fF on Y) and prints, for every device, the largest gate-source, gate-drain and drain-source voltage over the transient (`vgs_mpi` and so on), the largest of each over all devices (`vgs_max`, `vgd_max`, `vds_max`), and for every node its furthest excursion below VSS or above the higher supply (`rail_outb` and so on, and `rail_max`). The rows of `signoff/ls.toml` run it at every process, VDD 3.0, 3.3 and 3.6 V, VDDL 1.08 and 1.32 V and -40, 25 and 125 C (90 points). A device may see 3.4 V at VDD 3.0 and 3.3 V and 3.7 V at VDD 3.6 V, and no node may go more than 0.1 V past a rail. The worst of each row in the run above:
+
+| row | limit (V) | worst (V) | where | point | points over |
+|---|---|---|---|---|---|
+| gate-source, VDD 3.0 and 3.3 V | 3.4 | 3.695 | MP2 and MP3 (OUTB to VDD) | ss, 125 C, 3.3 V, 1.32 V | 30 of 60, all at 3.3 V |
+| gate-source, VDD 3.6 V | 3.7 | 3.996 | MP2 and MP3 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
+| gate-drain, VDD 3.0 and 3.3 V | 3.4 | 3.782 | MP1 and MP2 (OUT to OUTB) | sf, 125 C, 3.3 V, 1.32 V | 45 of 60 |
+| gate-drain, VDD 3.6 V | 3.7 | 4.078 | MP1 and MP2 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
+| drain-source, VDD 3.0 and 3.3 V | 3.4 | 3.695 | MP1 (OUTB to VDD) | ss, 125 C, 3.3 V, 1.32 V | 30 of 60, all at 3.3 V |
+| drain-source, VDD 3.6 V | 3.7 | 3.996 | MP1 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
+| past a rail | 0.1 | 0.396 | OUTB, below VSS | ss, 125 C, 3.6 V, 1.32 V | 90 of 90 |
+
+At VDD 3.0 V the gate-source and drain-source rows hold with 3.394 V at most. Every row misses somewhere, and each miss is in `signoff/pending`. The cause is one node. When A falls, OUTB is held by nothing between MN1 turning off and MP1 turning on. A's edge pulls it down through MN1's gate and 2 fF of wiring (-0.36 V at the end of the edge at the worst point), and the fall of OUT takes it to -0.40 V. INB (0.23 V below VSS) and OUT (0.14 V above VDD) also pass a rail, but by less. The schematic gives 0.33 V at the worst point (`signoff sim signoff/ls.toml lsup_stress --schematic --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.32`). One-off runs of the stress deck on schematic variants at that point, not kept, gave 0.31 to 0.36 V for pull-downs from 2.4 to 6.0 um, so no width holds OUTB, and the shifter's later repair must add a circuit that does.
+
+We checked the figures once against a second measure. `bench/ls/lsup_stress_check.sp` takes the minimum and maximum of every node with `meas` and derives the largest gate-source and drain-source voltage and the rail excursion from them, since every source sits on a supply. At ss, 125 C, VDD 3.6 V and VDDL 1.32 V (`signoff sim signoff/ls.toml lsup_stress lsup_stress_check --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.32`) both decks gave 3.9956 V for vgs_max, 3.9956 V for vds_max and 0.39559 V for rail_max, with OUTB at -0.39559 V. The tests of both decks (`bench/ls/test_stress.py`) drive stand-in cells whose nodes have known excursions, in either order.
 
 ### Against the kit's sg13g2_LevelUp
 
-The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices for its input inverter on the 1.2 V side, where ours uses hv devices only. Both cells were extracted by `signoff extract` and simulated at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, with 10 fF on Y and 100 ps input edges (10 to 90 %), by `bench/kit/ls_compare.sh lsup`:
+The kit's up shifter (`sg13g2_LevelUp` in `sg13g2_io`) uses thin-oxide devices for its input inverter on the 1.2 V side, where ours uses hv devices only. Both cells were extracted by `signoff extract` and simulated at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, with 10 fF on Y and 100 ps input edges (10 to 90 %), by `bench/kit/ls_compare.sh lsup` (this branch's head):
 
 | figure | ahv_lsup_1 | sg13g2_LevelUp |
 |---|---|---|
-| A rise to Y rise (ps) | 325 | 548 |
-| A fall to Y fall (ps) | 806 | 625 |
-| energy per cycle from VDD (fJ) | 508.5 | 755.1 |
-| energy per cycle from VDDL (fJ) | 13.7 | 20.5 |
-| leakage with A low (pW) | 2.09 | 192.4 |
-| leakage with A high (pW) | 1.80 | 186.6 |
-| area (um2) | 83.87 (outline) | 66.0 (devices), 95.2 (outline) |
+| A rise to Y rise (ps) | 342.9 | 547.6 |
+| A fall to Y fall (ps) | 1011.2 | 624.8 |
+| energy per cycle from VDD (fJ) | 614.8 | 755.1 |
+| energy per cycle from VDDL (fJ) | 30.5 | 20.5 |
+| leakage with A low (pW) | 1.23 | 192.4 |
+| leakage with A high (pW) | 0.93 | 186.6 |
+| area (um2) | 119.35 (outline) | 66.0 (devices), 95.2 (outline) |
 
-Our cell takes 1.27 times the kit cell's device extent and 0.88 times its outline. Its rising delay is shorter and its falling delay 29 % longer, because our input inverter is an hv device on 1.2 V where the kit's is a thin-oxide one. It leaks about a hundredth as much, for the same reason.
+Our cell takes 1.81 times the kit cell's device extent and 1.25 times its outline. Its rising delay is shorter and its falling delay 62 % longer, because our input inverter is an hv device at its rated length on 1.2 V where the kit's is a thin-oxide one. It leaks less than a hundredth as much, for the same reason.
 
-We checked the figures against a second simulation. The typical Liberty, which the characteriser made with decks of its own, gives 325.2 ps and 806.4 ps at the same point (a 20 to 80 % slew of 75 ps and 10 fF). Its two internal energies plus the load's C x VDD^2 give 522.4 fJ per cycle, against 522.2 fJ drawn from both supplies in the simulation.
+The re-sizing at the rated lengths, against the cell as drawn at 0.45 and 0.40 um (commit d5d4b18), at the same point:
+
+| figure | before | after | run |
+|---|---|---|---|
+| width (sites) | 26 | 37 | `lef/ahv_lsup_1.lef` at d5d4b18, and `make` on this branch's head (ahvgen) |
+| area (um2) | 83.87 | 119.35 | the same LEF files, and `signoff run signoff/ls.toml` (`ahv_lsup_1.area_um2`) on this branch's head |
+| A rise to Y rise (ps) | 325.2 | 342.9 | `bench/kit/ls_compare.sh lsup` at d5d4b18 and on this branch's head |
+| A fall to Y fall (ps) | 806.1 | 1011.2 | the same |
+| energy per cycle, VDD and VDDL (fJ) | 522.2 | 645.3 | the same |
+| leakage with A low / high (pW) | 2.09 / 1.80 | 1.23 / 0.93 | the same |
+| leakage in the typical Liberty (pW) | 1.94 | 1.08 | `lib/ahv_typ_3p3V_1p2V_25C.lib` at d5d4b18, and `make views` on this branch's head |
+
+The falling delay grew by a quarter, because the hv PMOS on VDDL lost 30 % of its current at 0.5 um (DR-23) and every node that it drives is now larger. The energy grew with the gate width on A and on INB.
+
+We checked the figures against a second simulation. The typical Liberty, which the characteriser made with decks of its own, gives 342.9 ps and 1011.6 ps at the same point (a 20 to 80 % slew of 75 ps and 10 fF). Its two internal energies plus the load's C x VDD^2 give 645.5 fJ per cycle, against 645.3 fJ drawn from both supplies in the simulation.
 
 ## ahv_lsdn_1
 
@@ -163,31 +206,57 @@ The down level shifter gives Y = A, with A on the VDD swing and Y on VDDL. An hv
 
 | device | model | W (um) | L (um) | fingers | drain | gate | source | body |
 |---|---|---|---|---|---|---|---|---|
-| MN1 | sg13_hv_nmos | 1.0 | 0.45 | 1 | INB | A | VSS | VSS |
-| MP1 | sg13_hv_pmos | 1.8 | 0.40 | 1 | INB | A | VDDL | VDDL (island) |
-| MP2 | sg13_hv_pmos | 3.6 | 0.40 | 2 | Y | INB | VDDL | VDDL (island) |
-| MN2 | sg13_hv_nmos | 1.8 | 0.45 | 1 | Y | INB | VSS | VSS |
+| MN1 | sg13_hv_nmos | 1.0 | 0.60 | 1 | INB | A | VSS | VSS |
+| MP1 | sg13_hv_pmos | 3.6 | 0.50 | 2 | INB | A | VDDL | VDDL (island) |
+| MP2 | sg13_hv_pmos | 5.4 | 0.50 | 3 | Y | INB | VDDL | VDDL (island) |
+| MN2 | sg13_hv_nmos | 2.4 | 0.60 | 2 | Y | INB | VSS | VSS |
 
 Y swings to VDDL only. Its Liberty pin is related to VDDL, the characteriser times it at VDDL/2, sign-off states its swing in `levels` as 0.1 and 0.9 of `vddl` (DR-1), and in a block it drives only inputs on the VDDL swing (the up shifter's A in the test block). The Liberty marks the cell `level_shifter_type : HL`.
 
-The cell is 18 sites wide: MN1 in the substrate gap at the left edge, the island with MP1 and MP2 and its tie, and MN2 at the right. Every device sits in the lower band, so the cell has no VDD PMOS and no NWell section.
+The cell is 24 sites wide (11.52 um): MN1 in the substrate gap at the left edge, the island with MP1's two and MP2's three fingers and its tie (2.65 to 8.41 um), and MN2's two fingers at the right. Every device sits in the lower band, so the cell has no VDD PMOS and no NWell section.
 
 ### Sizing and drive
 
-The hv devices on VDDL are slowest at VDDL = 1.08 V and -40 C, which no library corner pairs, so the cell was sized on its schematic at VDDL = 1.08 V with VDD at 3.0 V and 3.6 V, at every process corner and temperature (`bench/ls/ls_sizing.py lsdn`, deck `bench/ls/lsdn_sizing.sp`, 10 fF, 100 ps input edges). With MN1 at 1.0 um and MP1 at 1.8 um, the worst of the 30 points:
+The hv devices on VDDL are slowest at VDDL = 1.08 V and -40 C, which no library corner pairs, so the cell was sized on its schematic at VDDL = 1.08 V with VDD at 3.0 V and 3.6 V, at every process corner and temperature (`bench/ls/ls_sizing.py lsdn`, deck `bench/ls/lsdn_sizing.sp`, 10 fF, 100 ps input edges, this branch's head), with the same finger rule as the up shifter. With MN1 at 1.0 um, the worst of the 30 points:
 
-| MN2 W (um) | MP2 W (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
-|---|---|---|---|---|---|
-| 1.0 | 1.8 | 0.688 | ss, -40 C, 3.0 V | 0.957 | ss, 25 C, 3.6 V |
-| 1.0 | 3.6 | 0.423 | ss, -40 C, 3.0 V | 1.190 | ss, -40 C, 3.6 V |
-| 1.8 | 1.8 | 0.762 | ss, -40 C, 3.0 V | 0.937 | ss, -40 C, 3.6 V |
-| 1.8 | 3.6 | 0.463 | ss, -40 C, 3.0 V | 1.158 | ss, -40 C, 3.6 V |
+| MP1 W (um) | MN2 W (um) | MP2 W (um) | A rise to Y rise (ns) | at | A fall to Y fall (ns) | at |
+|---|---|---|---|---|---|---|
+| 1.8 | 1.8 | 3.6 | 0.653 | ss, -40 C, 3.0 V | 1.814 | ss, -40 C, 3.6 V |
+| 1.8 | 1.8 | 5.4 | 0.522 | ss, -40 C, 3.0 V | 2.180 | ss, -40 C, 3.6 V |
+| 1.8 | 2.4 | 3.6 | 0.668 | ss, -40 C, 3.0 V | 1.847 | ss, -40 C, 3.6 V |
+| 1.8 | 2.4 | 5.4 | 0.534 | ss, -40 C, 3.0 V | 2.204 | ss, -40 C, 3.6 V |
+| 2.6 | 1.8 | 3.6 | 0.659 | ss, -40 C, 3.0 V | 1.373 | ss, -40 C, 3.6 V |
+| 2.6 | 1.8 | 5.4 | 0.526 | ss, -40 C, 3.0 V | 1.634 | ss, -40 C, 3.6 V |
+| 2.6 | 2.4 | 3.6 | 0.674 | ss, -40 C, 3.0 V | 1.384 | ss, -40 C, 3.6 V |
+| 2.6 | 2.4 | 5.4 | 0.538 | ss, -40 C, 3.0 V | 1.638 | ss, -40 C, 3.6 V |
+| 3.6 | 1.8 | 3.6 | 0.666 | ss, -40 C, 3.0 V | 1.143 | ss, 25 C, 3.6 V |
+| 3.6 | 1.8 | 5.4 | 0.532 | ss, -40 C, 3.0 V | 1.341 | ss, -40 C, 3.6 V |
+| 3.6 | 2.4 | 3.6 | 0.681 | ss, -40 C, 3.0 V | 1.139 | ss, -40 C, 3.6 V |
+| 3.6 | 2.4 | 5.4 | 0.544 | ss, -40 C, 3.0 V | 1.332 | ss, -40 C, 3.6 V |
 
-The falling delay is the longer one, because INB rises through MP1, driven by only VDDL, and MP2's gate is part of its load. Every sizing passes the 2 ns row into 10 fF, so the choice was made for the output's drive. With VDDL as the only supply of both output devices, Y is the weakest output of the library: at the slow corner its slew reaches the 2 ns ceiling at 88.7 fF with the chosen 1.8 um and 3.6 um, the largest of the four sizings. The characteriser therefore gives Y a `max_capacitance` of 0.0869 pF (Characterisation, section "Load limits"), which is five inputs of the up shifter.
+The falling delay is the longer one, because INB rises through MP1, driven by only VDDL, and MP2's gate is part of its load. As at the old lengths, the output devices were chosen for the drive of Y, which has VDDL as its only supply and is the weakest output of the library. MN2 at 2.4 um and MP2 at 5.4 um are the largest of the sweep. MP1 then sets the falling delay. At 1.8 um the large output breaks the 2 ns row (2.20 ns), at 2.6 um it keeps 18 % of margin, and at 3.6 um 33 %, so MP1 is 3.6 um. A wider MN1 only loads INB: 1.4 um made the falling delay 3 to 4 % longer (`bench/ls/ls_sizing.py lsdn --size wn1="1.0 1.4" --size wp1="1.8 2.6"`).
+
+At the slow corner Y's slew reaches the 2 ns ceiling at about 93 fF, so the characteriser gives Y a `max_capacitance` of 0.0916 pF (Characterisation, section "Load limits"), a little more than the 0.0869 pF of the old sizing. That is two and a half inputs of the up shifter, whose A has doubled.
 
 ### Binding rows after extraction
 
-`signoff run signoff/ls.toml` holds the extracted cell at VDDL = 1.08 V, both VDD values and all 15 process and temperature points. The run of this change gave, as the worst of each row: 0.483 ns for A rising to Y rising (ss, -40 C, 3.0 V), 1.176 ns for A falling to Y falling (ss, -40 C, 3.6 V), Y within 0.1 % of VDDL after A rises and within 1.5e-6 of VDDL from VSS after A falls, against limits of 2 ns and 10 %.
+`signoff run signoff/ls.toml` (this branch's head) holds the extracted cell at VDDL = 1.08 V, both VDD values and all 15 process and temperature points. The worst of each row: 0.575 ns for A rising to Y rising (ss, -40 C, 3.0 V), 1.418 ns for A falling to Y falling (ss, -40 C, 3.6 V), Y within 1e-6 of VDDL after A rises and within 1.6e-6 of VDDL from VSS after A falls, against limits of 2 ns and 10 %. The extracted delays lie 6 % above the schematic's.
+
+### Device voltages
+
+`bench/ls/lsdn_stress.sp` is the up shifter's stress bench with A on the VDD swing, and its rows run at the same 90 points. The worst of each row in the run above:
+
+| row | limit (V) | worst (V) | where | point | points over |
+|---|---|---|---|---|---|
+| gate-source, VDD 3.0 and 3.3 V | 3.4 | 3.300 | MN1 (A to VSS) | every point at 3.3 V | none |
+| gate-source, VDD 3.6 V | 3.7 | 3.600 | MN1 | every point | none |
+| gate-drain, VDD 3.0 and 3.3 V | 3.4 | 3.300 | MN1 and MP1 (A to INB) | every point at 3.3 V | none |
+| gate-drain, VDD 3.6 V | 3.7 | 3.600 | MN1 and MP1 | every point | none |
+| drain-source, VDD 3.0 and 3.3 V | 3.4 | 1.625 | MP1 (INB to VDDL) | ss, 125 C, 3.3 V, 1.32 V | none |
+| drain-source, VDD 3.6 V | 3.7 | 1.646 | MP1 | ss, 125 C, 3.6 V, 1.32 V | none |
+| past a rail | 0.1 | 0.330 | INB, below VSS | ss, 125 C, 3.6 V, 1.08 V | 90 of 90 |
+
+Only A's own swing reaches VDD across a device. The rail row misses at every point, and the miss is in `signoff/pending`. When A falls, its 100 ps edge on the VDD swing pulls INB down through the gates of MP1 and MN1 faster than MN1 holds it, and MP1, with only VDDL of drive, lifts INB after the edge. Y goes up to 0.20 V below VSS as well. The schematic gives 0.31 V at the worst point (`signoff sim signoff/ls.toml lsdn_stress --schematic --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.08`), and one-off runs of the deck on the twelve sizings of the table at that point, not kept, gave 0.25 to 0.38 V. A narrower MP1 lowers it, to 0.25 V at 1.8 um, but breaks the delay row with the chosen output, so the circuit must change, which is not part of this re-sizing.
 
 ### Against the kit's sg13g2_LevelDown
 
@@ -196,19 +265,31 @@ The comparison with the kit's down shifter stays open. Its netlist could not be 
 - `signoff extract` refuses the kit cell, because its vss and iovss both tap the substrate.
 - Its schematic (`sg13g2_io.spi`) holds the secondary ESD protection, whose resistor's substrate node floats. With that node tied to ground, ngspice still stops with "Timestep too small" 0.18 ns into the input edge, with steps of 0.5, 1 and 2 ps and with gear integration.
 
-Our side, from `bench/kit/ls_compare.sh lsdn` on the extracted cell at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, 10 fF and 100 ps input edges:
+Our side, from `bench/kit/ls_compare.sh lsdn` on the extracted cell at tt, 25 C, VDD = 3.3 V, VDDL = 1.2 V, 10 fF and 100 ps input edges (this branch's head):
 
 | figure | ahv_lsdn_1 |
 |---|---|
-| A rise to Y rise (ps) | 253.8 |
-| A fall to Y fall (ps) | 603.6 |
-| energy per cycle from VDDL (fJ) | 41.1 |
-| energy per cycle from VDD (fJ) | 0.00001 |
-| leakage with A low (pW) | 0.29 |
-| leakage with A high (pW) | 0.12 |
-| area (um2) | 58.06 |
+| A rise to Y rise (ps) | 337.6 |
+| A fall to Y fall (ps) | 750.0 |
+| energy per cycle from VDDL (fJ) | 58.3 |
+| energy per cycle from VDD (fJ) | 0.0001 |
+| leakage with A low (pW) | 0.24 |
+| leakage with A high (pW) | 0.10 |
+| area (um2) | 77.41 |
 
-The kit cell takes 181.6 um2 of devices and 221.4 um2 of outline, most of it in its ESD protection. The typical Liberty gives 253.2 ps and 603.5 ps at the same point, and its internal energies plus the load's C x VDDL^2 give 41.1 fJ per cycle, as the simulation does.
+The kit cell takes 181.6 um2 of devices and 221.4 um2 of outline, most of it in its ESD protection. The typical Liberty gives 337.3 ps and 749.9 ps at the same point, and its internal energies plus the load's C x VDDL^2 give 58.4 fJ per cycle, against 58.3 fJ in the simulation.
+
+The re-sizing at the rated lengths, against the cell as drawn at 0.45 and 0.40 um (commit d5d4b18), at the same point:
+
+| figure | before | after | run |
+|---|---|---|---|
+| width (sites) | 18 | 24 | `lef/ahv_lsdn_1.lef` at d5d4b18, and `make` on this branch's head (ahvgen) |
+| area (um2) | 58.06 | 77.41 | the same LEF files, and `signoff run signoff/ls.toml` (`ahv_lsdn_1.area_um2`) on this branch's head |
+| A rise to Y rise (ps) | 253.8 | 337.6 | `bench/kit/ls_compare.sh lsdn` at d5d4b18 and on this branch's head |
+| A fall to Y fall (ps) | 603.6 | 750.0 | the same |
+| energy per cycle from VDDL (fJ) | 41.1 | 58.3 | the same |
+| leakage with A low / high (pW) | 0.29 / 0.12 | 0.24 / 0.10 | the same |
+| leakage in the typical Liberty (pW) | 0.21 | 0.17 | `lib/ahv_typ_3p3V_1p2V_25C.lib` at d5d4b18, and `make views` on this branch's head |
 
 ## ahv_rx_1
 

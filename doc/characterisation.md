@@ -38,7 +38,7 @@ An output that cannot drive 0.2 pF within the 2 ns ceiling gets a limit of its o
 
 | output | max_capacitance (pF) |
 |---|---|
-| Y of ahv_lsdn_1 (on VDDL) | 0.0869 |
+| Y of ahv_lsdn_1 (on VDDL) | 0.0916 |
 | Y of ahv_rx_1 | 0.1416 |
 | every other output | 0.2 |
 
