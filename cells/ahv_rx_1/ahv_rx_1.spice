@@ -1,20 +1,20 @@
 * ahv_rx_1: wide-swing input receiver with hysteresis, Y = PAD, PAD on the VDDL swing, Y on VDD
 .subckt ahv_rx_1 PAD Y VDD VDDL VSS
 * FRONT END
-Xnpass in1 VDD PAD VSS sg13_hv_nmos w=1.0u l=0.60u ng=1 m=1
-Xn2 VDDL VDD s1 VSS sg13_hv_nmos w=1.8u l=0.60u ng=1 m=1
-Xp1 out1 in1 s1 s1 sg13_hv_pmos w=2.0u l=0.50u ng=2 m=1
-Xn1 out1 in1 x VSS sg13_hv_nmos w=6.6u l=0.60u ng=4 m=1
-Xn1b x in1 VSS VSS sg13_hv_nmos w=11.69u l=0.60u ng=7 m=1
-Xnhyst s2 out1 x VSS sg13_hv_nmos w=2.7u l=0.60u ng=2 m=1
-Xn4 VDDL VDD s2 VSS sg13_hv_nmos w=1.8u l=0.60u ng=1 m=1
+Xnpass in1 VDD PAD VSS sg13_hv_nmos w=1.82u l=0.60u ng=1 m=1
+Xn2 VDDL VDD s1 VSS sg13_hv_nmos w=1.82u l=0.60u ng=1 m=1
+Xp1 out1 in1 s1 s1 sg13_hv_pmos w=2.5u l=0.50u ng=2 m=1
+Xn1 out1 in1 x VSS sg13_hv_nmos w=9.1u l=0.60u ng=5 m=1
+Xn1b x in1 VSS VSS sg13_hv_nmos w=12.74u l=0.60u ng=7 m=1
+Xnhyst s2 out1 x VSS sg13_hv_nmos w=2.8u l=0.60u ng=2 m=1
+Xn4 VDDL VDD s2 VSS sg13_hv_nmos w=1.82u l=0.60u ng=1 m=1
 Xp3 out2 out1 s2 s2 sg13_hv_pmos w=1.3u l=0.50u ng=1 m=1
-Xn3 out2 out1 VSS VSS sg13_hv_nmos w=0.7u l=0.60u ng=1 m=1
+Xn3 out2 out1 VSS VSS sg13_hv_nmos w=0.885u l=0.60u ng=1 m=1
 * RESTORE STAGE
-Xnr1 r out1 VSS VSS sg13_hv_nmos w=2.72u l=0.60u ng=2 m=1
-Xnr2 rb out2 VSS VSS sg13_hv_nmos w=2.54u l=0.60u ng=2 m=1
+Xnr1 r out1 VSS VSS sg13_hv_nmos w=3.63u l=0.60u ng=2 m=1
+Xnr2 rb out2 VSS VSS sg13_hv_nmos w=3.39u l=0.60u ng=2 m=1
 Xpr1 rb r VDD VDD sg13_hv_pmos w=0.3u l=0.50u ng=1 m=1
 Xpr2 r rb VDD VDD sg13_hv_pmos w=0.3u l=0.50u ng=1 m=1
-Xny Y rb VSS VSS sg13_hv_nmos w=1.44u l=0.60u ng=1 m=1
-Xpy Y rb VDD VDD sg13_hv_pmos w=1.15u l=0.50u ng=1 m=1
+Xny Y rb VSS VSS sg13_hv_nmos w=1.82u l=0.60u ng=1 m=1
+Xpy Y rb VDD VDD sg13_hv_pmos w=1.44u l=0.50u ng=1 m=1
 .ends ahv_rx_1
