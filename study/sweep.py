@@ -12,63 +12,93 @@ from receiver import SWINGS, StudyError, folder_point, log_values, read_floors  
 
 SCHEMATIC = Path("cells/ahv_rx_1/ahv_rx_1.spice")
 TEMPLATE = Path("tech/ahv_template.toml")
+LAYOUT = Path("cells/ahv_rx_1/ahv_rx_1.toml")
+TAP = Path("cells/ahv_tap_1/ahv_tap_1.toml")
 CORNERS = "tt_3p0,tt_3p3,tt_3p6,ss_3p0,ss_3p6,ff_3p0,ff_3p6,sf_3p0,sf_3p6,fs_3p0,fs_3p6"
+ABORTED = "simulation(s) aborted"
 DEVICE = re.compile(r"(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_nmos|sg13_hv_pmos)\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)\s+m=1\s*$")
 
 # VARIANTS
 # Each is a set of changes to the chosen schematic. A change gives a device new sizes ("w=... l=... ng=..."),
 # new nets and sizes ("d g s b w=... l=... ng=..."), or None, which removes it, and a device that the schematic
 # lacks is added ("d g s b sg13_hv_nmos w=... l=... ng=..."). The paper's own front end comes first, at the sizes
-# of the study before the source feedback, with its fingers split to fit the template.
+# of the study before the source feedback with every width scaled by its length ratio, and its fingers split to
+# fit the template.
 PAPER = {"Xn1b": None,
-         "Xn1": "out1 in1 VSS VSS w=3.0u l=0.45u ng=2",
+         "Xn1": "out1 in1 VSS VSS w=4.0u l=0.60u ng=3",
          "Xnhyst": "out1 out2 VSS VSS w=0.3u l=1.5u ng=1",
-         "Xp1": "w=6.0u l=0.40u ng=4",
-         "Xn2": "w=2.0u l=0.45u ng=2",
-         "Xn4": "w=2.0u l=0.45u ng=2",
-         "Xp3": "w=4.0u l=0.40u ng=3",
-         "Xn3": "w=2.0u l=0.45u ng=2",
-         "Xnr1": "w=3.6u l=0.45u ng=2",
-         "Xnr2": "w=3.6u l=0.45u ng=2",
+         "Xp1": "w=7.5u l=0.50u ng=4",
+         "Xn2": "w=2.66u l=0.60u ng=2",
+         "Xn4": "w=2.66u l=0.60u ng=2",
+         "Xp3": "w=5.0u l=0.50u ng=3",
+         "Xn3": "w=2.66u l=0.60u ng=2",
+         "Xnr1": "w=4.8u l=0.60u ng=3",
+         "Xnr2": "w=4.8u l=0.60u ng=3",
          "Xpr1": "w=0.4u l=0.60u ng=1",
          "Xpr2": "w=0.4u l=0.60u ng=1",
-         "Xny": "w=1.2u l=0.45u ng=1",
-         "Xpy": "w=2.2u l=0.40u ng=1"}
+         "Xny": "w=1.6u l=0.60u ng=1",
+         "Xpy": "w=2.74u l=0.50u ng=2"}
 
-# The trial sizing of the plan's review, with its fingers split to fit the template and nhyst's drain on VDDL.
-TRIAL = {"Xp1": "w=2.5u l=0.40u ng=2",
-         "Xn1": "w=9.0u l=0.45u ng=5",
-         "Xn1b": "w=4.0u l=0.45u ng=3",
-         "Xnhyst": "VDDL out1 x VSS w=3.6u l=0.90u ng=2",
-         **{name: PAPER[name] for name in ("Xn2", "Xn4", "Xp3", "Xn3", "Xnr1", "Xnr2", "Xpr1", "Xpr2", "Xny", "Xpy")}}
+# The front end of the plan's trial sizing, scaled alike, with nhyst's drain on VDDL.
+TRIAL = {"Xp1": "w=3.12u l=0.50u ng=2",
+         "Xn1": "w=11.9u l=0.60u ng=7",
+         "Xn1b": "w=5.34u l=0.60u ng=3",
+         "Xnhyst": "VDDL out1 x VSS w=3.6u l=0.90u ng=2"}
+
+# The sizes chosen at the layout rules' lengths, with the lengths raised and nothing else changed.
+RAISED = {"Xnpass": "w=1.0u l=0.60u ng=1", "Xn2": "w=1.8u l=0.60u ng=1", "Xn4": "w=1.8u l=0.60u ng=1",
+          "Xp1": "w=2.0u l=0.50u ng=2", "Xn1": "w=6.6u l=0.60u ng=4", "Xn1b": "w=11.69u l=0.60u ng=7",
+          "Xnhyst": "w=2.7u l=0.60u ng=2", "Xp3": "w=1.3u l=0.50u ng=1", "Xn3": "w=0.7u l=0.60u ng=1",
+          "Xnr1": "w=2.72u l=0.60u ng=2", "Xnr2": "w=2.54u l=0.60u ng=2", "Xpr1": "w=0.3u l=0.50u ng=1",
+          "Xpr2": "w=0.3u l=0.50u ng=1", "Xny": "w=1.44u l=0.60u ng=1", "Xpy": "w=1.15u l=0.50u ng=1"}
+
+# The same with every width scaled by its length ratio. Scaled in full, n1b, n1, n2, n4 and ny need six more
+# fingers and the cell 86 sites, so each finger is held at the template's widest on the earlier fingers.
+CAPPED = {**RAISED, "Xnpass": "w=1.335u l=0.60u ng=1", "Xn2": "w=1.82u l=0.60u ng=1", "Xn4": "w=1.82u l=0.60u ng=1",
+          "Xp1": "w=2.5u l=0.50u ng=2", "Xn1": "w=7.28u l=0.60u ng=4", "Xn1b": "w=12.74u l=0.60u ng=7",
+          "Xnhyst": "w=3.6u l=0.60u ng=2", "Xp3": "w=1.625u l=0.50u ng=1", "Xn3": "w=0.935u l=0.60u ng=1",
+          "Xnr1": "w=3.63u l=0.60u ng=2", "Xnr2": "w=3.39u l=0.60u ng=2", "Xpr1": "w=0.375u l=0.50u ng=1",
+          "Xpr2": "w=0.375u l=0.50u ng=1", "Xny": "w=1.82u l=0.60u ng=1", "Xpy": "w=1.44u l=0.50u ng=1"}
+SCALED = {**CAPPED, "Xn2": "w=2.4u l=0.60u ng=2", "Xn4": "w=2.4u l=0.60u ng=2", "Xn1": "w=8.8u l=0.60u ng=5",
+          "Xn1b": "w=15.57u l=0.60u ng=9", "Xny": "w=1.92u l=0.60u ng=2"}
 
 VARIANTS = {
     "paper": PAPER,
     "trial": TRIAL,
     "chosen": {},
+    # RATED LENGTHS
+    "lengths_raised": RAISED,
+    "scaled_capped": CAPPED,
+    "capped_front_end_scaled": {**CAPPED, "Xp1": "w=2.06u l=0.50u ng=2", "Xnhyst": "w=2.96u l=0.60u ng=2"},
     # TOPOLOGIES
-    "nhyst_on_vddl": {"Xnhyst": "VDDL out1 x VSS w=2.7u l=0.45u ng=2"},
-    "nhyst_on_s1": {"Xnhyst": "s1 out1 x VSS w=2.7u l=0.45u ng=2"},
-    "p_feedback": {"Xp1": "y in1 s1 s1 w=2.0u l=0.40u ng=2",
-                   "Xp1b": "out1 in1 y s1 sg13_hv_pmos w=2.0u l=0.40u ng=2",
-                   "Xpfb": "VSS out1 y s1 sg13_hv_pmos w=0.5u l=0.40u ng=1"},
-    "restore_in1_stack": {"Xnr2": "rb out2 m VSS w=2.54u l=0.45u ng=2",
-                          "Xnr2i": "m in1 VSS VSS sg13_hv_nmos w=2.54u l=0.45u ng=2"},
+    "nhyst_on_vddl": {"Xnhyst": "VDDL out1 x VSS w=2.8u l=0.60u ng=2"},
+    "nhyst_on_s1": {"Xnhyst": "s1 out1 x VSS w=2.8u l=0.60u ng=2"},
+    "p_feedback": {"Xn1": "w=7.28u l=0.60u ng=4", "Xn1b": "w=10.92u l=0.60u ng=6",   # room for the third island column
+                   "Xp1": "y in1 s1 s1 w=1.8u l=0.50u ng=1",
+                   "Xp1b": "out1 in1 y s1 sg13_hv_pmos w=1.8u l=0.50u ng=1",
+                   "Xpfb": "VSS out1 y s1 sg13_hv_pmos w=0.5u l=0.50u ng=1"},
+    "restore_in1_stack": {"Xnr2": "rb out2 m VSS w=3.39u l=0.60u ng=2",
+                          "Xnr2i": "m in1 VSS VSS sg13_hv_nmos w=3.39u l=0.60u ng=2"},
     "r_capacitor": {"Xcr": "VSS r VSS VSS sg13_hv_nmos w=1.0u l=1.0u ng=1"},
     "r_keeper": {"Xnk": "r rb VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1"},
-    "output_from_r": {"Xny": "b r VSS VSS w=0.5u l=0.45u ng=1",
-                      "Xpy": "b r VDD VDD w=1.0u l=0.40u ng=1",
-                      "Xny2": "Y b VSS VSS sg13_hv_nmos w=1.44u l=0.45u ng=1",
-                      "Xpy2": "Y b VDD VDD sg13_hv_pmos w=1.15u l=0.40u ng=1"},
+    "output_from_r": {"Xn1": "w=7.28u l=0.60u ng=4",   # room for the second inverter
+                      "Xny": "b r VSS VSS w=0.5u l=0.60u ng=1",
+                      "Xpy": "b r VDD VDD w=1.0u l=0.50u ng=1",
+                      "Xny2": "Y b VSS VSS sg13_hv_nmos w=1.82u l=0.60u ng=1",
+                      "Xpy2": "Y b VDD VDD sg13_hv_pmos w=1.44u l=0.50u ng=1"},
     # SIZES
-    "p1_wider": {"Xp1": "w=3.0u l=0.40u ng=2"},
-    "p1_narrower": {"Xp1": "w=1.4u l=0.40u ng=2"},
-    "n1_narrower": {"Xn1": "w=4.8u l=0.45u ng=4"},
-    "n1b_narrower": {"Xn1b": "w=8.4u l=0.45u ng=5"},
-    "nhyst_stronger": {"Xnhyst": "w=3.4u l=0.45u ng=2"},
-    "nhyst_weaker": {"Xnhyst": "w=2.0u l=0.45u ng=2"},
-    "nhyst_long": {"Xnhyst": "w=5.4u l=0.90u ng=3"},
-    "restore_weaker_loads": {"Xpr1": "w=0.3u l=0.60u ng=1", "Xpr2": "w=0.3u l=0.60u ng=1"},
+    "p1_wider": {"Xp1": "w=3.0u l=0.50u ng=2"},
+    "p1_narrower": {"Xp1": "w=2.0u l=0.50u ng=2"},
+    "n1_narrower": {"Xn1": "w=7.28u l=0.60u ng=4"},
+    "n1b_narrower": {"Xn1b": "w=10.92u l=0.60u ng=6"},
+    "stack_on_n1b": {"Xn1": "w=7.28u l=0.60u ng=4", "Xn1b": "w=14.56u l=0.60u ng=8"},
+    "nhyst_stronger": {"Xnhyst": "w=3.2u l=0.60u ng=2"},
+    "nhyst_weaker": {"Xnhyst": "w=2.4u l=0.60u ng=2"},
+    "nhyst_long": {"Xnhyst": "w=3.64u l=0.80u ng=2"},
+    "second_stage_scaled": {"Xp3": "w=1.625u l=0.50u ng=1", "Xn3": "w=0.935u l=0.60u ng=1"},
+    "restore_loads_scaled": {"Xpr1": "w=0.375u l=0.50u ng=1", "Xpr2": "w=0.375u l=0.50u ng=1"},
+    "restore_weaker_loads": {"Xpr1": "w=0.3u l=0.70u ng=1", "Xpr2": "w=0.3u l=0.70u ng=1"},
+    "npass_scaled": {"Xnpass": "w=1.335u l=0.60u ng=1"},
 }
 
 
@@ -96,8 +126,218 @@ def device_kind(kind, body):
     return "pmos" if body == "VDD" else "island"
 
 
-def variant_netlist(text, changes, limits):
-    """The schematic with the changes made; a device whose fingers do not fit the template fails."""
+# RATED LENGTHS AND WIDTH
+def nanometres(value):
+    return round(value * 1000)
+
+
+def read_template(path=TEMPLATE):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error!r}") from error
+
+
+def rated_lengths(path=TEMPLATE):
+    """{model: shortest gate in um} from the template's [lengths]."""
+    lengths = read_template(path).get("lengths")
+    models = ("sg13_hv_nmos", "sg13_hv_pmos")
+    if not isinstance(lengths, dict) or any(not isinstance(lengths.get(model), (int, float)) for model in models):
+        raise StudyError(f"{path} gives no [lengths] for {' and '.join(models)}")
+    return {model: float(lengths[model]) for model in models}
+
+
+def widest_cell(path=TEMPLATE, tap=TAP):
+    """Widest cell in sites that fits between two tap columns at the longest pitch that LU.a and LU.b allow."""
+    tech = read_template(path)
+    try:
+        site = nanometres(tech["site"]["width"])
+        reach = nanometres(min(tech["rules"]["LU.a"], tech["rules"]["LU.b"]))
+        tie = nanometres(tech["taps"]["tie"][1]) - nanometres(tech["taps"]["tie"][0])
+        tap_sites = tomllib.loads(Path(tap).read_text())["cell"]["sites"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, IndexError) as error:
+        raise StudyError(f"cannot read the tap pitch from {path} and {tap}: {error!r}") from error
+    if site <= 0 or reach <= 0 or tie <= 0 or not isinstance(tap_sites, int):
+        raise StudyError(f"{path} and {tap} give no usable site, LU reach, tie or tap width")
+    pitch = (2 * reach + tie) // site
+    return pitch - tap_sites
+
+
+class Columns:
+    """Gate columns as ahvgen places them, in nm, for a cell whose devices share no diffusion with one another."""
+
+    def __init__(self, tech):
+        try:
+            rule = {name: nanometres(value) for name, value in tech["rules"].items()}
+            self.site = nanometres(tech["site"]["width"])
+            self.side = nanometres(tech["wells"]["side_margin"])
+            self.clearance = nanometres(tech["island"]["side_clearance"])
+            self.end = rule["Cnt.c"] + rule["Cnt.a"] + rule["Cnt.f"]
+            self.shared = 2 * rule["Cnt.f"] + rule["Cnt.a"]
+            self.pad = rule["Cnt.a"] + 2 * rule["M1.c1"] + rule["M1.b"]
+            self.poly = rule["Gat.b1"]
+            self.extension = max(rule["NW.c1.dig"], rule["Act.b"] + rule["Cnt.a"] + 2 * rule["Cnt.c"] + rule["NW.e1.dig"])
+            self.section = rule["NW.c1.dig"]
+            self.apart = rule["NW.b1"]
+            self.below = rule["NW.d1.dig"]
+            self.activ = rule["Act.b"]
+        except (KeyError, TypeError, AttributeError) as error:
+            raise StudyError(f"the template lacks a rule that sets the columns: {error!r}") from error
+        self.island_gap = self.extension + self.apart + self.section
+
+    def margin(self, zone, right):
+        if zone != "island":
+            return self.side
+        return self.clearance + (self.extension if right else self.section)
+
+    def well_gap(self, left, right):
+        if (left, right) == ("island", "pmos"):
+            return self.extension + self.apart + self.section
+        if (left, right) == ("pmos", "island"):
+            return self.section + self.apart + self.section
+        return None
+
+    def activ_space(self, left, right):
+        if (left["zone"], right["zone"]) == ("nmos", "island"):
+            return self.below + self.section
+        if (left["zone"], right["zone"]) == ("island", "nmos"):
+            return self.extension + self.below
+        if left["zone"] == right["zone"] == "island" and left["body"] != right["body"]:
+            return self.island_gap
+        return self.activ
+
+    def width(self, devices, columns):
+        """Cell width in sites; columns name the devices in them, at most one of the lower band and one PMOS."""
+        def band(name):
+            return 1 if devices[name]["zone"] == "pmos" else 0
+
+        bands = [[None] * len(columns), [None] * len(columns)]
+        for index, column in enumerate(columns):
+            for name in column:
+                if bands[band(name)][index] is not None:
+                    raise StudyError(f"column {index} holds two devices in one band: {column}")
+                bands[band(name)][index] = name
+        lengths = [max(devices[name]["l"] for name in column) for column in columns]
+        gates, used = [], 0
+        for index in range(len(columns)):
+            x = 0
+            if index:
+                x = gates[-1] + max((lengths[index - 1] + lengths[index]) // 2 + self.poly, self.pad)
+            for level in (0, 1):
+                name = bands[level][index]
+                if name is None:
+                    continue
+                device = devices[name]
+                reach = self.end + lengths[index] // 2
+                x = max(x, self.margin(device["zone"], False) + reach)
+                for before in range(index):
+                    other = bands[1 - level][before]
+                    gap = other and self.well_gap(devices[other]["zone"], device["zone"])
+                    if gap:
+                        x = max(x, gates[before] + lengths[before] // 2 + self.end + gap + reach)
+                previous = next((before for before in reversed(range(index)) if bands[level][before] is not None), None)
+                if previous is not None:
+                    other = devices[bands[level][previous]]
+                    if previous + 1 == index and bands[level][previous] == name:
+                        x = max(x, gates[previous] + lengths[previous] // 2 + self.shared + lengths[index] // 2)
+                    else:
+                        x = max(x, gates[previous] + lengths[previous] // 2 + self.end + self.activ_space(other, device) + reach)
+                if device["zone"] == "island":
+                    for before in range(index):
+                        other = bands[level][before]
+                        if other and devices[other]["zone"] == "island" and devices[other]["body"] != device["body"]:
+                            x = max(x, gates[before] + lengths[before] // 2 + self.end + self.island_gap + reach)
+            gates.append(x)
+            for level in (0, 1):
+                name = bands[level][index]
+                if name is not None:
+                    right = self.margin(devices[name]["zone"], True)
+                    used = max(used, x + lengths[index] // 2 + self.end + right)
+        return max(1, -(-used // self.site))
+
+
+def chosen_columns(path=LAYOUT):
+    """The symbolic layout's placement columns, by device name."""
+    try:
+        columns = tomllib.loads(Path(path).read_text())["placement"]["columns"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise StudyError(f"cannot read the placement of {path}: {error!r}") from error
+    if not columns or not all(isinstance(column, list) and column for column in columns):
+        raise StudyError(f"{path} has an empty placement column")
+    return [list(column) for column in columns]
+
+
+def variant_columns(devices, placed):
+    """The chosen placement with each device's columns added or dropped at its right end. A new device goes after
+    its island, or an NMOS under the VDD PMOS at the right edge, and the rest at the right edge."""
+    columns = [[name for name in column if name in devices] for column in placed]
+    for name, device in devices.items():
+        have = [index for index, column in enumerate(columns) if name in column]
+        if not have:
+            island = [index for index, column in enumerate(columns)
+                      if any(devices[other]["zone"] == "island" and devices[other]["body"] == device["body"] for other in column)]
+            if device["zone"] == "island" and island:
+                columns[island[-1] + 1:island[-1] + 1] = [[name] for _ in range(device["fingers"])]
+                continue
+            free = []
+            if device["zone"] == "nmos":
+                for index in reversed(range(len(columns))):
+                    if [devices[other]["zone"] for other in columns[index]] != ["pmos"]:
+                        break
+                    free.insert(0, index)
+            for finger in range(device["fingers"]):
+                if finger < len(free):
+                    columns[free[finger]].append(name)
+                else:
+                    columns.append([name])
+            continue
+        extra = device["fingers"] - len(have)
+        if extra > 0:
+            columns[have[-1] + 1:have[-1] + 1] = [[name] for _ in range(extra)]
+        for _ in range(-extra):
+            have = [index for index, column in enumerate(columns) if name in column]
+            alone = [index for index in have if columns[index] == [name]]
+            columns[(alone or have)[-1]].remove(name)
+    return [column for column in columns if column]
+
+
+class Bounds:
+    """What a variant must meet to be drawn: the template's finger widths and rated lengths, and the widest cell
+    between two tap columns, for the chosen placement with the variant's fingers."""
+
+    def __init__(self, template=TEMPLATE, layout=LAYOUT, tap=TAP):
+        self.fingers = finger_limits(template)
+        self.rated = rated_lengths(template)
+        self.columns = Columns(read_template(template))
+        self.placed = chosen_columns(layout)
+        self.widest = widest_cell(template, tap)
+
+    def width(self, lines):
+        """Width in sites of the cell that the device lines would give."""
+        devices = {}
+        for line in lines:
+            match = DEVICE.fullmatch(line.strip())
+            devices[match[1][1:]] = {"zone": device_kind(match[6], match[5]), "body": match[5],
+                                     "l": nanometres(float(match[8])), "fingers": int(match[9])}
+        return self.columns.width(devices, variant_columns(devices, self.placed))
+
+    def check(self, lines):
+        for line in lines:
+            match = DEVICE.fullmatch(line.strip())
+            if not match:
+                raise StudyError(f"not a device line of the schematic: {line!r}")
+            kind = device_kind(match[6], match[5])
+            finger = float(match[7]) / int(match[9])
+            if finger > self.fingers[kind] + 1e-9:
+                raise StudyError(f"{match[1]}: a finger of {finger:.3f} um is wider than the template's {self.fingers[kind]} um ({kind})")
+            if nanometres(float(match[8])) < nanometres(self.rated[match[6]]):
+                raise StudyError(f"{match[1]}: L {match[8]} um is shorter than the rated {self.rated[match[6]]} um of {match[6]}")
+        if (sites := self.width(lines)) > self.widest:
+            raise StudyError(f"the cell would be {sites} sites wide, more than the {self.widest} between two tap columns")
+
+
+def variant_netlist(text, changes, bounds):
+    """The schematic with the changes made; a device that the template cannot draw, or a cell too wide, fails."""
     lines, seen = [], set()
     added = []
     for name, change in changes.items():
@@ -128,15 +368,7 @@ def variant_netlist(text, changes, limits):
         raise StudyError(f"the schematic has no device {', '.join(sorted(missing))}")
     if added:
         raise StudyError("the schematic has no .ends line to add devices before")
-    for line in lines:
-        if line.startswith("X"):
-            match = DEVICE.fullmatch(line.strip())
-            if not match:
-                raise StudyError(f"not a device line of the schematic: {line!r}")
-            kind = device_kind(match[6], match[5])
-            finger = float(match[7]) / int(match[9])
-            if finger > limits[kind] + 1e-9:
-                raise StudyError(f"{match[1]}: a finger of {finger:.3f} um is wider than the template's {limits[kind]} um ({kind})")
+    bounds.check([line for line in lines if line.startswith("X")])
     return "\n".join(lines)
 
 
@@ -147,10 +379,10 @@ def sim_command(schematic, out, benches=("dc", "tran"), corners=CORNERS, temps="
             "--at", f"temp={temps}", "--at", "vddl=" + ",".join(map(str, swings))]
 
 
-def run(name, folder, jobs, limits):
+def run(name, folder, jobs, bounds):
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / "ahv_rx_1.spice"
-    schematic.write_text(variant_netlist(SCHEMATIC.read_text(), VARIANTS[name], limits))
+    schematic.write_text(variant_netlist(SCHEMATIC.read_text(), VARIANTS[name], bounds))
     with open(folder / "sim.txt", "w") as log:
         subprocess.run(sim_command(schematic, folder / "run", jobs=jobs), stdout=log, stderr=subprocess.STDOUT, check=False)
 
@@ -165,7 +397,11 @@ def collect(folder, benches=("dc", "tran")):
             raise StudyError(f"no {bench} runs under {folder}")
         for log in logs:
             point = folder_point(log.parent.name)
-            found[(bench, point["corner"], point["temp"], point["vddl"])] = log_values(log.read_text())
+            text = log.read_text()
+            values = log_values(text)
+            if ABORTED in text:
+                values["aborted"] = 1.0
+            found[(bench, point["corner"], point["temp"], point["vddl"])] = values
     return found
 
 
@@ -176,7 +412,8 @@ def missed(value, bound):
 
 def summary(found, floors):
     """For each swing: the worst v01, v10, hysteresis and delay with their points, the points that miss each of them,
-    Y's highest level at the end of a falling sweep, and the falling sweeps that never crossed VDD/2."""
+    Y's highest level at the end of a falling sweep, the falling sweeps that never crossed VDD/2, and the dc runs that
+    ngspice gave up on."""
     table = {}
     for swing in SWINGS:
         dc = [(values, f"{corner} {temp:g} C") for (bench, corner, temp, vddl), values in found.items() if bench == "dc" and math.isclose(vddl, swing)]
@@ -194,9 +431,12 @@ def summary(found, floors):
             sense = floors[swing][name][0] if name in floors[swing] else "max"
             return (max if sense == "max" else min)(pairs, key=lambda pair: pair[0]) if pairs else None
 
+        # A sweep that ngspice gave up on says nothing of a latch or of Y's level at its end.
+        aborted = sorted(where for values, where in dc if "aborted" in values)
         entry = {"v01": pick(dc, "v01"), "v10": pick(returned, "v10"), "hysteresis": pick(returned, "hysteresis"),
-                 "delay": pick(delays, "delay"), "return": pick(dc, "y_return_share"),
-                 "latched": sorted(where for values, where in dc if (values, where) not in returned), "points": len(dc)}
+                 "delay": pick(delays, "delay"), "return": pick([(values, where) for values, where in dc if where not in aborted], "y_return_share"),
+                 "latched": sorted(where for values, where in dc if (values, where) not in returned and where not in aborted),
+                 "aborted": aborted, "points": len(dc)}
         entry["misses"] = {name: sum(name not in values or missed(values[name], floors[swing][name]) for values, _ in entries)
                            for name, entries in (("v01", dc), ("v10", dc), ("hysteresis", dc), ("delay", delays))}
         table[swing] = entry
@@ -204,8 +444,8 @@ def summary(found, floors):
 
 
 def markdown(results, floors):
-    lines = ["| variant | swing (V) | worst v01 (V) | worst v10 (V) | worst hysteresis (V) | worst delay (ns) | points missed (v01, v10, hysteresis, delay) | Y after the falling sweep (of VDD) | latched |",
-             "|---" * 9 + "|"]
+    lines = ["| variant | swing (V) | worst v01 (V) | worst v10 (V) | worst hysteresis (V) | worst delay (ns) | points missed (v01, v10, hysteresis, delay) | Y after the falling sweep (of VDD) | latched | not converged |",
+             "|---" * 10 + "|"]
     for name, table in results.items():
         for swing, entry in table.items():
             cells = []
@@ -214,9 +454,10 @@ def markdown(results, floors):
                 digits = 2 if figure == "delay" else 3
                 cells.append("none" if found is None else f"{found[0]:.{digits}f} at {found[1]}" + " (miss)" * missed(found[0], floors[swing][figure]))
             cells.append(", ".join(str(entry["misses"][figure]) for figure in ("v01", "v10", "hysteresis", "delay")))
-            cells.append(f"{entry['return'][0]:.2g} at {entry['return'][1]}")
-            latched = f"{len(entry['latched'])} of {entry['points']}" if entry["latched"] else "0"
-            lines.append(f"| {name} | {swing:g} | " + " | ".join(cells) + f" | {latched} |")
+            cells.append("none" if entry["return"] is None else f"{entry['return'][0]:.2g} at {entry['return'][1]}")
+            for runs in (entry["latched"], entry["aborted"]):
+                cells.append(f"{len(runs)} of {entry['points']}" if runs else "0")
+            lines.append(f"| {name} | {swing:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -231,12 +472,12 @@ def main(argv=None):
     if unknown := [name for name in names if name not in VARIANTS]:
         raise SystemExit(f"unknown variants: {', '.join(unknown)}")
     floors = read_floors()
-    limits = finger_limits()
+    bounds = Bounds()
     results = {}
     for name in names:
         folder = Path(args.out) / name
         if not args.summary_only:
-            run(name, folder, args.jobs, limits)
+            run(name, folder, args.jobs, bounds)
         results[name] = summary(collect(folder), floors)
     text = markdown(results, floors)
     Path(args.out, "summary.md").write_text(text)

@@ -1,6 +1,9 @@
 import csv
+import re
+import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -261,53 +264,138 @@ class Shifts(unittest.TestCase):
 
 class Sweep(unittest.TestCase):
     SCHEMATIC = (".subckt ahv_rx_1 PAD Y VDD VDDL VSS\n"
-                 "Xp1 out1 in1 s1 s1 sg13_hv_pmos w=3.6u l=0.40u ng=2 m=1\n"
-                 "Xn1 out1 in1 x VSS sg13_hv_nmos w=3.6u l=0.45u ng=2 m=1\n"
-                 "Xnhyst VDDL out1 x VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 m=1\n"
-                 "Xpy Y rb VDD VDD sg13_hv_pmos w=2.2u l=0.40u ng=1 m=1\n"
+                 "Xp1 out1 in1 s1 s1 sg13_hv_pmos w=3.6u l=0.50u ng=2 m=1\n"
+                 "Xn1 out1 in1 x VSS sg13_hv_nmos w=3.6u l=0.60u ng=2 m=1\n"
+                 "Xnhyst VDDL out1 x VSS sg13_hv_nmos w=1.8u l=0.60u ng=1 m=1\n"
+                 "Xpy Y rb VDD VDD sg13_hv_pmos w=2.2u l=0.50u ng=1 m=1\n"
                  ".ends ahv_rx_1\n")
     LIMITS = {"nmos": 1.82, "island": 1.89, "pmos": 2.23}
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
+        self.bounds = sweep.Bounds()
 
     def test_the_template_gives_the_generators_finger_limits(self):
         self.assertEqual(sweep.finger_limits(), self.LIMITS)
 
     def test_a_finger_at_each_limit_fits_and_one_just_past_it_fails(self):
-        for device, nets, width in (("Xn1", "out1 in1 x VSS", 1.82), ("Xp1", "out1 in1 s1 s1", 1.89), ("Xpy", "Y rb VDD VDD", 2.23)):
-            text = sweep.variant_netlist(self.SCHEMATIC, {device: f"w={width}u l=0.45u ng=1"}, self.LIMITS)
+        for device, nets, width, length in (("Xn1", "out1 in1 x VSS", 1.82, 0.60), ("Xp1", "out1 in1 s1 s1", 1.89, 0.50), ("Xpy", "Y rb VDD VDD", 2.23, 0.50)):
+            text = sweep.variant_netlist(self.SCHEMATIC, {device: f"w={width}u l={length}u ng=1"}, self.bounds)
             self.assertIn(f"{device} {nets}", text)
             with self.assertRaises(StudyError):
-                sweep.variant_netlist(self.SCHEMATIC, {device: f"w={2 * width + 0.01:.2f}u l=0.45u ng=2"}, self.LIMITS)
+                sweep.variant_netlist(self.SCHEMATIC, {device: f"w={2 * width + 0.01:.2f}u l={length}u ng=2"}, self.bounds)
+
+    def test_the_template_gives_the_rated_lengths(self):
+        self.assertEqual(sweep.rated_lengths(), {"sg13_hv_nmos": 0.60, "sg13_hv_pmos": 0.50})
+        with self.assertRaises(StudyError):
+            sweep.rated_lengths(self.folder / "none.toml")
+        (self.folder / "template.toml").write_text("[lengths]\nsg13_hv_nmos = 0.60\n")
+        with self.assertRaises(StudyError):
+            sweep.rated_lengths(self.folder / "template.toml")
+
+    def test_a_gate_just_under_its_rated_length_fails_in_either_device_order(self):
+        lines = self.SCHEMATIC.split("\n")
+        for name, short, rated in (("Xn1", "l=0.595u", "l=0.60u"), ("Xp1", "l=0.495u", "l=0.50u")):
+            for order in (lines, lines[:1] + lines[1:5][::-1] + lines[5:]):
+                text = "\n".join(order)
+                with self.subTest(device=name, first=order[1].split()[0]), self.assertRaises(StudyError):
+                    sweep.variant_netlist(text, {name: f"w=3.6u {short} ng=2"}, self.bounds)
+                sweep.variant_netlist(text, {name: f"w=3.6u {rated} ng=2"}, self.bounds)
+
+    def test_the_widest_cell_comes_from_the_latch_up_reach_and_the_tie(self):
+        self.assertEqual(sweep.widest_cell(), 79)
+        # (2 x 19.77 + 0.30) um is exactly 83 sites, and 5 nm less reach leaves 82.
+        for reach, sites in (("19.77", 79), ("19.765", 78)):
+            text = sweep.TEMPLATE.read_text().replace('"LU.a" = 20.0', f'"LU.a" = {reach}')
+            self.assertNotEqual(text, sweep.TEMPLATE.read_text())
+            (self.folder / "template.toml").write_text(text)
+            self.assertEqual(sweep.widest_cell(self.folder / "template.toml"), sites)
+
+    def test_a_missing_or_garbled_tap_pitch_fails(self):
+        with self.assertRaises(StudyError):
+            sweep.widest_cell(tap=self.folder / "none.toml")
+        (self.folder / "template.toml").write_text(sweep.TEMPLATE.read_text().replace("tie = [0.81, 1.11]", "tie = [0.81]"))
+        with self.assertRaises(StudyError):
+            sweep.widest_cell(self.folder / "template.toml")
+
+    def test_a_variant_at_the_widest_cell_fits_and_one_site_wider_fails(self):
+        lines = [line for line in sweep.SCHEMATIC.read_text().split("\n") if line.startswith("X")]
+        self.bounds.widest = self.bounds.width(lines)
+        self.bounds.check(lines)
+        self.bounds.widest -= 1
+        with self.assertRaises(StudyError):
+            self.bounds.check(lines)
+
+    def test_the_earlier_sizes_scaled_in_full_are_too_wide(self):
+        with self.assertRaisesRegex(StudyError, "86 sites wide, more than the 79"):
+            sweep.variant_netlist(sweep.SCHEMATIC.read_text(), sweep.SCALED, self.bounds)
+
+    def test_the_width_estimate_agrees_with_ahvgen_for_the_chosen_cell(self):
+        ahvgen = Path("target/release/ahvgen")
+        if not ahvgen.is_file():
+            self.fail("target/release/ahvgen is missing: run make first")
+        done = subprocess.run([str(ahvgen), "--out", str(self.folder), str(sweep.LAYOUT)], capture_output=True, text=True, timeout=120)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        drawn = re.search(r"ahv_rx_1: width (\d+) sites", done.stdout)
+        self.assertTrue(drawn, done.stdout)
+        lines = [line for line in sweep.SCHEMATIC.read_text().split("\n") if line.startswith("X")]
+        self.assertEqual(self.bounds.width(lines), int(drawn[1]))
+
+    def test_the_schematic_has_the_fingers_of_the_layout(self):
+        layout = tomllib.loads(sweep.LAYOUT.read_text())
+        fingers = {device["name"]: (device["w"], device["l"], device.get("fingers", 1)) for device in layout["device"]}
+        for line in sweep.SCHEMATIC.read_text().split("\n"):
+            if match := sweep.DEVICE.fullmatch(line.strip()):
+                self.assertEqual(fingers.pop(match[1][1:]), (float(match[7]), float(match[8]), int(match[9])), match[1])
+        self.assertEqual(fingers, {})
+
+    def test_fingers_are_added_or_dropped_at_a_devices_right_end(self):
+        devices = {"a": {"zone": "nmos", "body": "VSS", "fingers": 3}, "b": {"zone": "pmos", "body": "VDD", "fingers": 1},
+                   "c": {"zone": "island", "body": "s1", "fingers": 1}, "d": {"zone": "island", "body": "s1", "fingers": 1},
+                   "e": {"zone": "nmos", "body": "VSS", "fingers": 1}}
+        placed = [["a"], ["a", "b"], ["c"], ["x"]]
+        self.assertEqual(sweep.variant_columns(devices, placed), [["a"], ["a", "b"], ["a"], ["c"], ["d"], ["e"]])
+        devices["a"]["fingers"] = 1
+        self.assertEqual(sweep.variant_columns(devices, placed)[:2], [["a", "b"], ["c"]])
+
+    def test_a_new_nmos_goes_under_the_vdd_pmos_at_the_right_edge(self):
+        devices = {"a": {"zone": "nmos", "body": "VSS", "fingers": 1}, "b": {"zone": "pmos", "body": "VDD", "fingers": 1},
+                   "e": {"zone": "nmos", "body": "VSS", "fingers": 2}}
+        self.assertEqual(sweep.variant_columns(devices, [["a"], ["b"]]), [["a"], ["b", "e"], ["e"]])
+
+    def test_a_missing_or_garbled_placement_fails(self):
+        with self.assertRaises(StudyError):
+            sweep.chosen_columns(self.folder / "none.toml")
+        (self.folder / "cell.toml").write_text("[placement]\ncolumns = [[\"n1\"], []]\n")
+        with self.assertRaises(StudyError):
+            sweep.chosen_columns(self.folder / "cell.toml")
 
     def test_a_device_is_resized_reconnected_or_removed(self):
-        text = sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "out1 in1 VSS VSS w=3.0u l=0.45u ng=2", "Xnhyst": None, "Xp1": "w=5.4u l=0.40u ng=3"}, self.LIMITS)
-        self.assertIn("Xn1 out1 in1 VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=2 m=1", text)
-        self.assertIn("Xp1 out1 in1 s1 s1 sg13_hv_pmos w=5.4u l=0.40u ng=3 m=1", text)
+        text = sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "out1 in1 VSS VSS w=3.0u l=0.60u ng=2", "Xnhyst": None, "Xp1": "w=5.4u l=0.50u ng=3"}, self.bounds)
+        self.assertIn("Xn1 out1 in1 VSS VSS sg13_hv_nmos w=3.0u l=0.60u ng=2 m=1", text)
+        self.assertIn("Xp1 out1 in1 s1 s1 sg13_hv_pmos w=5.4u l=0.50u ng=3 m=1", text)
         self.assertNotIn("Xnhyst", text)
 
     def test_a_device_is_added_before_the_end_of_the_subcircuit(self):
-        text = sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2"}, self.LIMITS)
-        self.assertIn("Xn1b x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2 m=1\n.ends ahv_rx_1", text)
+        text = sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.60u ng=2"}, self.bounds)
+        self.assertIn("Xn1b x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.60u ng=2 m=1\n.ends ahv_rx_1", text)
         with self.assertRaises(StudyError):
-            sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.8u l=0.45u ng=2"}, self.LIMITS)
+            sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.8u l=0.60u ng=2"}, self.bounds)
         with self.assertRaises(StudyError):
-            sweep.variant_netlist(self.SCHEMATIC.replace(".ends ahv_rx_1", ""), {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2"}, self.LIMITS)
+            sweep.variant_netlist(self.SCHEMATIC.replace(".ends ahv_rx_1", ""), {"Xn1b": "x in1 VSS VSS sg13_hv_nmos w=3.6u l=0.60u ng=2"}, self.bounds)
 
     def test_an_unknown_device_or_a_garbled_change_fails(self):
         with self.assertRaises(StudyError):
-            sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": None}, self.LIMITS)
+            sweep.variant_netlist(self.SCHEMATIC, {"Xn1b": None}, self.bounds)
         with self.assertRaises(StudyError):
-            sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "w=3.0u l=0.45u"}, self.LIMITS)
+            sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "w=3.0u l=0.60u"}, self.bounds)
         with self.assertRaises(StudyError):
-            sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "out1 in1 w=3.0u l=0.45u ng=2"}, self.LIMITS)
+            sweep.variant_netlist(self.SCHEMATIC, {"Xn1": "out1 in1 w=3.0u l=0.60u ng=2"}, self.bounds)
 
     def test_every_variant_of_the_chosen_schematic_fits_the_template(self):
-        limits = sweep.finger_limits()
         for name, changes in sweep.VARIANTS.items():
             with self.subTest(name):
-                sweep.variant_netlist(sweep.SCHEMATIC.read_text(), changes, limits)
+                sweep.variant_netlist(sweep.SCHEMATIC.read_text(), changes, self.bounds)
 
     def test_a_missing_or_garbled_template_fails(self):
         with self.assertRaises(StudyError):
@@ -315,6 +403,8 @@ class Sweep(unittest.TestCase):
         (self.folder / "template.toml").write_text("[rules]\n\"pSD.j1\" = 0.40\n")
         with self.assertRaises(StudyError):
             sweep.finger_limits(self.folder / "template.toml")
+        with self.assertRaises(StudyError):
+            sweep.Columns(tomllib.loads((self.folder / "template.toml").read_text()))
 
     def test_a_run_folder_that_names_no_point_fails(self):
         self.assertEqual(receiver.folder_point("ss_3p0_temp_-40.0_vddl_1.08")["vddl"], 1.08)
@@ -349,6 +439,18 @@ class Sweep(unittest.TestCase):
         self.assertEqual(entry["v10"], (0.4, "ss_3p0 -40 C"))
         self.assertEqual(entry["misses"]["v10"], 2)
         self.assertIn("1 of 2", sweep.markdown({"x": {3.3: entry}}, floors))
+
+    def test_a_sweep_that_ngspice_gave_up_on_is_no_latch(self):
+        floors = receiver.read_floors()
+        found = self.found({"v01": 0.7, "v10": 0.4, "hysteresis": 0.3, "y_return_share": 0.0}, {"v01": 0.9, "y_return_share": 1.0, "aborted": 1.0})
+        entry = sweep.summary(found, floors)[3.3]
+        self.assertEqual((entry["latched"], entry["aborted"]), ([], ["ff_3p6 -40 C"]))
+        self.assertEqual(entry["return"], (0.0, "ss_3p0 -40 C"))
+        self.assertIn("| 0 | 1 of 2 |", sweep.markdown({"x": {3.3: entry}}, floors))
+        run = self.folder / "run" / "spec" / "dc" / "ss_3p0_temp_-40.0_vddl_3.3"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("v01 = 1.06\ndc simulation(s) aborted\ny_return_share = 1.0\n")
+        self.assertEqual(sweep.collect(self.folder, ("dc",))[("dc", "ss_3p0", -40.0, 3.3)]["aborted"], 1.0)
 
     def test_a_dc_run_that_printed_no_return_fails(self):
         found = self.found({"v01": 0.7, "v10": 0.4, "hysteresis": 0.3, "y_return_share": 0.0}, {"v01": 0.9})

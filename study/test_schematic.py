@@ -11,7 +11,7 @@ import sweep  # noqa: E402
 def simulate(changes, folder):
     """The dc bench on a copy of the schematic with the changes made, at tt_3p3, 25 C and the 1.2 V and 3.3 V swings."""
     schematic = folder / "ahv_rx_1.spice"
-    schematic.write_text(sweep.variant_netlist(sweep.SCHEMATIC.read_text(), changes, sweep.finger_limits()))
+    schematic.write_text(sweep.variant_netlist(sweep.SCHEMATIC.read_text(), changes, sweep.Bounds()))
     command = sweep.sim_command(schematic, folder / "run", benches=("dc",), corners="tt_3p3", temps="25", swings=(1.2, 3.3), jobs=2)
     # signoff sim exits 1 whenever a row misses, as the faulted copy must, so the runs' own values decide.
     subprocess.run(command, capture_output=True, text=True, check=False, timeout=600)
