@@ -1,4 +1,4 @@
-Largest gate-source, gate-drain and drain-source voltage of every device of ahv_rx_1 while PAD toggles at 77 MHz, 50 fF on Y
+Largest gate-source, gate-drain and drain-source voltage of every device of ahv_rx_1, and the furthest excursion of a node past a rail, while PAD toggles at 77 MHz, 50 fF on Y
 
 xdut PAD Y VDD VDDL 0 ahv_rx_1
 cload Y 0 50f
@@ -145,8 +145,24 @@ meas tran out1_min min v(xdut.out1)
 meas tran x_min min v(xdut.x)
 meas tran r_min min v(xdut.r)
 
-print vgs_max vgd_max vds_max
+* PAST A RAIL
+* The top rail is VDDL, not VDD, at the 3.3 V swing with VDD at 3.0 V.
+let top = max2(v(VDD), v(VDDL))
+define past(a) vecmax(max2(-a, a - top))
+let rail_in1 = past(v(xdut.in1))
+let rail_s1 = past(v(xdut.s1))
+let rail_out1 = past(v(xdut.out1))
+let rail_x = past(v(xdut.x))
+let rail_s2 = past(v(xdut.s2))
+let rail_out2 = past(v(xdut.out2))
+let rail_r = past(v(xdut.r))
+let rail_rb = past(v(xdut.rb))
+let rail_y = past(v(Y))
+let rail_max = max2(max2(max2(rail_in1, rail_s1), max2(rail_out1, rail_x)), max2(max2(rail_s2, rail_out2), max2(max2(rail_r, rail_rb), rail_y)))
+
+print vgs_max vgd_max vds_max rail_max
 print stress_npass stress_n2 stress_p1 stress_n1 stress_n1b stress_nhyst stress_n4 stress_p3 stress_n3
 print stress_nr1 stress_nr2 stress_pr1 stress_pr2 stress_ny stress_py
+print rail_in1 rail_s1 rail_out1 rail_x rail_s2 rail_out2 rail_r rail_rb rail_y
 .endc
 .end
