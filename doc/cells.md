@@ -7,7 +7,7 @@ The library holds the inverter, the two level shifters, the receiver, the tap an
 | ahv_inv_1 | 4 | 1.92 x 6.72 | 12.90 | one hv NMOS, one hv PMOS |
 | ahv_lsup_1 | 26 | 12.48 x 6.72 | 83.87 | eight hv devices, a VDDL island and a VDD NWell section with its own tie |
 | ahv_lsdn_1 | 18 | 8.64 x 6.72 | 58.06 | four hv devices, both PMOS in one VDDL island |
-| ahv_rx_1 | 68 | 32.64 x 6.72 | 219.34 | fifteen hv devices, two islands on their own sources and a VDD NWell section with its own tie |
+| ahv_rx_1 | 78 | 37.44 x 6.72 | 251.60 | fifteen hv devices, two islands on their own sources and a VDD NWell section with its own tie |
 | ahv_tap_1 | 4 | 1.92 x 6.72 | 12.90 | N+ well tie, P+ substrate tie |
 | ahv_fill_1 | 1 | 0.48 x 6.72 | 3.23 | rails and layers only |
 | ahv_fill_2 | 2 | 0.96 x 6.72 | 6.45 | rails and layers only |
@@ -224,24 +224,24 @@ The Liberty marks the cell `is_level_shifter` with `level_shifter_type : LH` and
 
 ### Layout
 
-The cell is 68 sites wide. From the left: npass, n2 and n1b (7 fingers) in the substrate gap at the left edge, the island on s1 with p1's two fingers and its N+ tie on s1, n1 (4 fingers), nhyst (2), n4, the island on s2 with p3 and its tie on s2, n3, nr1 (2), nr2 (2) and the output inverter, and the two PMOS loads of the restore stage in columns of their own. ny, py, pr2 and pr1 stand in one full-height VDD NWell section with its own N+ tie, 5.68 um right of the island on s2 (NW.b1 asks 1.8). The islands lie 7.75 um apart.
+The cell is 78 sites wide, with every gate at the rated length (0.60 um NMOS, 0.50 um PMOS). From the left: npass, n2 and n1b (7 fingers) in the substrate gap at the left edge, the island on s1 with p1's two fingers and its N+ tie on s1, n1 (5 fingers), nhyst (2), n4, the island on s2 with p3 and its tie on s2, n3, nr1 (2), nr2 (2) and the output inverter, and the two PMOS loads of the restore stage in columns of their own. ny, py, pr2 and pr1 stand in one full-height VDD NWell section with its own N+ tie, 6.43 um right of the island on s2 (NW.b1 asks 1.8). The islands lie 9.78 um apart.
 
-The order keeps out1 short, because out1's rise through p1 is the slow edge of the receiver. With n1b between n1 and nhyst, as first drawn, out1 ran across n1b and carried 8.9 fF of wiring in the extracted netlist. With n1b moved left of the island it carries 6.4 fF, and at ss_3p6 and the 1.2 V swing the delay from PAD falling fell from 2.14 to 1.95 ns at 25 C and from 2.28 to 2.10 ns at 125 C (`signoff sim signoff/rx.toml tran --corner ss_3p6 --at temp=25,125 --at vddl=1.08,1.2` on both layouts). x now crosses the island on s1 on Metal1.
+The order keeps out1 short, because out1's rise through p1 is a slow edge of the receiver. With n1b between n1 and nhyst, as first drawn at the layout rules' lengths, out1 ran across n1b and carried 8.9 fF of wiring in the extracted netlist, against 6.4 fF with n1b left of the island, and the delay from PAD falling at ss_3p6 and the 1.2 V swing was 0.15 to 0.2 ns longer (`signoff sim signoff/rx.toml tran --corner ss_3p6 --at temp=25,125 --at vddl=1.08,1.2` on both layouts, at that time). As drawn now, with n1 in five fingers, out1 carries 7.2 fF and in1 9.2 fF (the capacitors of `build/extracted/ahv_rx_1.spice` on each net, this branch's head). x crosses the island on s1 on Metal1.
 
-Every device has the schematic's fingers as drawn. No two devices share a diffusion: the fingers of n1 (1.65 um) and n1b (1.67 um) differ, and the generator shares only equal widths, so x is joined on Metal1. nhyst's drain on s2 is a diffusion of its own between its two fingers, and the symbolic file marks nhyst `own_drains`, so that the generator refuses any placement that shares it (DR-6). The VDDL drains of n2 and n4 reach the VDDL rail, and the VDD gates of npass, n2 and n4 the VDD rail, through the router.
+Every device has the schematic's fingers as drawn. No two devices share a diffusion, because the symbolic file names no pair to share, so x is joined on Metal1 although the fingers of n1 and n1b are both 1.82 um wide. nhyst's drain on s2 is a diffusion of its own between its two fingers, and the symbolic file marks nhyst `own_drains`, so that the generator refuses any placement that shares it (DR-6). The VDDL drains of n2 and n4 reach the VDDL rail, and the VDD gates of npass, n2 and n4 the VDD rail, through the router, which needed no rip-up for this cell (`ahvgen` prints the count of every cell).
 
-The router needed one rip-up for this cell (`ahvgen` prints the count of every cell).
+The block must hold the receiver between two tap columns. The longest tap pitch that keeps every Activ within 20 um of a tie (LU.a and LU.b) is 83 sites (39.84 um) for the ties of `ahv_tap_1`, which leaves 79 sites for a cell beside the 4-site tap. The receiver's sizing sweep refuses any variant wider than that (ahv_rx_1 receiver study, section "Chosen sizes").
 
 ### Area
 
 | cell | area (um2) | run |
 |---|---|---|
-| ahv_rx_1 | 219.34 (outline) | `signoff run signoff/ahv.toml`, figure `ahv_rx_1.area_um2` |
+| ahv_rx_1 | 251.60 (outline) | `signoff run signoff/ahv.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt`, figure `ahv_rx_1.area_um2`, this branch's head |
 | sg13g2_LevelUp | 66.0 (devices), 95.2 (outline) | `bench/kit/ls_compare.sh lsup` (section "Against the kit's sg13g2_LevelUp") |
 
-The receiver takes 2.3 times the outline of the kit's up shifter, which has no hysteresis, no clamps for a pad above VDD and a thin-oxide input stage. The paper gives no area for its receiver ("Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect", section IV says only that one circuit in place of a Schmitt trigger and a buffer saves area).
+The receiver takes 2.6 times the outline of the kit's up shifter, which has no hysteresis, no clamps for a pad above VDD and a thin-oxide input stage. The paper gives no area for its receiver ("Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect", section IV says only that one circuit in place of a Schmitt trigger and a buffer saves area).
 
-The plan gives no width for the receiver. Its review counts about 37 um of logic for the release-1 block, which after the inverter and both shifters (23.04 um) leaves about 14 um (29 sites). The drawn cell is 2.3 times that. Its 25 lower-band fingers are the cause, with the gaps that each island needs from its neighbours (0.62 um from an NMOS diffusion on its left, 1.06 um on its right).
+The plan gives no width for the receiver. Its review counts about 37 um of logic for the release-1 block, which after the inverter and both shifters (23.04 um at the layout rules' lengths) leaves about 14 um (29 sites). The drawn cell is 2.7 times that. Its 26 lower-band fingers are the cause, with the gaps that each island needs from its neighbours (0.62 um from an NMOS diffusion on its left, 1.06 um on its right). At the layout rules' lengths the same cell, with one finger of n1 fewer, was 68 sites (219.34 um2). The longer gates add 0.15 um to every column with an NMOS finger and 0.10 um to every PMOS-only column, and the added finger of n1 about 1 um.
 
 ## ahv_tap_1
 

@@ -1,43 +1,45 @@
 # ahv_rx_1 receiver study
 
-ahv_rx_1 keeps the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, with its feedback device moved to the source of the first stage's pull-down, and follows it with a differential restore stage on VDD and an output inverter. This note gives the front end, the sizing chosen on the hand-written schematic, the sweep behind it, the signed-off figures at every study point on the extracted netlist beside the schematic's, the nhyst fault and the paper's tables beside ours. The layout is described in the cell note (Cells, section "ahv_rx_1").
+ahv_rx_1 keeps the front end of "Wide Voltage Input Receiver with Hysteresis Characteristic to Reduce Input Signal Noise Effect" (section II, Fig. 3) on the kit's hv devices, with its feedback device moved to the source of the first stage's pull-down, and follows it with a differential restore stage on VDD and an output inverter. Every gate is drawn at the length that the process specification rates (0.60 um for sg13_hv_nmos, 0.50 um for sg13_hv_pmos). This note gives the front end, the sizing chosen on the hand-written schematic at those lengths, the sweep behind it, the signed-off figures at every study point on the extracted netlist beside the schematic's, the nhyst fault and the paper's tables beside ours. The layout is described in the cell note (Cells, section "ahv_rx_1").
 
-Unless a section names another run, the figures are from `signoff run signoff/rx.toml` of this change, on the netlist that `signoff` extracts from the cell's layout (report in `build/signoff/rx`). The schematic's figures beside them are from `signoff sim signoff/rx.toml dc tran impulse fmax stress --schematic --out build/rx_schematic` on the same points, and the sweep's from `python3 study/sweep.py -j 8` (table in `build/study/sweep/summary.md`), which runs on the schematic.
+Unless a section names another run, the figures are from `signoff run signoff/rx.toml -j 4` on this branch's head, on the netlist that `signoff` extracts from the cell's layout (report in `build/signoff/rx`). The schematic's figures beside them are from `signoff sim signoff/rx.toml dc tran impulse fmax stress --schematic -j 4 --out build/rx_schematic` on the same points, and the sweep's from `python3 study/sweep.py -j 4` (table in `build/study/sweep/summary.md`), which runs on the schematic. The receiver was first sized at the layout rules' minimum lengths (0.45 and 0.40 um), which the process specification does not rate. Figures of that sizing are marked "at the first lengths" and come from this note as of 947fd45.
 
 ## Front end
 
-The paper's nhyst pulls out1 down while out2 is high. Swept over the 198 study points, no sizing of it held v10 at -40 C and the hysteresis at 125 C together (variant "paper" below). On the falling sweep p1 works near its threshold and its current rises steeply with temperature, while nhyst, with the out2 level on its gate, is in strong inversion and hardly changes. The hysteresis at ff and 125 C was a tenth of that at ss and -40 C.
+The paper's nhyst pulls out1 down while out2 is high. Swept over the 198 study points, no sizing of it held v10 at -40 C and the hysteresis at 125 C together (variant "paper" below). On the falling sweep p1 works near its threshold and its current rises steeply with temperature, while nhyst, with the out2 level on its gate, is in strong inversion and hardly changes. At the 1.08 V swing the paper's front end keeps 0.259 V of hysteresis at ss and -40 C but only 0.036 V at ff and 125 C.
 
 nhyst now feeds the source of the first stage's pull-down, as in a six-transistor Schmitt trigger. n1 is split into n1 over n1b with the node x between them, and nhyst (gate out1) lifts x while out1 is high. This raises v01 and leaves v10 at the trip point of p1 against the plain stack.
 
-- nhyst and n1b are both NMOS near their threshold at the rising trip point, so the hysteresis follows temperature far less than the paper's. At the 1.08 V swing it falls from 0.144 V at -40 C to 0.120 V at 125 C at ff, and from 0.141 V to 0.113 V at sf, where the paper's front end fell to about a tenth. A stronger nhyst against n1b gives more hysteresis at 125 C but raises v01 past its limit at sf (variants "nhyst_stronger" and "n1b_narrower").
-- nhyst's drain is on s2, the clamped supply of the second stage. On VDDL it would hold 3.3 V from drain to gate at the 3.3 V swing, and out1 and x undershoot ground when PAD falls, so it would see 3.3 V plus up to 0.44 V (x at -0.44 V at ss_3p0 and -40 C). On s1 its current loads the clamp of p1 and takes more than half the hysteresis at the swings from 1.5 V up (variant "nhyst_on_s1"). s2 feeds only p3, whose trip point hardly matters, and costs 0.03 V of hysteresis at 3.3 V against VDDL.
-- p1 and p3 sit on their own sources, each in an island of its own, because on the VDDL island p1 is back-biased by up to 1.3 V and v10 of the paper's front end fell to 0.33 V at the 3.3 V swing.
+- nhyst and n1b are both NMOS near their threshold at the rising trip point, so the hysteresis follows temperature far less than the paper's. At the 1.08 V swing it falls from 0.147 V at -40 C to 0.118 V at 125 C at ff_3p0, and from 0.148 V to 0.112 V at sf_3p6. A stronger nhyst against n1b gives more hysteresis at 125 C but leaves v01 within 1 mV of its limit at sf and -40 C (variants "nhyst_stronger" and "n1b_narrower").
+- nhyst's drain is on s2, the clamped supply of the second stage. On VDDL it would hold 3.3 V from drain to gate at the 3.3 V swing, and x undershoots ground when PAD falls, so it would see 3.3 V plus up to 0.49 V (x at -0.49 V at ss_3p0, -40 C and the 3.3 V swing). On s1 its current loads the clamp of p1 and takes more than half the hysteresis at the swings from 1.8 V up (variant "nhyst_on_s1"). s2 feeds only p3, whose trip point hardly matters, and costs 0.03 V of hysteresis at 3.3 V against VDDL (variant "nhyst_on_vddl").
+- p1 and p3 sit on their own sources, each in an island of its own, because on the VDDL island p1 is back-biased by up to 1.3 V and v10 of the paper's front end fell to 0.33 V at the 3.3 V swing (at the first lengths).
 
 ## Chosen sizes
 
 | device | W/L (um) | fingers | net at drain, gate, source |
 |---|---|---|---|
-| npass | 1.0/0.45 | 1 | in1, VDD, PAD |
-| n2, n4 | 1.8/0.45 | 1 | VDDL, VDD, s1 and s2 |
-| p1 | 2.0/0.40 | 2 | out1, in1, s1 (body s1) |
-| n1 | 6.6/0.45 | 4 | out1, in1, x |
-| n1b | 11.69/0.45 | 7 | x, in1, VSS |
-| nhyst | 2.7/0.45 | 2 | s2, out1, x |
-| p3 | 1.3/0.40 | 1 | out2, out1, s2 (body s2) |
-| n3 | 0.7/0.45 | 1 | out2, out1, VSS |
-| nr1, nr2 | 2.72/0.45, 2.54/0.45 | 2 | r and rb, out1 and out2, VSS |
-| pr1, pr2 | 0.3/0.40 | 1 | rb and r, r and rb, VDD |
-| ny, py | 1.44/0.45, 1.15/0.40 | 1 | Y, rb, VSS and VDD |
+| npass | 1.82/0.60 | 1 | in1, VDD, PAD |
+| n2, n4 | 1.82/0.60 | 1 | VDDL, VDD, s1 and s2 |
+| p1 | 2.5/0.50 | 2 | out1, in1, s1 (body s1) |
+| n1 | 9.1/0.60 | 5 | out1, in1, x |
+| n1b | 12.74/0.60 | 7 | x, in1, VSS |
+| nhyst | 2.8/0.60 | 2 | s2, out1, x |
+| p3 | 1.3/0.50 | 1 | out2, out1, s2 (body s2) |
+| n3 | 0.885/0.60 | 1 | out2, out1, VSS |
+| nr1, nr2 | 3.63/0.60, 3.39/0.60 | 2 | r and rb, out1 and out2, VSS |
+| pr1, pr2 | 0.3/0.50 | 1 | rb and r, r and rb, VDD |
+| ny, py | 1.82/0.60, 1.44/0.50 | 1 | Y, rb, VSS and VDD |
 
-Every finger fits the template of a cell with islands and VDD PMOS: NMOS fingers up to 1.82 um (the NMOS gates keep pSD.j1 from the pSD band), island PMOS up to 1.89 um and VDD PMOS up to 2.23 um (below the well tie of their section). The sweep computes these from `tech/ahv_template.toml` as `ahvgen` draws them and refuses a wider finger.
+Every finger fits the template of a cell with islands and VDD PMOS: NMOS fingers up to 1.82 um (the NMOS gates keep pSD.j1 from the pSD band), island PMOS up to 1.89 um and VDD PMOS up to 2.23 um (below the well tie of their section). The sweep computes these from `tech/ahv_template.toml` as `ahvgen` draws them and refuses a wider finger, and it refuses any gate shorter than the template's `[lengths]`.
+
+The cell must also fit between two tap columns of the block. The tap pitch may be at most the largest whole number of sites P for which (P x 0.48 um - 0.30 um) / 2 stays within LU.a and LU.b (20 um), 0.30 um being the width of the tie Activ of `ahv_tap_1`. That is 83 sites (39.84 um), so the widest cell beside the 4-site tap is 79 sites. The sweep estimates each variant's width from its gate columns as `ahvgen` places them, on the chosen placement with each device's fingers added or dropped at its right end, and refuses a variant wider than 79 sites. For the chosen cell the estimate gives `ahvgen`'s 78 sites (37.44 um, 251.60 um2), and for the earlier sizes with the lengths raised alone it gives 76 (tests in `study/test_receiver.py`).
 
 We chose these sizes for the following reasons:
 
-- At the 1.08 V and 1.2 V swings every device is near its threshold, so the trip point of the first stage moves only about 18 mV for each factor of e in the p1/n ratio (a hand estimate: nkT/2q, with n of about 1.4). The sweep agrees: p1 1.5 times wider raises the worst v10 at 1.08 V by 7 mV (variant "p1_wider"). The trip point is therefore set by the process rather than by the sizing, from 0.484 V at fs_3p0 and 125 C to 0.561 V at sf_3p6 and 25 C, and the hysteresis needed on top of it leaves a few mV under the v01 limit at sf. p1 and the stack were set for that room, and the rest of the sizing for delay.
-- n1 carries out1's drain, so the stack's strength comes from n1b (11.69 um), which loads only x.
-- p3, n3 and nhyst are kept small because out1 drives them. nr1 and nr2 are sized for the restore stage at 1.08 V, with loads of 0.3/0.40 that driven pull-downs overcome quickly.
-- The sizes came from a coordinate search of our own on the schematic at the sweep's critical points (the dc rows at sf, fs, ff, ss and tt, the delay rows at ss and at sf_3p6, -40 C), checked at all 198 points by the sweep. The search script is not in the repository. The sweep's variants around the chosen point show the trade it found.
+- The rated lengths cost every device current (a 1 um NMOS keeps 66 to 75 % of its current at 0.60 um against 0.45 um, probe at review, DR-23). Scaling every earlier width by its length ratio (W/L kept) keeps the dc rows, but n1b, n1, n2, n4 and ny then need six more fingers and the cell 86 sites, which the sweep refuses. Within 79 sites the stack takes one more finger, and the fingers of n1, n1b, the clamps n2 and n4, npass and ny are all at the widest the template allows, 1.82 um.
+- At the 1.08 V and 1.2 V swings every device is near its threshold, so the trip point of the first stage moves only about 18 mV for each factor of e in the p1/n ratio (a hand estimate: nkT/2q, with n of about 1.4). The trip point is therefore set by the process rather than by the sizing, from 0.490 V at fs_3p0 and 125 C to 0.555 V at sf_3p6 and 25 C at 1.08 V, and the hysteresis needed on top of it leaves a few mV under the v01 limit at sf. With the stack capped at 1.82 um fingers, p1 (2.5 um) and nhyst (2.8 um) were set against it for that room: with W/L kept on p1 and nhyst as well (variant "scaled_capped") v01 misses at 2 points.
+- The added finger went to n1. On the schematic, n1 in five fingers holds 5 mV of hysteresis at 1.8 V where n1 in four leaves none (variant "n1_narrower") and n1b in eight misses at 9 points (variant "stack_on_n1b"). It costs 0.03 ns at 1.08 V and 0.14 ns at 1.2 V, because n1's drain loads out1.
+- The rest was set for delay by two rounds of a coordinate search of our own on the schematic, at ss_3p0, ss_3p6 and sf_3p6, -40, 25 and 125 C and the 1.08, 1.2 and 3.3 V swings, over the widths of npass, n2 and n4, p3, n3, nr1, nr2, ny and py and the width and length of pr1 and pr2. They moved p3 to 1.3 um, n3 to 0.885 um and npass to 1.82 um and kept pr1 and pr2 at 0.3/0.50 um. The second round, with the front end as chosen, brought the worst delay at those points from 3.71 to 3.66 ns. The search script is not in the repository. The sweep's variants around the chosen point show the trade it found.
 
 ## Benches
 
@@ -47,10 +49,10 @@ We chose these sizes for the following reasons:
 | `bench/rx/tran.sp` | 77 MHz square wave with 125 ps ramps (100 ps from 10 to 90 %). Delays and the rise and fall times are taken in the second period, power over one whole period. |
 | `bench/rx/impulse.sp` | Impulses of half the swing and of 1.65 V, 375 ps flat, so 500 ps wide at half height, each after 5 ns of steady level. |
 | `bench/rx/fmax.sp` | One burst of 28 cycles from 80 MHz, each 10 % faster, up to 1.05 GHz. fmax is the rate of the last cycle before the first one that Y does not follow to within 10 % of both rails. |
-| `bench/rx/stress.sp` | Two periods of PAD at 77 MHz on the 3.3 V swing. For every device, the largest gate-source, gate-drain and drain-source voltage over the transient, and the lowest levels of out1, x and r. |
+| `bench/rx/stress.sp` | Two periods of PAD at 77 MHz on the VDDL swing. For every device, the largest gate-source, gate-drain and drain-source voltage over the transient, and for every inner node and Y, its furthest excursion below VSS or above the higher of VDD and VDDL (`rail_max` is the largest). |
 | `bench/rx/dc_ramp.sp` | A slow ramp of PAD up and down (10 us each way), the second measure of the dc bench's thresholds. No row uses it. |
 
-The dc and delay rows run at 11 corners (tt at 3.0, 3.3 and 3.6 V, and ss, ff, sf and fs at 3.0 and 3.6 V), at -40, 25 and 125 C and at the six swings, which gives 198 points. The stress rows run at the ten corners at 3.0 and 3.6 V and the three temperatures on the 3.3 V swing. The other rows run at each process at its own VDD (tt, sf and fs at 3.3 V, ss at 3.0 V, ff at 3.6 V), at the three temperatures and the swings from 1.2 V to 3.3 V, which gives 75 points.
+The dc, delay and device-voltage rows run at 11 corners (tt at 3.0, 3.3 and 3.6 V, and ss, ff, sf and fs at 3.0 and 3.6 V), at -40, 25 and 125 C and at the six swings, which gives 198 points. The other rows run at each process at its own VDD (tt, sf and fs at 3.3 V, ss at 3.0 V, ff at 3.6 V), at the three temperatures and the swings from 1.2 V to 3.3 V, which gives 75 points.
 
 ### DC sweep against a slow ramp
 
@@ -58,48 +60,59 @@ The dc bench was compared with `bench/rx/dc_ramp.sp` on the paper's front end, b
 
 ## Sizing sweep
 
-`python3 study/sweep.py` writes each variant of the schematic under `build/study/sweep/` and runs the dc and tran benches on it at all 198 points (`signoff sim ... --schematic --samples 0`). It reads every floor from `signoff/rx.limits.toml`. A variant is a set of changes to the chosen schematic: new sizes, new nets or devices. The first is the paper's own front end at the sizes of the earlier study, with its fingers split to fit the template (p1 6.0 um in 4, p3 4.0 um in 3, n2, n3 and n4 2.0 um in 2).
+`python3 study/sweep.py` writes each variant of the schematic under `build/study/sweep/` and runs the dc and tran benches on it at all 198 points (`signoff sim ... --schematic --samples 0`). It reads every floor from `signoff/rx.limits.toml`. A variant is a set of changes to the chosen schematic: new sizes, new nets or devices. The first is the paper's own front end at the sizes of the earlier study, each width scaled by its length ratio and its fingers split to fit the template (p1 7.5 um in 4, p3 5.0 um in 3, n1 4.0 um in 3, n2, n3 and n4 2.66 um in 2, with the restore stage and output inverter of that study scaled alike). The front end of the plan's trial sizing is scaled the same way, with the rest of the chosen schematic.
 
-### Topologies
+Every variant below fits the template's fingers, the rated lengths and the 79 sites. Two give up room in the stack for their added devices, as the table says.
 
-| variant | change against the chosen schematic | points missed of 198 (v01, v10, hysteresis, delay) | worst at 1.08 V: v01, v10, hysteresis (V), delay (ns) | worst delay at 1.2 V (ns) | worst hysteresis at 3.3 V (V) |
-|---|---|---|---|---|---|
-| paper | the paper's front end, nhyst on out1 | 0, 14, 167, 0 | 0.600, **0.296**, **0.026**, 1.78 | 1.56 | **0.033** |
-| trial | the review's trial sizing, fingers split, nhyst 3.6/0.90 on VDDL | 0, 0, 0, 39 | 0.699, 0.496, 0.108, **3.08** | **2.49** | 0.267 |
-| chosen | | 0, 0, 0, 7 | 0.699, 0.484, 0.112, **2.41** | 1.89 | 0.224 |
-| nhyst_on_vddl | nhyst's drain on VDDL | 0, 0, 0, 7 | 0.699, 0.484, 0.112, **2.41** | 1.89 | 0.257 |
-| nhyst_on_s1 | nhyst's drain on s1 | 0, 0, 135, 7 | 0.697, 0.484, **0.099**, **2.44** | 1.93 | **0.059** |
-| p_feedback | p1 split over p1b with the node y, and a PMOS from y to VSS on out1, as in the other half of a six-transistor Schmitt trigger | 54, 38, 198, 198 | latched at 10 of 33 points | none | none |
-| restore_in1_stack | nr2 in series with an NMOS on in1, so that rb is released as soon as PAD falls | 2, 0, 0, 45 | **0.718**, 0.484, 0.112, **6.51** | **2.88** | 0.224 |
-| output_from_r | Y from r through two inverters | 0, 0, 0, 11 | 0.699, 0.484, 0.112, **2.52** | **2.08** | 0.224 |
-| restore_weaker_loads | pr1 and pr2 0.3/0.60 | 0, 0, 0, 8 | 0.699, 0.484, 0.112, **2.44** | **2.05** | 0.224 |
-| r_capacitor | an NMOS of 1.0/1.0 um from r to VSS, against the undershoot of r | 0, 0, 0, 15 | 0.699, 0.484, 0.112, **2.65** | **2.03** | 0.224 |
-| r_keeper | an NMOS keeper of 0.3/1.0 um from r to VSS, its gate on rb | 0, 0, 0, 11 | 0.699, 0.484, 0.112, **2.79** | 1.96 | 0.224 |
+### Rated lengths and topologies
 
-Bold values miss their limits. The delay is the larger of the two edges. Y returned on every falling sweep of every variant but p_feedback, to at most 2e-7 of VDD at PAD = 0.
+| variant | change against the chosen schematic | sites | points missed of 198 (v01, v10, hysteresis, delay) | worst at 1.08 V: v01, v10, hysteresis (V), delay (ns) | worst delay at 1.2 V, 3.3 V (ns) | worst hysteresis at 3.3 V (V) |
+|---|---|---|---|---|---|---|
+| chosen | | 78 | 0, 0, 0, 74 | 0.699, 0.490, 0.112, **3.66** | **3.02**, **2.34** | 0.221 |
+| lengths_raised | the sizes chosen at the first lengths, with the lengths raised and nothing else changed | 76 | 0, 0, 0, 74 | 0.701, 0.491, 0.116, **4.16** | **3.01**, **2.30** | 0.228 |
+| scaled_capped | those sizes with every width scaled by its length ratio, each finger held at the template's widest on the earlier fingers | 76 | 2, 0, 0, 69 | **0.706**, 0.495, 0.121, **3.85** | **2.93**, **2.25** | 0.251 |
+| capped_front_end_scaled | the same with p1 2.06 um and nhyst 2.96 um, scaled with the capped stack | 76 | 0, 0, 0, 77 | 0.700, 0.489, 0.117, **4.24** | **3.13**, **2.32** | 0.231 |
+| paper | the paper's front end, nhyst on out1 | 78 | 0, 22, 161, 19 | 0.590, **0.280**, **0.036**, **2.56** | **2.23**, **2.08** | **0.043** |
+| trial | the review's trial front end, nhyst 3.6/0.90 on VDDL | 75 | 2, 0, 0, 79 | **0.705**, 0.502, 0.121, **3.95** | **3.12**, **2.52** | 0.294 |
+| nhyst_on_vddl | nhyst's drain on VDDL | 78 | 0, 0, 0, 74 | 0.699, 0.490, 0.112, **3.66** | **3.02**, **2.39** | 0.247 |
+| nhyst_on_s1 | nhyst's drain on s1 | 78 | 0, 0, 138, 76 | 0.697, 0.490, **0.098**, **3.73** | **3.08**, **2.46** | **0.063** |
+| p_feedback | p1 split over p1b (1.8 um each, one finger) with the node y, and a PMOS from y to VSS on out1; n1 in 4 fingers and n1b in 6 to make room | 77 | 54, 49, 198, 195 | **0.898**, 0.697, **-0.006**, none | none, 1.06 | **0.000** |
+| restore_in1_stack | nr2 in series with an NMOS on in1, so that rb is released as soon as PAD falls | 78 | 2, 0, 0, 83 | **0.781**, 0.490, 0.112, **6.52** | **3.92**, **2.44** | 0.221 |
+| output_from_r | Y from r through two inverters, n1 in 4 fingers to make room | 79 | 0, 0, 0, 70 | 0.700, 0.494, 0.111, **3.76** | **3.09**, **2.30** | 0.214 |
+| restore_loads_scaled | pr1 and pr2 0.375/0.50 | 78 | 0, 0, 0, 64 | 0.699, 0.490, 0.112, **3.91** | **2.95**, **2.22** | 0.221 |
+| restore_weaker_loads | pr1 and pr2 0.3/0.70 | 78 | 0, 0, 0, 94 | 0.699, 0.490, 0.112, **3.81** | **3.25**, **2.58** | 0.221 |
+| r_capacitor | an NMOS of 1.0/1.0 um from r to VSS, against the undershoot of r | 79 | 0, 0, 0, 75 | 0.699, 0.490, 0.112, **3.94** | **3.13**, **2.33** | 0.221 |
+| r_keeper | an NMOS keeper of 0.3/1.0 um from r to VSS, its gate on rb | 79 | 0, 0, 0, 76 | 0.699, 0.490, 0.112, **4.01** | **3.10**, **2.40** | 0.221 |
 
-- The source feedback bought the hysteresis. The paper's front end misses it at 167 points and v10 at 14, and is the fastest (1.78 ns), because its p1 is three times wider against a plain n1.
-- The trial sizing of the review meets every dc row but is 0.7 ns slower at 1.08 V than the chosen one. Its nhyst (3.6/0.90, 3.2 um2 of gate against 1.2 um2) and its n1 (9.0 um against 6.6 um) load out1 more.
-- The pull-up of out1 was changed twice. A PMOS feedback on the pull-up side lowers v10 as nhyst raises v01, but it holds y about a threshold above ground while out1 is low, which leaves p1b almost no gate drive at the low swings, and the receiver latches at 30 points. nhyst on s1 shares p1's clamp and loses the hysteresis at the high swings.
-- The restore stage was changed twice. Releasing rb from in1 makes the stage wait for in1 at the rising threshold, which moves v01 past its limit and slows the delay at 1.08 V to 6.5 ns. Taking Y from r moves the slow edge from the rise of rb to the rise of r and is 0.1 ns slower at 1.08 V.
+Bold values miss their limits. The delay is the larger of the two edges, and "none" means that Y missed an edge at every point of the swing. Y returned on every falling sweep that ngspice finished, to at most 2e-7 of VDD at PAD = 0, except in p_feedback (0.31 of VDD at sf_3p0, 125 C, 3.3 V). ngspice gave up on the falling sweep ("Timestep too small" at in1) at 46 points of p_feedback and at one point each of p1_wider (tt_3p3, -40 C, 1.8 V), second_stage_scaled (ss_3p0, -40 C, 2.5 V) and npass_scaled (ss_3p0, -40 C, 3.3 V). Those runs count as misses of v10 and the hysteresis, and the summary lists them apart from a latch.
+
+- The rated lengths alone keep every dc row but leave v01 1 mV under its limit and slow the worst delay at 1.08 V from 2.41 ns (at the first lengths) to 4.16 ns. Scaled in full the earlier sizes do not fit, and with their fingers capped v01 misses. The chosen sizing gains 0.5 ns at 1.08 V against the lengths raised alone, and gives up 0.01 to 0.07 ns at the higher swings.
+- The source feedback bought the hysteresis. The paper's front end misses it at 161 points and v10 at 22, and is the fastest (2.56 ns at 1.08 V), because its p1 is three times wider against a plain n1.
+- The trial front end of the review misses v01 and is 0.3 ns slower at 1.08 V than the chosen one. Its nhyst (3.6/0.90) and its n1 (11.9 um) load out1 more.
+- The pull-up of out1 was changed twice. A PMOS feedback on the pull-up side leaves almost no hysteresis and no working delay at the low swings, and ngspice gives up on its falling sweep at 46 points. nhyst on s1 shares p1's clamp and loses the hysteresis at the high swings.
+- The restore stage was changed five times, within its topology or by one added device. Releasing rb from in1 makes the stage wait for in1 at the rising threshold, which moves v01 past its limit and slows the delay at 1.08 V to 6.5 ns. Taking Y from r is 0.1 ns slower at 1.08 V. Wider loads (W/L kept) are faster at 1.2 V and up and 0.25 ns slower at 1.08 V, longer ones slower everywhere. A capacitor or a keeper on r costs 0.28 or 0.35 ns at 1.08 V, and neither was run through the stress bench in this change.
 
 ### Sizes
 
-| variant | change | points missed of 198 (v01, v10, hysteresis, delay) | worst at 1.08 V: v01, hysteresis (V), delay (ns) | worst delay at 1.2 V (ns) |
-|---|---|---|---|---|
-| p1_wider | p1 3.0 um | 0, 0, 13, 8 | 0.701, **0.105**, **2.43** | 1.88 |
-| p1_narrower | p1 1.4 um | 0, 0, 0, 27 | 0.698, 0.118, **2.95** | **2.19** |
-| n1_narrower | n1 4.8 um | 2, 0, 2, 7 | **0.703**, 0.109, **2.41** | 1.86 |
-| n1b_narrower | n1b 8.4 um | 2, 0, 0, 7 | **0.705**, 0.121, **2.42** | 1.88 |
-| nhyst_stronger | nhyst 3.4 um | 2, 0, 0, 7 | **0.704**, 0.121, **2.45** | 1.92 |
-| nhyst_weaker | nhyst 2.0 um | 0, 0, 28, 7 | 0.694, **0.100**, **2.40** | 1.86 |
-| nhyst_long | nhyst 5.4/0.90, the same W/L | 0, 0, 12, 28 | 0.690, **0.104**, **2.88** | **2.21** |
+| variant | change | sites | points missed of 198 (v01, v10, hysteresis, delay) | worst at 1.08 V: v01, hysteresis (V), delay (ns) | worst delay at 1.2 V, 3.3 V (ns) | least hysteresis margin (mV, swing) |
+|---|---|---|---|---|---|---|
+| chosen | | 78 | 0, 0, 0, 74 | 0.699, 0.112, **3.66** | **3.02**, **2.34** | 4 (1.08 V) |
+| p1_wider | p1 3.0 um | 78 | 0, 1, 3, 61 | 0.700, 0.109, **3.65** | **2.83**, **2.26** | **-4** (1.8 V) |
+| p1_narrower | p1 2.0 um | 78 | 0, 0, 0, 85 | 0.698, 0.116, **4.19** | **3.31**, **2.45** | 8 (1.08 V) |
+| n1_narrower | n1 7.28 um in 4 | 76 | 0, 0, 0, 63 | 0.700, 0.111, **3.63** | **2.88**, **2.26** | 0 (1.8 V) |
+| n1b_narrower | n1b 10.92 um in 6 | 76 | 0, 0, 0, 74 | 0.701, 0.116, **3.66** | **3.02**, **2.34** | 8 (1.08 V) |
+| stack_on_n1b | n1 7.28 um in 4, n1b 14.56 um in 8 | 78 | 0, 0, 9, 65 | 0.698, 0.108, **3.62** | **2.88**, **2.27** | **-14** (1.8 V) |
+| nhyst_stronger | nhyst 3.2 um | 78 | 0, 0, 0, 75 | 0.701, 0.118, **3.69** | **3.05**, **2.35** | 10 (1.08 V) |
+| nhyst_weaker | nhyst 2.4 um | 78 | 0, 0, 12, 71 | 0.696, **0.106**, **3.63** | **3.00**, **2.32** | **-14** (1.8 V) |
+| nhyst_long | nhyst 3.64/0.80, about the same W/L | 78 | 0, 0, 2, 78 | 0.695, 0.111, **3.83** | **3.14**, **2.41** | **-2** (1.8 V) |
+| second_stage_scaled | p3 1.625 um, n3 0.935 um | 78 | 0, 1, 1, 76 | 0.699, 0.112, **3.72** | **3.05**, **2.36** | 4 (1.08 V) |
+| npass_scaled | npass 1.335 um | 78 | 0, 1, 1, 76 | 0.699, 0.112, **3.72** | **3.06**, **2.40** | 4 (1.08 V) |
 
-Every change of p1, the stack or nhyst that gains delay breaks v01 or the hysteresis at 1.08 V, and every change that gains dc margin costs delay. v10 keeps at least 0.47 V at 1.08 V in every variant of the source feedback, so its floor never binds. No variant, topology or sizing meets the delay at 1.08 V together with v01 and the hysteresis. The delay rows therefore stay binding and stand in `signoff/pending` with their best values. At 1.2 V the chosen sizing meets them with 0.11 ns to spare.
+The v10 and hysteresis misses of p1_wider at one point, of second_stage_scaled and of npass_scaled are the sweeps that ngspice gave up on. Every change of p1, the stack or nhyst that gains delay breaks the hysteresis somewhere or leaves it no margin, and every change that gains dc margin costs delay. v10 keeps at least 0.48 V at 1.08 V in every variant of the source feedback, so its floor never binds. No variant, topology or sizing meets the delay at any swing. The best worst delay of a variant that holds every dc row is 3.63 ns (n1_narrower, with no hysteresis margin left at 1.8 V), against 3.66 ns for the chosen sizing, and the paper's front end reaches 2.56 ns without the hysteresis. The delay rows therefore stay binding and stand in `signoff/pending` with these values. The plan moves the restore stage's redesign to a later change.
 
 ### Floors
 
-The fixed floors at the 2.5 V and 3.3 V swings were set before the first sweep: v10 at least 0.5 V and the hysteresis at least 0.05 x VDDL (0.125 V and 0.165 V). That sweep, on the paper's front end, raised v10 there to 0.7 V, and the locked limits hold it. The hysteresis floors stay at 0.05 x VDDL. The chosen front end reaches 0.223 V and 0.224 V there, and v10 0.734 V and 0.741 V (fs_3p0, 125 C), 34 mV and 41 mV above the floor. The v10 floor of the 3.3 V mismatch row is still the fixed 0.5 V in the locked limits, so a row of `signoff/rx.toml` holds its samples at 0.7 V too.
+The fixed floors at the 2.5 V and 3.3 V swings were set before the first sweep: v10 at least 0.5 V and the hysteresis at least 0.05 x VDDL (0.125 V and 0.165 V). That sweep, on the paper's front end, raised v10 there to 0.7 V, and the locked limits hold it. The hysteresis floors stay at 0.05 x VDDL. The chosen front end reaches 0.223 V and 0.221 V there, and v10 0.724 V and 0.728 V (fs_3p0, 125 C), 24 mV and 28 mV above the floor. The v10 floor of the 3.3 V mismatch row is still the fixed 0.5 V in the locked limits, so a row of `signoff/rx.toml` holds its samples at 0.7 V too.
 
 ## Results at the study points
 
@@ -109,40 +122,41 @@ Worst value of every dc row and its margin to the limit (`build/study/margins.md
 
 | swing (V) | v01 (V), point, margin | v10 (V), point, margin | hysteresis (V), point, margin |
 |---|---|---|---|
-| 1.08 | 0.699, sf_3p0, -40 C, +3 mV | 0.484, fs_3p0, 125 C, +106 mV | 0.112, sf_3p6, 125 C, +4 mV |
-| 1.2 | 0.764, sf_3p0, -40 C, +16 mV | 0.527, fs_3p0, 125 C, +107 mV | 0.127, sf_3p6, 125 C, +7 mV |
-| 1.5 | 0.904, sf_3p0, -40 C, +71 mV | 0.622, fs_3p0, 125 C, +97 mV | 0.159, sf_3p6, 125 C, +9 mV |
-| 1.8 | 1.022, ss_3p6, -40 C, +148 mV | 0.696, fs_3p0, 125 C, +66 mV | 0.185, sf_3p6, 125 C, +5 mV |
-| 2.5 | 1.184, ss_3p6, 25 C, +516 mV | 0.734, fs_3p0, 125 C, +34 mV | 0.223, ff_3p0, 125 C, +98 mV |
-| 3.3 | 1.193, ss_3p6, 25 C, +807 mV | 0.741, fs_3p0, 125 C, +41 mV | 0.224, ff_3p0, 125 C, +59 mV |
+| 1.08 | 0.699, sf_3p0, -40 C, +3 mV | 0.490, fs_3p0, 125 C, +112 mV | 0.112, sf_3p6, 125 C, +4 mV |
+| 1.2 | 0.763, sf_3p0, -40 C, +17 mV | 0.533, fs_3p0, 125 C, +113 mV | 0.126, sf_3p6, 125 C, +6 mV |
+| 1.5 | 0.905, sf_3p6, -40 C, +70 mV | 0.628, fs_3p0, 125 C, +103 mV | 0.158, sf_3p6, 125 C, +8 mV |
+| 1.8 | 1.025, ss_3p6, -40 C, +145 mV | 0.696, fs_3p0, 125 C, +66 mV | 0.185, sf_3p6, 125 C, +5 mV |
+| 2.5 | 1.184, ss_3p6, -40 C, +516 mV | 0.724, fs_3p0, 125 C, +24 mV | 0.223, sf_3p0, 125 C, +98 mV |
+| 3.3 | 1.190, ss_3p6, -40 C, +810 mV | 0.728, fs_3p0, 125 C, +28 mV | 0.221, sf_3p0, 125 C, +56 mV |
 
-The extracted netlist adds capacitance and two resistors of the wiring, which a dc sweep does not see, and every dc row keeps the schematic's worst value within 1 uV.
+The extracted netlist adds capacitance and two resistors of the substrate, which a dc sweep does not see, and every dc row keeps the schematic's worst value within 1 uV.
 
 The mismatch rows (30 samples at tt_3p3 and 25 C) all pass.
 
 | swing (V) | v01 mean, sigma | v10 mean, sigma | hysteresis mean, sigma |
 |---|---|---|---|
-| 1.2 | 0.729 V, 2.5 mV | 0.575 V, 2.7 mV | 0.154 V, 1.5 mV |
-| 3.3 | 1.100 V, 3.1 mV | 0.836 V, 3.3 mV | 0.264 V, 2.3 mV |
+| 1.2 | 0.729 V, 2.3 mV | 0.576 V, 2.1 mV | 0.153 V, 1.6 mV |
+| 3.3 | 1.095 V, 2.9 mV | 0.825 V, 2.2 mV | 0.270 V, 1.9 mV |
 
-On the schematic the same rows gave sigmas of 3.6, 3.2 and 1.9 mV at 1.2 V and 4.9, 4.3 and 3.7 mV at 3.3 V (the run of the schematic named above). The extracted netlist holds every finger as a device of its own, and mismatch is drawn for each device, so its samples are other draws, and 30 samples give a sigma to about 13 %.
+On the schematic the same rows gave sigmas of 2.5, 2.2 and 1.5 mV at 1.2 V and 3.1, 2.2 and 2.5 mV at 3.3 V (the run of the schematic named above). The extracted netlist holds every finger as a device of its own, and mismatch is drawn for each device, so its samples are other draws, and 30 samples give a sigma to about 13 %.
 
-The margins at the low swings are thinner than three sigma of the mismatch at tt and 25 C: v01 at 1.08 V has 3 mV against 7.5 mV (three times 2.5 mV at 1.2 V), the hysteresis at 1.08 V and 1.8 V has 4 mV and 5 mV against 4.5 mV. No sizing of the sweep that meets every dc row has low-swing margins above three sigma, and the trial sizing of the review had 3 mV and 0 mV. A receiver at sf and a corner temperature with an unlucky pair of devices can therefore miss v01 or the hysteresis at 1.08 V by a few mV. Mismatch runs only at tt and 25 C, where the margins are 30 mV and more.
+The margins at the low swings are thinner than three sigma of the mismatch at tt and 25 C: v01 at 1.08 V has 3 mV against 6.9 mV (three times 2.3 mV at 1.2 V), the hysteresis at 1.08 V and 1.8 V has 4 mV and 5 mV against 4.8 mV. No sizing of the sweep that meets every dc row has low-swing margins above three sigma. A receiver at sf and a corner temperature with an unlucky pair of devices can therefore miss v01 or the hysteresis at 1.08 V by a few mV. Mismatch runs only at tt and 25 C, where the margins are 30 mV and more.
 
-The operating point of 13 of the 258 dc runs converged only through ngspice's transient fallback, which sign-off notes. With PAD at 0, the clamp nodes s1 and s2 and the node x are held only by subthreshold current. Nine of those points were run again with 2000 steps each way, in a deck of ours outside the repository, and gave the same v01 and v10 within 1 mV.
+The operating point of 18 of the 258 dc runs converged only through ngspice's transient fallback, which sign-off notes. With PAD at 0, the clamp nodes s1 and s2 and the node x are held only by subthreshold current. At the first lengths nine such points were run again with 2000 steps each way and gave the same v01 and v10 within 1 mV. That check was not repeated at the rated lengths.
 
 ### Delay and the other rows
 
 | row | extracted worst | point | schematic worst | limit |
 |---|---|---|---|---|
-| delay, PAD rising to Y rising | 2.89 ns (miss, 19 points: 17 at 1.08 V, 2 at 1.2 V) | ss_3p6, 125 C, 1.08 V | 2.41 ns (7 points, all at 1.08 V) | 2 ns |
-| delay, PAD falling to Y falling | 2.91 ns (miss, 25 points: 22 at 1.08 V, 3 at 1.2 V) | ss_3p6, 25 C, 1.08 V | 2.40 ns (6 points, all at 1.08 V) | 2 ns |
-| delay at 1.2 V, either edge | 2.18 ns (PAD falling, 2.16 ns rising) | ss_3p0, 125 C, 1.2 V | 1.89 ns | 2 ns |
-| impulse on a steady 1 | 7.0e-4 of VDD | ss_3p0, 125 C, 1.2 V | 2.9e-4 | 0.1 |
-| impulse on a steady 0, 1.2 V to 1.8 V | 8.9e-6 of VDD | ss_3p0, 125 C, 1.5 V | 8.4e-6 | 0.1 |
-| fmax | 368 MHz | ss_3p0, -40 C, 1.2 V | 404 MHz | 100 MHz |
+| delay, PAD rising to Y rising | 4.11 ns (miss, 56 points: 33 at 1.08 V, 22 at 1.2 V, 1 at 1.5 V) | ss_3p6, 125 C, 1.08 V | 3.63 ns (44 points) | 2 ns |
+| delay, PAD falling to Y falling | 4.09 ns (miss, 80 points: 33 at 1.08 V, 27 at 1.2 V, 8 at 1.5 V, 4 at each higher swing) | ss_3p6, 25 C, 1.08 V | 3.66 ns (74 points) | 2 ns |
+| delay at 1.2 V, either edge | 3.25 ns (PAD falling, 3.03 ns rising) | ss_3p0, 125 C, 1.2 V | 3.02 ns | 2 ns |
+| delay at 3.3 V, either edge | 2.45 ns (PAD falling, 1.87 ns rising) | ss_3p0, 125 C, 3.3 V | 2.34 ns | 2 ns |
+| impulse on a steady 1 | 0.011 of VDD | ss_3p0, 125 C, 1.2 V | 0.0042 | 0.1 |
+| impulse on a steady 0, 1.2 V to 1.8 V | 1.5e-4 of VDD | ss_3p0, 125 C, 1.2 V | 7.1e-5 | 0.1 |
+| fmax | 228 MHz | ss_3p0, 125 C, 1.2 V | 251 MHz | 100 MHz |
 
-At 1.08 V most of the delay lies after out1. out2 follows out1 through a second stage near its threshold, and the pull-downs of the restore stage, driven by about 1 V, must overcome its PMOS loads before the output inverter switches. The layout adds about 0.3 ns at 1.2 V and 0.5 ns at 1.08 V (section "Extracted against schematic"), so the delay rows now miss at 1.2 V as well. Of the stretch rows, v10 of at least 0.8 V at 3.3 V is missed at 10 of 33 points (0.741 V). The half-swing impulse on a steady 0 flips Y at 15 of the 30 points at 2.5 V and 3.3 V, because it reaches above v01 (at most 1.19 V there), and the 1.65 V impulse flips it at 70 of 75 points on a steady 0 and at 17 on a steady 1.
+At 1.08 V most of the delay lies after out1. On the schematic at ss_3p0, 125 C and 1.08 V, after PAD falls, out1 crosses 0.5 V at 1.54 ns and r crosses VDD/2 at 2.56 ns, but rb rises only once out2 has fallen through the second stage and released nr2 (2.90 ns), and Y crosses VDD/2 at 3.66 ns (a deck of ours outside the repository, on the schematic of the run named above). The pull-downs of the restore stage, driven by about 1 V, must overcome PMOS loads with the full VDD on their gates, and Y falls only after pr1 has lifted rb. The layout adds about 0.45 ns at 1.08 V and 0.2 ns at 1.2 V (section "Extracted against schematic"). Of the stretch rows, v10 of at least 0.8 V at 3.3 V is missed at 14 of 33 points (0.728 V). The half-swing impulse on a steady 0 flips Y at 9 of the 30 points at 2.5 V and 3.3 V, because it reaches above v01 (at most 1.19 V there), and the 1.65 V impulse flips it at 59 of 75 points on a steady 0 and at none on a steady 1 (0.095 of VDD at ff_3p6, -40 C, 1.2 V, where the schematic reaches 0.52).
 
 ### Extracted against schematic
 
@@ -150,71 +164,81 @@ At 1.08 V most of the delay lies after out1. out2 follows out1 through a second 
 
 | row | schematic worst | extracted worst | largest shift, point | share of the margin |
 |---|---|---|---|---|
-| delay_rise | 2.409 ns | 2.888 ns | +0.488 ns, ss_3p6, 25 C, 1.08 V | 119 % |
-| delay_fall | 2.401 ns | 2.908 ns | +0.511 ns, ss_3p6, -40 C, 1.08 V | 127 % |
-| fmax | 404 MHz | 368 MHz | -166 MHz, tt_3p3, -40 C, 2.5 V | 54 % |
-| stress_vgs, stress_vds | 4.181 V | 4.071 V | -0.153 V, sf_3p0, -40 C, 3.3 V | 17 % |
-| stress_vgd | 4.115 V | 3.888 V | -0.236 V, ss_3p6, -40 C, 3.3 V | 29 % |
+| delay_rise | 3.633 ns | 4.105 ns | +0.498 ns, ss_3p6, -40 C, 1.08 V | 30 % |
+| delay_fall | 3.660 ns | 4.085 ns | +0.442 ns, ss_3p6, -40 C, 1.08 V | 27 % |
+| fmax | 251 MHz | 228 MHz | -59 MHz, ff_3p6, -40 C, 1.5 V | 39 % |
+| stress_vgs, stress_vds | 3.839 V | 3.791 V | -0.178 V, ss_3p0, -40 C, 1.08 V | 41 % |
+| stress_vgd | 3.828 V | 3.681 V | -0.183 V, ss_3p0, -40 C, 3.3 V | 43 % |
+| stress_vgs_3p6, stress_vds_3p6 | 4.177 V | 4.121 V | -0.178 V, sf_3p6, -40 C, 1.08 V | 37 % |
+| stress_vgd_3p6 | 4.168 V | 3.999 V | -0.183 V, ss_3p6, -40 C, 1.8 V | 39 % |
+| stress_rail | 0.577 V | 0.521 V | -0.078 V, sf_3p6, -40 C, 1.8 V | 16 % |
 | every dc row (v01, v10, hysteresis) | | | within 1 uV | 0 % |
-| impulse rows | | | +4.2e-4 of VDD at most | 0 % |
-| mismatch rows, worst against worst | | | 3.3 mV at most (hysteresis_3p3_mismatch) | 4 % at most |
+| impulse rows | | | +0.0064 of VDD at most | 7 % |
+| mismatch rows, worst against worst | | | 1.2 mV at most (hysteresis_1p2_mismatch) | 4 % at most |
 
-The shifts of more than 10 % of the margin have two causes.
+The share is that of the schematic's margin, which for a row the schematic already misses is its distance past the limit. The shifts have two causes.
 
-- Delay and fmax: the wiring of out1 (6.4 fF in the extracted netlist) and in1 (7.4 fF). out1 rises through the weak p1 from a clamped supply, so its extra load adds directly to the slowest edge, and in1 charges through npass. With n1b between n1 and nhyst, as the cell was first drawn, out1 carried 8.9 fF and the delay at 1.2 V was 0.1 to 0.2 ns longer (Cells, section "ahv_rx_1").
-- Device voltages: the same capacitance slows the edges of r and rb, so r undershoots less when rb falls (-0.43 V against -0.57 V on the schematic), and pr1 and pr2 see up to 0.24 V less. The rows still miss.
+- Delay and fmax: the wiring of out1 (7.2 fF in the extracted netlist) and in1 (9.2 fF). out1 rises through the weak p1 from a clamped supply, so its extra load adds directly to the slowest edge, and in1 charges through npass.
+- Device voltages: the same capacitance slows the edges of r and rb, so r undershoots less when rb falls (-0.52 V against -0.58 V on the schematic at the worst point), and pr1 and pr2 see up to 0.18 V less. The rows still miss.
 
 The mismatch rows are compared worst against worst, because a sample of one netlist is no sample of the other.
 
 ### Device voltages
 
-| row | worst at VDD 3.0 V | worst at VDD 3.6 V | limit |
+The rows hold every device to the larger of 3.3 V and VDD plus 0.1 V across each pair of its terminals, and every node to 0.1 V past a rail, at the 198 points of the dc rows.
+
+| row | worst at VDD 3.0 and 3.3 V (limit 3.4 V) | worst at VDD 3.6 V (limit 3.7 V) |
+|---|---|---|
+| largest gate-source voltage | 3.79 V, pr1 and pr2, tt_3p3, -40 C, 3.3 V (56 of 108 points over) | 4.12 V, pr1 and pr2, ss_3p6, -40 C, 3.3 V (all 90 over) |
+| largest gate-drain voltage | 3.68 V, pr1 and pr2, tt_3p3, -40 C, 3.3 V (the 18 points at 3.3 V over) | 4.00 V, pr1 and pr2, sf_3p6, -40 C, 3.3 V (all 90 over) |
+| largest drain-source voltage | 3.79 V, pr1 and pr2, tt_3p3, -40 C, 3.3 V (56 of 108 over) | 4.12 V, pr1 and pr2, ss_3p6, -40 C, 3.3 V (all 90 over) |
+
+| node | furthest below VSS | point | points over 0.1 V |
 |---|---|---|---|
-| largest gate-source voltage | 3.43 V, pr1 and pr2, fs_3p0, -40 C | 4.07 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
-| largest gate-drain voltage | 3.27 V, fs_3p0, -40 C (holds) | 3.89 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
-| largest drain-source voltage | 3.43 V, pr1 and pr2, fs_3p0, -40 C | 4.07 V, pr1 and pr2, ss_3p6, 25 C | 3.3 V |
+| r | 0.52 V | ss_3p6, -40 C, 3.3 V | 198 of 198 |
+| x | 0.50 V | ss_3p6, -40 C, 1.5 V | 198 of 198 |
+| out1 | 0.39 V | ss_3p6, -40 C, 1.5 V | 198 of 198 |
+| out2 | 0.25 V | ss_3p6, -40 C, 3.3 V | 198 of 198 |
+| rb | 0.04 V | sf_3p6, 25 C, 3.3 V | none |
+| Y | 0.04 V | ff_3p6, -40 C, 3.3 V | none |
 
-The gate-source and drain-source rows miss at every point, the gate-drain row at the 15 points at VDD 3.6 V. The paragraphs below were measured on the schematic before the layout, and the extracted figures differ as the previous section gives.
+No node goes above the higher supply, and in1, s1 and s2 stay within the rails. The rail row (`stress_rail`, the largest of these) misses at every point, from 0.34 V (ff_3p0, 125 C, 1.5 V) to 0.52 V. Every stress row stands in `signoff/pending` with these values.
 
-- At VDD 3.6 V every device whose gate swings rail to rail on VDD sees 3.6 V (npass, nr1, nr2, pr1, pr2, ny and py), because the library's fast corner sets VDD to 3.6 V, as the kit's own I/O library does. No sizing of the receiver changes that.
-- At VDD 3.0 V only pr1 and pr2 exceed 3.3 V. When PAD rises on the 3.3 V swing, out1 falls fast and turns nr1 off, so r is held by no device when rb falls a moment later, and rb couples r below ground through the gate of pr1, down to -0.57 V at ss_3p0 and -40 C. Two fixes were swept (variants "r_capacitor" and "r_keeper", with the stress bench run on each by `signoff sim signoff/rx.toml stress --schematic --samples 0 --corner tt_3p0,ss_3p0,ff_3p0,sf_3p0,fs_3p0 --at temp=-40,25,125 --at vddl=3.3`). An NMOS of 1.0/1.0 um from r to VSS brings the worst at VDD 3.0 V to 3.38 V and the delay at 1.2 V to 2.03 ns, a miss. An NMOS keeper of 0.3/1.0 um from r to VSS with its gate on rb holds r near ground while rb falls and keeps every device within 3.26 V at VDD 3.0 V, but the delay at 1.2 V becomes 1.96 ns and at 1.08 V 2.79 ns. The keeper would leave 40 ps at 1.2 V for the layout's wiring, so we kept the 0.11 ns of the chosen sizing and left the stress rows open at VDD 3.0 V. `ahv_lsup_1` has the same core and was not measured for this.
-- Every other device stays within 3.3 V at VDD 3.0 V, nr1 closest with 3.26 V (out1 undershoots to -0.28 V while r is high). nhyst sees at most 2.60 V on s2, where on VDDL it would see 3.3 V less the undershoot of x.
+- When PAD rises, out1 falls fast and turns nr1 off, so r is held by no device when rb falls a moment later, and rb couples r below ground through the gate of pr1. r's undershoot hardly depends on the swing: 0.27 to 0.35 V at 1.08 V and 0.35 to 0.52 V at 3.3 V. pr1 and pr2 then see VDD plus the undershoot, which is the worst of every device-voltage row. At VDD 3.0 V only pr1 and pr2 pass 3.4 V (3.48 V at fs_3p0, -40 C), and at 3.3 V nr1 (3.66 V) and nr2 (3.51 V) do too, by the undershoot of out1 and out2.
+- x and out1 go below VSS when PAD falls, and out2 when PAD rises. These are nodes of the front end, so the repair of the restore stage alone will not close the rail row.
+- At VDD 3.6 V every device whose gate swings rail to rail on VDD sees 3.6 V (npass, nr1, nr2, pr1, pr2, ny and py), because the library's fast corner sets VDD to 3.6 V, as the kit's own I/O library does. Against the 3.7 V limit there, pr1 and pr2 (4.12 V) miss by the undershoot of r, and nr1 (3.97 V) and nr2 (3.82 V) by the undershoot of out1 and out2 below their gates while r and rb are high. ny and py stay within 3.65 V.
+- At the first lengths an NMOS keeper of 0.3/1.0 um from r to VSS with its gate on rb kept every device within 3.26 V at VDD 3.0 V and cost 0.38 ns at 1.08 V. At the rated lengths it costs 0.35 ns at 1.08 V (variant "r_keeper"). It was not run through the stress bench in this change.
 
-The bench agrees with two hand checks at tt_3p0 and 25 C: npass reports exactly VDD (gate on VDD, source on PAD at 0 V), and pr1 reports 3.494 V, which is VDD less the lowest level of r that the same run measures on its own (-0.494 V).
+We checked the rail figure once against a second measure. A plain ngspice deck of ours outside the repository runs the extracted netlist at ss_3p6, -40 C and the 3.3 V swing with the bench's stimulus, writes every node voltage of the run, and a short script takes the furthest excursion of each past VSS or the higher supply. It found 0.5205 V on r (and on the gate node inside pr1's model, which is r), as `stress_rail` does (0.5205 V). The same deck at tt_3p3, -40 C and 3.3 V found the largest gate-source, gate-drain and drain-source voltages of 3.791, 3.681 and 3.791 V, in pr1 and pr2, as the rows give, and at fs_3p0, -40 C and 3.3 V, where VDDL is the higher supply, 0.475 V on r.
 
-A hand calculation of the power from VDD at tt_3p3, 25 C and the 1.2 V swing: charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 72.4 uW measured on the extracted netlist (66.9 uW on the schematic), and the rest charges r, rb, the wiring and the gates of the output inverter and feeds the contention in the restore stage, so the figure is neither halved nor doubled.
+A hand calculation of the power from VDD at tt_3p3, 25 C and the 1.2 V swing: charging 50 fF to 3.3 V at 77 MHz takes 50 fF x (3.3 V)^2 x 77 MHz = 42 uW of the 80.9 uW measured on the extracted netlist (77.4 uW on the schematic), and the rest charges r, rb, the wiring and the gates of the output inverter and feeds the contention in the restore stage, so the figure is neither halved nor doubled.
 
 ### The front end without nhyst
 
-`study/test_schematic.py` removes nhyst from a copy of the schematic and runs the dc bench at tt_3p3, 25 C and the 1.2 V and 3.3 V swings. v01 and v10 are still measured and the hysteresis falls below 0.1 x VDDL at both swings, while the chosen schematic keeps the floors there.
+`study/test_schematic.py` removes nhyst from a copy of the schematic and runs the dc bench at tt_3p3, 25 C and the 1.2 V and 3.3 V swings. v01 and v10 are still measured and the hysteresis falls below 0.1 x VDDL at both swings, while the chosen schematic keeps the floors there (`python3 -m unittest discover -s study`, this branch's head).
 
 ## The nhyst contact fault
 
-`tests/faults/rx_nhyst_contact.patch` is a deliberate test bug. In a copy of the project it makes the generator draw every drain column of nhyst without its contacts and opens nhyst's drain in the schematic, so that lvs still matches (DR-20 in the project's review table). nhyst's two fingers share one drain diffusion on s2, so its 4 contacts go.
+`tests/faults/rx_nhyst_contact.patch` is a deliberate test bug. In a copy of the project it makes the generator draw every drain column of nhyst without its contacts and opens nhyst's drain in the schematic, so that lvs still matches (DR-20 in the project's review table). nhyst's two fingers share one drain diffusion on s2, so its contacts go in one column. The patch was regenerated for the sizes of this change, with the same two changes.
 
-- The faults item of the run of this change rebuilt `ahvgen` in the copy, remade `ahv_rx_1` and ran `hysteresis_1p2` alone: every one of its 33 points missed, with 0 to 2.3 mV against the floor of 0.12 V.
-- Its own test (`tests/faults/test_rx_nhyst_contact.py`, `make test`) found that a KLayout XOR of the two layouts shows the 4 contacts of that column removed and nothing else, that the extracted netlists differ only in nhyst's drain, which is on a net of its own, and that at tt_3p3, 25 C and the 1.2 V swing v01 and v10 are both 0.573 V, a hysteresis of 0 against 0.155 V of the clean cell.
+- The faults item of the run of this change rebuilt `ahvgen` in the copy, remade `ahv_rx_1` and ran `hysteresis_1p2` alone: every one of its 33 points missed, with 0 to 1.2 mV against the floor of 0.12 V.
+- Its own test (`tests/faults/test_rx_nhyst_contact.py`, `python3 -m unittest discover -s tests/faults -p 'test_*.py'`, this branch's head) found that a KLayout XOR of the two layouts shows the 4 contacts of that column removed and nothing else, that the extracted netlists differ only in nhyst's drain, which is on a net of its own, and that at tt_3p3, 25 C and the 1.2 V swing v01 and v10 are both 0.574 V, a hysteresis of 0 against 0.154 V of the clean cell.
 
-Without the tap in the configuration, `signoff` left the substrate of the extracted receiver on a node of its own (`well_0_0_dw`), which only capacitance held. At tt_3p3, 25 C and 1.2 V v10 fell to 0.418 V and the hysteresis rose to 0.278 V, and the faulted cell kept 0.138 V of hysteresis, so the fault would have passed its row there. `signoff/rx.toml` now names `ahv_tap_1`, as `signoff/ls.toml` does, and the extracted dc rows equal the schematic's.
+Without the tap in the configuration, `signoff` left the substrate of the extracted receiver on a node of its own (`well_0_0_dw`), which only capacitance held, and the faulted cell kept 0.138 V of hysteresis at tt_3p3, 25 C and 1.2 V (at the first lengths). `signoff/rx.toml` names `ahv_tap_1`, as `signoff/ls.toml` does, and the extracted dc rows equal the schematic's.
 
 ## Run time
 
-In the CI run of ffe761f on a clean clone pinned to 2 cores, the stage `signoff rx` took 892 s: 829 s for the spec rows on the extracted netlist, 61 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 23 s for drc. With the same benches it took 909 s in the CI run of 6444340 and 951 s in that of 39ad795, 9 s and 51 s over the 15 minutes allowed. `make test` took 1789, 1816 and 1950 s. The schematic's run took 521 s in CI before the layout. By the run folders' times in the second run, the spec rows took these core-seconds:
+`signoff run signoff/rx.toml -j 4` on this branch's head, pinned to 4 cores with `taskset -c 4-7`, took 462 s: 426 s for the spec rows on the extracted netlist, 34 s for the fault (the build of `ahvgen` in the copy and the 33 dc runs of `hysteresis_1p2`) and 14 s for drc. Pinned to 2 cores (`taskset -c 4,5 signoff run signoff/rx.toml -j 2`) the same run took 1109 s: 1042 s for the spec rows, 63 s for the fault and 22 s for drc. Other engineers' runs shared the machine during both. Before this change the stage took 892 to 951 s in three CI runs on 2 cores, against the 10 minutes that the plan gives it (across-hyst architecture, section "CI and budgets"). By the run folders' times, the spec rows took these core-seconds:
 
-| bench | runs | core-seconds |
-|---|---|---|
-| dc | 258 (60 of them mismatch samples) | 584 |
-| fmax | 75 | 456 |
-| tran | 228 | 378 |
-| impulse | 75 | 181 |
-| stress | 30 | 47 |
+| bench | runs | core-seconds on 2 cores | core-seconds on 4 cores |
+|---|---|---|---|
+| dc | 258 (60 of them mismatch samples) | 645 | 537 |
+| fmax | 75 | 497 | 393 |
+| tran | 228 | 405 | 328 |
+| stress | 198 | 346 | 243 |
+| impulse | 75 | 156 | 166 |
 
-So the run sits at the limit. We tried two cuts that drop no point and took neither.
-
-- A burst of 26 cycles from 96.8 MHz (just below the 100 MHz limit) in place of 28 from 80 MHz shortens the fmax transient by 18 %, but it saved only 2 % of the bench's core-seconds (445 against 456, `signoff sim signoff/rx.toml fmax --samples 0` on 6 cores), because the fast cycles at the end of the burst take the time, and it moved fmax at two points (953 to 788 MHz at sf_3p3, -40 C, 2.5 V).
-- The dc sweep at 500 steps each way in place of 1000 saved 42 % of the dc bench (338 core-seconds against 584 for its 198 runs without mismatch, `signoff sim signoff/rx.toml dc --samples 0`), but it moved v01, v10 and the hysteresis by up to one step (3.3 mV at the 3.3 V swing), because Y jumps between two points of the sweep. At 1.08 V that would be up to 2.2 mV against margins of 3 and 4 mV.
-
-The cut we propose is to end the fmax transient once Y has missed a cycle, since the cycles past the receiver's fmax (368 to 1049 MHz) are the costly part of the bench and decide nothing. It needs a stop condition in the deck that ngspice can evaluate during the transient, which we have not written. Until then the run time stands in `signoff/pending`. The study tests of `make study` add about 7 s for their two simulations, and the fault's own test 37 s, most of it the build of `ahvgen` in its copy.
+The stress rows now run at 198 points in place of 30, which adds about 300 core-seconds. At the first lengths a shorter fmax burst saved 2 % of that bench and moved fmax at two points, and a dc sweep of 500 steps each way saved 42 % of the dc bench but moved the thresholds by up to a step, so neither was taken. The cuts the plan proposes, an fmax transient that ends at Y's first missed cycle and a dc sweep in two passes (coarse, then fine around each crossing), are not written yet, and the run time stands in `signoff/pending`. The study tests of `make study` take about 7 s, two simulations and a run of `ahvgen` among them, and the fault's own test 29 s, most of it the build of `ahvgen` in its copy.
 
 ## The paper beside ours
 
@@ -224,88 +248,88 @@ The cut we propose is to end the fmax transient once Y has missed a cycle, since
 
 | paper swing (V) | paper rise (ps) | paper fall (ps) | paper power (mW) | our swing (V) | our rise (ps) | our fall (ps) | our power from VDD (uW) | our power from VDDL (uW) |
 |---|---|---|---|---|---|---|---|---|
-| 0.9 | 447.82 | 558.72 | 4.6 | 1.2 | 673 | 290 | 72.4 | 5.43 |
-| 1.2 | 344.41 | 378.86 | 7.9 | 1.2 | 673 | 290 | 72.4 | 5.43 |
-| 1.5 | 260.05 | 263.62 | 8.4 | 1.5 | 665 | 289 | 67.5 | 9 |
-| 1.8 | 251.56 | 244.72 | 8.6 | 1.8 | 663 | 288 | 67 | 13.9 |
-| 2.5 | 244.05 | 239.94 | 9.07 | 2.5 | 663 | 288 | 68 | 31.7 |
-| 3.3 | 231.42 | 224.63 | 9.2 | 3.3 | 663 | 288 | 67.9 | 42.1 |
-| 5.0 | 223.16 | 217.27 | 9.4 | 3.3 | 663 | 288 | 67.9 | 42.1 |
+| 0.9 | 447.82 | 558.72 | 4.6 | 1.2 | 709 | 349 | 80.9 | 7 |
+| 1.2 | 344.41 | 378.86 | 7.9 | 1.2 | 709 | 349 | 80.9 | 7 |
+| 1.5 | 260.05 | 263.62 | 8.4 | 1.5 | 692 | 347 | 76 | 11.6 |
+| 1.8 | 251.56 | 244.72 | 8.6 | 1.8 | 689 | 346 | 75.5 | 17.7 |
+| 2.5 | 244.05 | 239.94 | 9.07 | 2.5 | 688 | 346 | 76.5 | 36.1 |
+| 3.3 | 231.42 | 224.63 | 9.2 | 3.3 | 688 | 346 | 76.4 | 47.8 |
+| 5.0 | 223.16 | 217.27 | 9.4 | 3.3 | 688 | 346 | 76.4 | 47.8 |
 
 ### Table 2: highest frequency
 
 | paper swing (V) | paper (MHz) | our swing (V) | ours (MHz) |
 |---|---|---|---|
-| 0.9 | 143 | 1.2 | 489 |
-| 1.2 | 344 | 1.2 | 489 |
-| 1.5 | 500 | 1.5 | 651 |
-| 1.8 | 500 | 1.8 | 716 |
-| 2.5 | 500 | 2.5 | 716 |
-| 3.3 | 500 | 3.3 | 716 |
-| 5.0 | 500 | 3.3 | 716 |
+| 0.9 | 143 | 1.2 | 304 |
+| 1.2 | 344 | 1.2 | 304 |
+| 1.5 | 500 | 1.5 | 445 |
+| 1.8 | 500 | 1.8 | 489 |
+| 2.5 | 500 | 2.5 | 489 |
+| 3.3 | 500 | 3.3 | 489 |
+| 5.0 | 500 | 3.3 | 489 |
 
 ### Table 3: hysteresis
 
 | paper swing (V) | paper (V) | our swing (V) | ours (V) |
 |---|---|---|---|
-| 0.9 | 0.37 | 1.08 | 0.14 |
-| 1.2 | 0.406 | 1.2 | 0.155 |
-| 1.5 | 0.459 | 1.5 | 0.194 |
-| 1.8 | 0.544 | 1.8 | 0.221 |
-| 2.5 | 0.98 | 2.5 | 0.263 |
-| 3.3 | 1.045 | 3.3 | 0.264 |
-| 5.0 | 1.06 | 3.3 | 0.264 |
+| 0.9 | 0.37 | 1.08 | 0.141 |
+| 1.2 | 0.406 | 1.2 | 0.154 |
+| 1.5 | 0.459 | 1.5 | 0.192 |
+| 1.8 | 0.544 | 1.8 | 0.225 |
+| 2.5 | 0.98 | 2.5 | 0.27 |
+| 3.3 | 1.045 | 3.3 | 0.271 |
+| 5.0 | 1.06 | 3.3 | 0.271 |
 
 ### Table 4: noise margins
 
 | paper swing (V) | paper NML (V) | paper NMH (V) | our swing (V) | our NML (V) | our NMH (V) |
 |---|---|---|---|---|---|
-| 0.9 | 0.474 | 0.796 | 1.08 | 0.666 | 0.555 |
-| 1.2 | 0.622 | 0.984 | 1.2 | 0.729 | 0.626 |
-| 1.5 | 0.785 | 1.174 | 1.5 | 0.866 | 0.827 |
-| 1.8 | 0.958 | 1.386 | 1.8 | 0.975 | 1.05 |
-| 2.5 | 1.256 | 2.224 | 2.5 | 1.09 | 1.67 |
-| 3.3 | 1.285 | 3.06 | 3.3 | 1.1 | 2.47 |
-| 5.0 | 1.3 | 4.76 | 3.3 | 1.1 | 2.47 |
+| 0.9 | 0.474 | 0.796 | 1.08 | 0.667 | 0.555 |
+| 1.2 | 0.622 | 0.984 | 1.2 | 0.729 | 0.625 |
+| 1.5 | 0.785 | 1.174 | 1.5 | 0.869 | 0.823 |
+| 1.8 | 0.958 | 1.386 | 1.8 | 0.982 | 1.04 |
+| 2.5 | 1.256 | 2.224 | 2.5 | 1.09 | 1.68 |
+| 3.3 | 1.285 | 3.06 | 3.3 | 1.09 | 2.48 |
+| 5.0 | 1.3 | 4.76 | 3.3 | 1.09 | 2.48 |
 
 ### Table 5: hysteresis (V) at five corners, 25 C
 
 | paper swing (V) | paper FF | paper FS | paper TT | paper SS | paper SF | our swing (V) | our FF | our FS | our TT | our SS | our SF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.9 | 0.344 | NC | 0.37 | 0.389 | 0.303 | 1.08 | 0.136 (ff_3p0) | 0.15 (fs_3p0) | 0.14 (tt_3p3) | 0.147 (ss_3p0) | 0.13 (sf_3p0) |
-| 3.3 | 0.892 | 1.07 | 1.045 | 1.176 | 0.995 | 3.3 | 0.241 (ff_3p0) | 0.264 (fs_3p0) | 0.264 (tt_3p3) | 0.261 (ss_3p0) | 0.241 (sf_3p0) |
-| 5.0 | 0.828 | 1.002 | 1.06 | 1.131 | 0.951 | 3.3 | 0.241 (ff_3p0) | 0.264 (fs_3p0) | 0.264 (tt_3p3) | 0.261 (ss_3p0) | 0.241 (sf_3p0) |
+| 0.9 | 0.344 | NC | 0.37 | 0.389 | 0.303 | 1.08 | 0.136 (ff_3p0) | 0.15 (fs_3p0) | 0.141 (tt_3p3) | 0.149 (ss_3p0) | 0.133 (sf_3p0) |
+| 3.3 | 0.892 | 1.07 | 1.045 | 1.176 | 0.995 | 3.3 | 0.247 (ff_3p0) | 0.267 (fs_3p0) | 0.271 (tt_3p3) | 0.261 (ss_3p0) | 0.244 (sf_3p0) |
+| 5.0 | 0.828 | 1.002 | 1.06 | 1.131 | 0.951 | 3.3 | 0.247 (ff_3p0) | 0.267 (fs_3p0) | 0.271 (tt_3p3) | 0.261 (ss_3p0) | 0.244 (sf_3p0) |
 
 ### Table 6: NML (V) at five corners, 25 C
 
 | paper swing (V) | paper FF | paper FS | paper TT | paper SS | paper SF | our swing (V) | our FF | our FS | our TT | our SS | our SF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.9 | 0.477 | X | 0.474 | 0.474 | 0.532 | 1.08 | 0.65 (ff_3p0) | 0.64 (fs_3p0) | 0.666 (tt_3p3) | 0.678 (ss_3p0) | 0.691 (sf_3p0) |
-| 3.3 | 1.323 | 1.23 | 1.285 | 1.26 | 1.343 | 3.3 | 0.998 (ff_3p0) | 1.01 (fs_3p0) | 1.1 (tt_3p3) | 1.06 (ss_3p0) | 1.05 (sf_3p0) |
-| 5.0 | 1.345 | 1.248 | 1.3 | 1.271 | 1.358 | 3.3 | 0.998 (ff_3p0) | 1.01 (fs_3p0) | 1.1 (tt_3p3) | 1.06 (ss_3p0) | 1.05 (sf_3p0) |
+| 0.9 | 0.477 | X | 0.474 | 0.474 | 0.532 | 1.08 | 0.656 (ff_3p0) | 0.646 (fs_3p0) | 0.667 (tt_3p3) | 0.676 (ss_3p0) | 0.687 (sf_3p0) |
+| 3.3 | 1.323 | 1.23 | 1.285 | 1.26 | 1.343 | 3.3 | 1 (ff_3p0) | 1.01 (fs_3p0) | 1.09 (tt_3p3) | 1.05 (ss_3p0) | 1.04 (sf_3p0) |
+| 5.0 | 1.345 | 1.248 | 1.3 | 1.271 | 1.358 | 3.3 | 1 (ff_3p0) | 1.01 (fs_3p0) | 1.09 (tt_3p3) | 1.05 (ss_3p0) | 1.04 (sf_3p0) |
 
 ### Table 7: NMH (V) at five corners, 25 C
 
 | paper swing (V) | paper FF | paper FS | paper TT | paper SS | paper SF | our swing (V) | our FF | our FS | our TT | our SS | our SF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.9 | 0.767 | X | 0.796 | 0.815 | 0.671 | 1.08 | 0.566 (ff_3p0) | 0.59 (fs_3p0) | 0.555 (tt_3p3) | 0.549 (ss_3p0) | 0.519 (sf_3p0) |
-| 3.3 | 2.869 | 3.14 | 3.06 | 3.216 | 2.952 | 3.3 | 2.54 (ff_3p0) | 2.55 (fs_3p0) | 2.47 (tt_3p3) | 2.5 (ss_3p0) | 2.49 (sf_3p0) |
-| 5.0 | 4.483 | 4.754 | 4.76 | 4.86 | 4.593 | 3.3 | 2.54 (ff_3p0) | 2.55 (fs_3p0) | 2.47 (tt_3p3) | 2.5 (ss_3p0) | 2.49 (sf_3p0) |
+| 0.9 | 0.767 | X | 0.796 | 0.815 | 0.671 | 1.08 | 0.56 (ff_3p0) | 0.584 (fs_3p0) | 0.555 (tt_3p3) | 0.553 (ss_3p0) | 0.525 (sf_3p0) |
+| 3.3 | 2.869 | 3.14 | 3.06 | 3.216 | 2.952 | 3.3 | 2.55 (ff_3p0) | 2.55 (fs_3p0) | 2.48 (tt_3p3) | 2.51 (ss_3p0) | 2.51 (sf_3p0) |
+| 5.0 | 4.483 | 4.754 | 4.76 | 4.86 | 4.593 | 3.3 | 2.55 (ff_3p0) | 2.55 (fs_3p0) | 2.48 (tt_3p3) | 2.51 (ss_3p0) | 2.51 (sf_3p0) |
 
 ### Table 8: the proposed receiver at the 3.3 V swing
 
 | figure | paper | ours (tt, 3.3 V, 25 C) | JEDEC window at 3.3 V |
 |---|---|---|---|
-| hysteresis (V) | 1.045 | 0.264 | at most 1.2 |
-| v01 (V) | 1.285 | 1.1 | at most VIH, 2 |
-| v10 (V) | 0.24 | 0.833 | at least VIL, 0.8 |
-| NML (V) | 1.285 | 1.1 |  |
-| NMH (V) | 3.06 | 2.47 |  |
-| highest frequency (MHz) | 500 | 716 |  |
-| average power | 9.2 mW | 67.9 uW from VDD, 42.1 uW from VDDL |  |
+| hysteresis (V) | 1.045 | 0.271 | at most 1.2 |
+| v01 (V) | 1.285 | 1.09 | at most VIH, 2 |
+| v10 (V) | 0.24 | 0.823 | at least VIL, 0.8 |
+| NML (V) | 1.285 | 1.09 |  |
+| NMH (V) | 3.06 | 2.48 |  |
+| highest frequency (MHz) | 500 | 489 |  |
+| average power | 9.2 mW | 76.4 uW from VDD, 47.8 uW from VDDL |  |
 
-At the 3.3 V swing our hysteresis is 0.264 V against the paper's 1.045 V. Both our thresholds stay inside the JEDEC window: v01 is 1.10 V against a VIH of 2.0 V and v10 0.833 V against a VIL of 0.8 V. The paper's v10 there is 0.24 V (from its Table 4), below the VIL. Our hysteresis at the high swings is bounded by v10 above VIL at fs and 125 C, and by v01, which the clamp of the first stage holds near 1.2 V. The paper also gives its loops at its five process corners without the -40 C and 125 C extremes that set our worst cases.
+At the 3.3 V swing our hysteresis is 0.271 V against the paper's 1.045 V. Both our thresholds stay inside the JEDEC window: v01 is 1.09 V against a VIH of 2.0 V and v10 0.823 V against a VIL of 0.8 V. The paper's v10 there is 0.24 V (from its Table 4), below the VIL. Our hysteresis at the high swings is bounded by v10 above VIL at fs and 125 C, and by v01, which the clamp of the first stage holds near 1.2 V. The paper also gives its loops at its five process corners without the -40 C and 125 C extremes that set our worst cases.
 
 ## Locking
 
-`signoff/rx.limits.toml` is locked. The run ends `SIGNOFF OPEN`, with the delay rows, the device-voltage rows and the tap's lvs (a row of the tool's) on the pending list.
+`signoff/rx.limits.toml` is locked. The run ends `SIGNOFF OPEN`, with the delay rows, the seven device-voltage rows and the tap's lvs (a row of the tool's) on the pending list.

@@ -79,7 +79,7 @@ nhyst's drain is on s2, the clamped supply of the second stage. On VDDL it would
 
 ### Restore stage
 
-The paper's second stage, an HBT comparator, is later work. In its place a differential stage restores the swing. Two hv NMOS driven by out1 and out2 (nr1 and nr2) pull down under cross-coupled hv PMOS loads on VDD (pr1 and pr2), and an output inverter on VDD (ny and py) gives Y. Y swings rail to rail on VDD whatever the pad swing, so the receiver is an ordinary row cell for static timing. The stage has the core of `ahv_lsup_1`, with loads of 0.3/0.40 um so that pull-downs driven by about 1 V win quickly at VDDL = 1.08 V.
+The paper's second stage, an HBT comparator, is later work. In its place a differential stage restores the swing. Two hv NMOS driven by out1 and out2 (nr1 and nr2) pull down under cross-coupled hv PMOS loads on VDD (pr1 and pr2), and an output inverter on VDD (ny and py) gives Y. Y swings rail to rail on VDD whatever the pad swing, so the receiver is an ordinary row cell for static timing. The stage has the core of `ahv_lsup_1`, with loads of 0.3/0.50 um, the narrowest contacted PMOS at the rated length, so that pull-downs driven by about 1 V win quickly at VDDL = 1.08 V.
 
 ### Device voltages
 
@@ -120,7 +120,7 @@ VDD is not tied to the process in the study. The dc and delay rows run at both V
 
 | rows | process | VDD | temp | pad swing (VDDL) |
 |---|---|---|---|---|
-| dc, delay | tt, ss, ff, sf, fs | 3.0 V and 3.6 V, and 3.3 V at tt | -40, 25, 125 C | 1.08, 1.2, 1.5, 1.8, 2.5, 3.3 V |
+| dc, delay, device voltages | tt, ss, ff, sf, fs | 3.0 V and 3.6 V, and 3.3 V at tt | -40, 25, 125 C | 1.08, 1.2, 1.5, 1.8, 2.5, 3.3 V |
 | rise and fall, power, fmax, impulse | tt, ss, ff, sf, fs | 3.3 V (tt, sf, fs), 3.0 V (ss), 3.6 V (ff) | -40, 25, 125 C | 1.2, 1.5, 1.8, 2.5, 3.3 V |
 | mismatch (30 samples) | tt | 3.3 V | 25 C | 1.2 and 3.3 V, dc rows only |
 
@@ -144,7 +144,8 @@ These hold at every study point of the row.
 | impulse excursion on a steady 0 | 1.2, 1.5, 1.8 V | at most 0.1 of VDD |
 | delay PAD to Y | all | at most 2 ns |
 | fmax | all | at least 100 MHz |
-| largest gate-source, gate-drain and drain-source voltage of any device | 3.3 V, at every process at VDD 3.0 and 3.6 V | at most 3.3 V |
+| largest gate-source, gate-drain and drain-source voltage of any device, PAD toggling | all, at every process at VDD 3.0 and 3.6 V and at tt at 3.3 V | at most 3.4 V at VDD 3.0 and 3.3 V, at most 3.7 V at VDD 3.6 V |
+| furthest excursion of any node below VSS or above the higher of VDD and VDDL, PAD toggling | all, at the same points | at most 0.1 V |
 
 The mismatch rows hold the limits of the rows at their swing. v10 of the 3.3 V mismatch row is held at 0.7 V by a row of `signoff/rx.toml`, because the locked limits still give it the fixed 0.5 V.
 
