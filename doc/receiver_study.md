@@ -204,7 +204,7 @@ The rows hold every device to the larger of 3.3 V and VDD plus 0.1 V across each
 
 No node goes above the higher supply, and in1, s1 and s2 stay within the rails. The rail row (`stress_rail`, the largest of these) misses at every point, from 0.34 V (ff_3p0, 125 C, 1.5 V) to 0.52 V. Every stress row stands in `signoff/pending` with these values.
 
-- When PAD rises, out1 falls fast and turns nr1 off, so r is held by no device when rb falls a moment later, and rb couples r below ground through the gate of pr1. r's undershoot hardly depends on the swing: 0.27 to 0.35 V at 1.08 V and 0.35 to 0.52 V at 3.3 V. pr1 and pr2 then see VDD plus the undershoot, which is the worst of every device-voltage row. At VDD 3.0 V only pr1 and pr2 pass 3.4 V (3.48 V at fs_3p0, -40 C), and at 3.3 V nr1 (3.66 V) and nr2 (3.51 V) do too, by the undershoot of out1 and out2.
+- When PAD rises, out1 falls fast and turns nr1 off, so r is held by no device when rb falls a moment later, and rb couples r below ground through the gate of pr1. r undershoots at every swing, by 0.27 to 0.35 V at 1.08 V and by 0.35 to 0.52 V at 3.3 V. pr1 and pr2 then see VDD plus the undershoot, which is the worst of every device-voltage row. At VDD 3.0 V only pr1 and pr2 pass 3.4 V (3.48 V at fs_3p0, -40 C), and at 3.3 V nr1 (3.66 V) and nr2 (3.51 V) do too, by the undershoot of out1 and out2.
 - x and out1 go below VSS when PAD falls, and out2 when PAD rises. These are nodes of the front end, so the repair of the restore stage alone will not close the rail row.
 - At VDD 3.6 V every device whose gate swings rail to rail on VDD sees 3.6 V (npass, nr1, nr2, pr1, pr2, ny and py), because the library's fast corner sets VDD to 3.6 V, as the kit's own I/O library does. Against the 3.7 V limit there, pr1 and pr2 (4.12 V) miss by the undershoot of r, and nr1 (3.97 V) and nr2 (3.82 V) by the undershoot of out1 and out2 below their gates while r and rb are high. ny and py stay within 3.65 V.
 - At the first lengths an NMOS keeper of 0.3/1.0 um from r to VSS with its gate on rb kept every device within 3.26 V at VDD 3.0 V and cost 0.38 ns at 1.08 V. At the rated lengths it costs 0.35 ns at 1.08 V (variant "r_keeper"). It was not run through the stress bench in this change.
