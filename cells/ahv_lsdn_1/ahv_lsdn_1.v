@@ -7,6 +7,6 @@ module ahv_lsdn_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.381, 0.985);
+    (A => Y) = (0.338, 0.751);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module ahv_rx_1 (PAD, Y);
   assign Y = PAD;
 
   specify
-    (PAD => Y) = (2.076, 2.292);
+    (PAD => Y) = (1.942, 2.148);
   endspecify
 endmodule
