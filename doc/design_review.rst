@@ -112,8 +112,13 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - high
      - ``tech/ahv_template.toml`` holds 0.60 um (``sg13_hv_nmos``) and 0.50 um (``sg13_hv_pmos``) as the least lengths, with the specification's sections, and ``ahvgen`` refuses a shorter gate with the cell and device named. Every library cell, the island test cell and the generator's test cells are drawn at these lengths or longer, and the cells are re-sized at them.
      - Generator test ``rated_lengths_are_drawn_and_shorter_gates_are_refused_in_either_device_order`` (0.60 and 0.50 um drawn, 0.595 and 0.495 um refused, with either device listed first) and ``rated_lengths_below_the_layout_rules_or_missing_are_refused`` (``cargo test``). Every sign-off run of ``signoff/ahv.toml``, ``island.toml``, ``ls.toml`` and ``rx.toml``, on cells drawn at the rated lengths.
+   * - DR-24
+     - The stress rows held every device at 3.3 V, but at VDD 3.6 V any gate that swings on VDD sees 3.6 V, and output stages couple a few tens of millivolts past their rails at every edge (the receiver's rb at 3.344 V at tt, VDD 3.3 V). The rows could never pass, and they said nothing of a node coupled past a rail: the receiver's r went to -0.58 V and the up shifter's OUT to -0.228 V (typ).
+     - high
+     - At every VDD no device may see more than the larger of 3.3 V and VDD, plus 0.1 V, across any pair of its terminals, transients included, and no node may go past a rail by more than 0.1 V (specification, section "Device voltages"). The receiver's rows run at VDD 3.0, 3.3 and 3.6 V and every swing, and both shifters get the same bench and rows at every process, VDD 3.0, 3.3 and 3.6 V, VDDL 1.08 and 1.32 V and -40, 25 and 125 C.
+     - The stress and rail rows of ``signoff run signoff/rx.toml`` (``bench/rx/stress.sp``, 198 points) and of ``signoff run signoff/ls.toml`` (``bench/ls/lsup_stress.sp`` and ``lsdn_stress.sp``, 90 points each), with the shifters' bench tests ``bench/ls/test_stress.py``. They run and miss: r of the receiver goes 0.52 V below VSS (ss_3p6, -40 C), OUTB of the up shifter 0.40 V and INB of the down shifter 0.33 V, and pr1, pr2 and the up shifter's loads see up to 4.12 V. Every miss stands in ``signoff/pending`` with its worst value, node or device and point, until the restore stage and the shifters hold those nodes.
    * - DR-26
      - At the rated lengths the receiver grew from 68 to 76 sites before any re-sizing, and the block flow needed the widest cell plus the 4-site tap within the template's tap pitch of 36 um (75 sites), so it would fit between no two tap columns.
      - high
      - The tap pitch is derived from LU.a and LU.b (20 um from any Activ to its tie, layout rules section 7.2.2) and the ties' place in ``ahv_tap_1`` (``[taps] tie`` of the template, x = 0.81 to 1.11 um, where ``ahvgen`` draws them). The point midway between two columns lies furthest from both ties, so the columns stand at most 83 sites (39.84 um) apart, where that point lies 19.77 um from a tie, and no cell may be wider than 79 sites. The flow derives the same bound, states the midway distance of its widest gap, and stops with the cell named where the widest cell does not fit. The receiver's sizing sweep bounds its width by the same rule.
-     - Generator test ``the_tap_pitch_keeps_the_point_midway_between_ties_within_lu`` (the pitch at the rule and one site past it, the ties where the template puts them, and the lesser of LU.a and LU.b). Block flow tests ``wide_cell_at_lu`` (LU.a and LU.b moved to the midway distance of the receiver's least column gap: the flow runs), ``wide_cell_past_lu`` (0.005 um less: "fits between no two tap columns"), ``wide_cell_core`` and ``latchup_pitch`` (``make block-test``). The routed items of ``signoff/ahv.toml`` and ``signoff/island.toml``, whose blocks (81.60 um) place the receiver between tap columns 83 sites apart.
+     - Generator test ``the_tap_pitch_keeps_the_point_midway_between_ties_within_lu`` (the pitch at the rule and one site past it, the ties where the template puts them, and the lesser of LU.a and LU.b). Block flow tests ``wide_cell_at_lu`` (LU.a and LU.b moved to the midway distance of the receiver's least column gap: the flow runs), ``wide_cell_past_lu`` (0.005 um less: "fits between no two tap columns"), ``wide_cell_core`` and ``latchup_pitch`` (``make block-test``). The routed items of ``signoff/ahv.toml`` and ``signoff/island.toml``, whose blocks (81.60 um) place the 78-site receiver between tap columns 83 sites apart.

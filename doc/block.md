@@ -61,41 +61,41 @@ The flow writes the database, DEF and routed Verilog before parasitic extraction
 
 ## Results
 
-Measured in a clean clone on 2 cores, on the CI run.
+Measured on this change's block (`make test` on the 8-core development machine, not the CI run).
 
 | item | value |
 |---|---|
-| die | 77.76 x 53.76 um |
-| core | 72.00 x 40.32 um (2903 um2) |
+| die | 87.36 x 53.76 um |
+| core | 81.60 x 40.32 um (3290 um2) |
 | rows | 6 |
 | cells | 1 `ahv_rx_1`, 80 `ahv_inv_1`, 2 `ahv_lsup_1`, 2 `ahv_lsdn_1` |
-| taps | 18, in 3 columns |
+| taps | 18, in 3 columns 83 sites apart |
 | straps | 3 (VSS, VDD and VDDL 1 each) |
-| utilisation | 52.9 % of the core for the cells, 60.9 % with the taps |
-| worst slack, typical corner | 15.13 ns against a 20 ns virtual clock, from `rx_pad` to `inv_y` |
+| utilisation | 51.0 % of the core for the cells, 58.0 % with the taps |
+| worst slack, typical corner | 12.26 ns against a 20 ns virtual clock, from `rx_pad` to `inv_y` |
 | routed item of sign-off | passes, with no DRC marker in the main and maximal decks |
 
 | stage | time (s) |
 |---|---|
 | floorplan | 0.01 |
 | taps | 0.00 |
-| power | 0.02 |
-| placement | 0.06 |
+| power | 0.03 |
+| placement | 0.05 |
 | fill | 0.01 |
-| routing | 8.32 |
-| timing | 0.04 |
+| routing | 9.79 |
+| timing | 0.07 |
 | stream | 5 |
-| flow tests (`make block-test`) | 36 |
+| flow tests (`make block-test`) | 38 |
 
-These times are from the CI run of a888927 on 2 cores (`.ci/run` under `taskset -c 0,1` in a clean clone), the first block with the receiver; the routing took 3.23 s without it. The other figures of the table are from the block of this change. The full block wrote the same DEF with `BLOCK_THREADS` at 1, 2 and 8, and on the default 2 threads under `taskset -c 0`, `0,1` and `0-7` (OpenROAD 26Q2 on an 8-core development machine, not the CI run).
+The full block wrote the same DEF on 1 CPU and on 2 (flow test `repeatable`).
 
 ## Timing
 
 OpenSTA reads the typical Liberty and the parasitics that OpenRCX extracts from the routed wires with the kit's rule file. `block/ahv_block.sdc` times every path from port to port against a 20 ns virtual clock, with a 10 fF load on each output and an input transition of 0.08 ns. The receiver's port `rx_pad` gets the edge of a pad instead: 100 ps from 10 to 90 %, which is 0.075 ns from 20 to 80 %. Its swing is VDDL, because PAD's Liberty pin is related to VDDL and its thresholds are taken at VDDL/2 (Characterisation, section "Measurements"). The release-1 block thus times the path from the pad through the receiver and the chain of 80 inverters to `inv_y`.
 
-That path is the worst. In the run of this change (block flow on the development machine, `build/block/timing.rpt`) it arrives at 4.871 ns, a slack of 15.129 ns, of which 1.402 ns is in the receiver (PAD falling to Y falling), 3.440 ns in the 80 inverters and 0.028 ns in the wires.
+That path is the worst. In the run of this change (`build/block/timing.rpt`) it arrives at 7.745 ns, a slack of 12.255 ns, of which 2.139 ns is in the receiver (PAD falling to Y falling) and 5.60 ns in the 80 inverters and their wires. At the rated gate lengths the receiver's arc grew from 1.402 ns and the chain from 3.44 ns.
 
-We checked the receiver's arc against its Liberty table. PAD sees a transition of 0.0797 ns after the port's wire, and Y drives 6.5 fF (the first inverter and its wire). Between the table's entries at 0.08 ns and 2.1 and 7.1 fF, `cell_fall` interpolates to 1.376 + 0.883 x (1.405 - 1.376) = 1.402 ns, which is what OpenSTA reports (`bench/kit/liberty_delay.py --cell ahv_rx_1 --related PAD --slew 0.0797 --load 0.0065` gives 1.4018 ns). The chain's own check is unchanged: in the middle of the chain each inverter sees about 0.035 ns of input transition and 5.7 fF of load, and interpolating `cell_rise` and `cell_fall` there gives 0.0424 ns rising and 0.0413 ns falling, 3.35 ns for 80 stages.
+We checked the receiver's arc against its Liberty table by hand. PAD sees a transition of 0.0827 ns after the port's wire, and Y drives 8.5 fF (the first inverter and its wire). Between the table's entries at 6.9 and 13.8 fF, `cell_fall` interpolates to 2.1310 + 0.229 x (2.1691 - 2.1310) = 2.1397 ns at 0.08 ns and 2.1058 ns at 0.2 ns, so 2.1389 ns at 0.0827 ns, against 2.1388 ns from OpenSTA. In the middle of the chain each inverter sees about 0.054 ns of input transition and 7.6 fF of load and takes 0.066 ns.
 
 ## Island test block
 
