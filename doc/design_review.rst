@@ -61,7 +61,7 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - The three library corners never pair VDDL = 1.08 V with VDD = 3.6 V. At sf and -40 C the pull-downs of ``ahv_lsup_1``, with 1.08 V of gate drive, are at their weakest while its PMOS loads, with 3.6 V of gate drive, are at their strongest. A shifter that passes the three library corners can therefore stick.
      - high
      - ``ahv_lsup_1`` must switch at VDD = 3.6 V and VDDL = 1.08 V at tt, ss, ff, sf and fs and at -40, 25 and 125 C. Binding rows on the extracted netlist check both output levels and both delays at that supply pair for all 15 points (the specification, section "Up shifter at VDD = 3.6 V, VDDL = 1.08 V").
-     - The 15-point rows of ``signoff run signoff/ls.toml`` on the extracted ``ahv_lsup_1`` (Cells, section "ahv_lsup_1"). The worst point is ss and 125 C, not sf and -40 C: 0.88 ns rising and 1.45 ns falling against 2 ns.
+     - The 15-point rows of ``signoff run signoff/ls.toml`` on the extracted ``ahv_lsup_1``. The worst point is ss and 125 C, not sf and -40 C (Cells, section "ahv_lsup_1", "Binding rows after extraction").
    * - DR-11
      - The receiver study tied VDD to the process (3.0 V only at ss, 3.6 V only at ff) and started the swings at 1.2 V. At fs, -40 C, VDD = 3.0 V and the 3.3 V swing, p1 loses gate drive and gains back-bias against a fast nhyst, and the front end can latch. At sf, -40 C, VDD = 3.6 V and VDDL = 1.08 V, the slow NMOS of the restore stage, driven by about 1 V, must overcome fast PMOS at 3.6 V. Neither point was in the study.
      - high
@@ -127,3 +127,8 @@ Each row is a way the library or the receiver could fail, found by reading, hand
      - medium
      - The dc sweeps stop a few steps past their crossing, and the falling one starts 0.02 of the swing above v01, where only the high state exists. The stress figures come from the tran bench, which has the same stimulus. The full sweep stays as a second measure. An fmax burst that stopped at the first missed cycle saved about 1 % on the split-stage cell and moved fmax by one step at one point, so the whole burst stays.
      - Study test ``test_the_shortened_sweeps_give_the_full_sweeps_thresholds`` (``make study``, tt_3p3, 25 C, 3.3 V, within one step), and the whole run at the 198 points, whose dc figures agree with the full sweeps' within 8.5 uV and whose tran and device-voltage figures are identical (ahv_rx_1 receiver study, section "Run time"). CI prints the stage's time. It still misses: 880 s in ``.ci/run`` on 2 cores (clean clone of 6b8b6f1), and ``ci:rx_run_time`` stays in ``signoff/pending``. The characteriser's time per table was measured job by job (``char/tools/job_times.py``): 96 % is transient analysis at the largest allowed step. No change tried halved it with every Liberty value within 1 % or 1 ps by ``ahvchar compare`` (characterisation note, section "Run time"), and ``ci:ahvchar_time`` stands in ``signoff/pending``.
+   * - DR-34
+     - The specification said its 0.1 V covers what an output stage couples past a rail. Inverters and buffers go further at a 100 ps edge.
+     - medium
+     - Sentence withdrawn, miss listed in ``signoff/pending``.
+     - No stress bench runs on these cells.

@@ -284,27 +284,27 @@ MNI, MN3 and MP3 keep their widths. A wider output inverter loads OUTB, whose ri
 
 ### Binding rows after extraction
 
-`signoff run signoff/ls.toml` (commit ca0f6db) holds the extracted cell to its rows at the same 15 points:
+`signoff run signoff/ls.toml` in `.ci/run` on a clean clone of 2b52d4f (pinned to 2 cores, `build/signoff/ls`) holds the extracted cell, with its keeper MNK, to its rows at the same 15 points:
 
 | point | A rise to Y rise (ns) | A fall to Y fall (ns) | Y high / VDD | Y low / VDD |
 |---|---|---|---|---|
-| tt, -40 C | 0.455 | 1.077 | 1.000 | 1.6e-11 |
-| tt, 25 C | 0.571 | 1.222 | 1.000 | 1.5e-10 |
-| tt, 125 C | 0.670 | 1.403 | 1.000 | 5.2e-08 |
-| ss, -40 C | 0.593 | 1.404 | 1.000 | 1.4e-12 |
-| ss, 25 C | 0.738 | 1.546 | 1.000 | 1.5e-11 |
-| ss, 125 C | 0.836 | 1.700 | 1.000 | 2.6e-08 |
-| ff, -40 C | 0.355 | 0.855 | 1.000 | 3.8e-10 |
-| ff, 25 C | 0.446 | 0.990 | 1.000 | 1.4e-09 |
-| ff, 125 C | 0.536 | 1.175 | 1.000 | 1.2e-07 |
-| sf, -40 C | 0.562 | 1.099 | 1.000 | 8.4e-11 |
-| sf, 25 C | 0.708 | 1.278 | 1.000 | 4.8e-10 |
-| sf, 125 C | 0.802 | 1.457 | 1.000 | 8.4e-08 |
-| fs, -40 C | 0.385 | 1.108 | 1.000 | 2.2e-12 |
-| fs, 25 C | 0.481 | 1.228 | 1.000 | 3.5e-11 |
-| fs, 125 C | 0.578 | 1.397 | 1.000 | 3.3e-08 |
+| tt, -40 C | 0.472 | 1.216 | 1.000 | 1.6e-11 |
+| tt, 25 C | 0.594 | 1.395 | 1.000 | 1.5e-10 |
+| tt, 125 C | 0.692 | 1.604 | 1.000 | 5.2e-08 |
+| ss, -40 C | 0.620 | 1.607 | 1.000 | 1.4e-12 |
+| ss, 25 C | 0.772 | 1.792 | 1.000 | 1.5e-11 |
+| ss, 125 C | 0.867 | 1.962 | 1.000 | 2.6e-08 |
+| ff, -40 C | 0.366 | 0.958 | 1.000 | 3.8e-10 |
+| ff, 25 C | 0.460 | 1.119 | 1.000 | 1.4e-09 |
+| ff, 125 C | 0.552 | 1.334 | 1.000 | 1.2e-07 |
+| sf, -40 C | 0.593 | 1.288 | 1.000 | 8.4e-11 |
+| sf, 25 C | 0.747 | 1.524 | 1.000 | 4.8e-10 |
+| sf, 125 C | 0.836 | 1.719 | 1.000 | 8.4e-08 |
+| fs, -40 C | 0.396 | 1.227 | 1.000 | 2.2e-12 |
+| fs, 25 C | 0.496 | 1.369 | 1.000 | 3.5e-11 |
+| fs, 125 C | 0.594 | 1.564 | 1.000 | 3.3e-08 |
 
-The worst delays, 0.84 ns rising and 1.70 ns falling at ss and 125 C, lie 19 % and 21 % above the schematic's and keep 15 % of margin on the falling edge.
+Every row holds. The worst delays are 0.867 ns rising and 1.962 ns falling, both at ss and 125 C, so the falling edge there lies within 2 % of the 2 ns limit. The schematic figures of the sizing above were taken before the keeper was added and do not include it.
 
 ### Device voltages
 
@@ -312,17 +312,17 @@ The worst delays, 0.84 ns rising and 1.70 ns falling at ss and 125 C, lie 19 % a
 
 | row | limit (V) | worst (V) | where | point | points over |
 |---|---|---|---|---|---|
-| gate-source, VDD 3.0 and 3.3 V | 3.4 | 3.695 | MP2 and MP3 (OUTB to VDD) | ss, 125 C, 3.3 V, 1.32 V | 30 of 60, all at 3.3 V |
-| gate-source, VDD 3.6 V | 3.7 | 3.996 | MP2 and MP3 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
-| gate-drain, VDD 3.0 and 3.3 V | 3.4 | 3.782 | MP1 and MP2 (OUT to OUTB) | sf, 125 C, 3.3 V, 1.32 V | 45 of 60 |
-| gate-drain, VDD 3.6 V | 3.7 | 4.078 | MP1 and MP2 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
-| drain-source, VDD 3.0 and 3.3 V | 3.4 | 3.695 | MP1 (OUTB to VDD) | ss, 125 C, 3.3 V, 1.32 V | 30 of 60, all at 3.3 V |
-| drain-source, VDD 3.6 V | 3.7 | 3.996 | MP1 | ss, 125 C, 3.6 V, 1.32 V | 30 of 30 |
-| past a rail | 0.1 | 0.396 | OUTB, below VSS | ss, 125 C, 3.6 V, 1.32 V | 90 of 90 |
+| gate-source, VDD 3.0 and 3.3 V | 3.4 | 3.427 | MN3 (OUTB above VDD, to VSS) | ss, 125 C, 3.3 V, 1.32 V | 24 of 60, all at 3.3 V |
+| gate-source, VDD 3.6 V | 3.7 | 3.724 | MN3 | ss, 125 C, 3.6 V, 1.32 V | 17 of 30 |
+| gate-drain, VDD 3.0 and 3.3 V | 3.4 | 3.506 | MN2 (INB below VSS, to OUT near VDD) | ss, -40 C, 3.3 V, 1.32 V | 30 of 60, all at 3.3 V |
+| gate-drain, VDD 3.6 V | 3.7 | 3.808 | MN2 | ss, -40 C, 3.6 V, 1.32 V | 30 of 30 |
+| drain-source, VDD 3.0 and 3.3 V | 3.4 | 3.427 | MN1 and MNK (OUTB above VDD, to VSS) | ss, 125 C, 3.3 V, 1.32 V | 24 of 60, all at 3.3 V |
+| drain-source, VDD 3.6 V | 3.7 | 3.724 | MN1 and MNK | ss, 125 C, 3.6 V, 1.32 V | 17 of 30 |
+| past a rail | 0.1 | 0.261 | INB, below VSS | ss, -40 C, 3.6 V, 1.32 V | 90 of 90 |
 
-At VDD 3.0 V the gate-source and drain-source rows hold with 3.394 V at most. Every row misses somewhere, and each miss is in `signoff/pending`. The cause is one node. When A falls, OUTB is held by nothing between MN1 turning off and MP1 turning on. A's edge pulls it down through MN1's gate and 2 fF of wiring (-0.36 V at the end of the edge at the worst point), and the fall of OUT takes it to -0.40 V. INB (0.23 V below VSS) and OUT (0.14 V above VDD) also pass a rail, but by less. The schematic gives 0.33 V at the worst point (`signoff sim signoff/ls.toml lsup_stress --schematic --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.32`). One-off runs of the stress deck on schematic variants at that point, not kept, gave 0.31 to 0.36 V for pull-downs from 2.4 to 6.0 um, so no width holds OUTB, and the shifter's later repair must add a circuit that does.
+At VDD 3.0 V every device row holds, with 3.204 V at most. Every row misses somewhere, and each miss is in `signoff/pending`. INB sets the rail row and MN2's gate-drain voltage. When A falls, its edge couples INB below VSS through the gates of MPI and MNI while MNI lets go and before MPI lifts it, and no keeper can hold INB, which must rise at that moment. OUTB goes up to 0.14 V past a rail, both above VDD and below VSS (66 of 90 points past 0.1 V), and above VDD it sets MN3's gate-source and MN1's and MNK's drain-source voltages. OUT goes up to 0.11 V past a rail at 8 of 90 points.
 
-We checked the figures once against a second measure. `bench/ls/lsup_stress_check.sp` takes the minimum and maximum of every node with `meas` and derives the largest gate-source and drain-source voltage and the rail excursion from them, since every source sits on a supply. At ss, 125 C, VDD 3.6 V and VDDL 1.32 V (`signoff sim signoff/ls.toml lsup_stress lsup_stress_check --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.32`) both decks gave 3.9956 V for vgs_max, 3.9956 V for vds_max and 0.39559 V for rail_max, with OUTB at -0.39559 V. The tests of both decks (`bench/ls/test_stress.py`) drive stand-in cells whose nodes have known excursions, in either order.
+We checked the figures once against a second measure. `bench/ls/lsup_stress_check.sp` takes the minimum and maximum of every node with `meas` and derives the largest gate-source and drain-source voltage and the rail excursion from them, since every source sits on a supply. On the cell of commit ca0f6db, before the keeper, at ss, 125 C, VDD 3.6 V and VDDL 1.32 V (`signoff sim signoff/ls.toml lsup_stress lsup_stress_check --corner ss --at temp=125 --at vdd=3.6 --at vddl=1.32`) both decks gave 3.9956 V for vgs_max, 3.9956 V for vds_max and 0.39559 V for rail_max, with OUTB at -0.39559 V. The tests of both decks (`bench/ls/test_stress.py`) drive stand-in cells whose nodes have known excursions, in either order.
 
 ### Against the kit's sg13g2_LevelUp
 

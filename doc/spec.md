@@ -113,9 +113,9 @@ The rating is a maximum at the nominal 3.3 V supply, and we read it this way for
 - At every VDD, no device may see more than the larger of 3.3 V and VDD, plus 0.1 V, across any pair of its terminals, transients included. That is 3.4 V at VDD 3.0 and 3.3 V, and 3.7 V at VDD 3.6 V.
 - No node may go past a rail, below VSS or above the highest supply, by more than 0.1 V.
 
-The 0.1 V covers the few tens of millivolts that an output stage couples past its rails at an edge. The rail row catches a node that is left floating or coupled hard. The library's fast corner runs VDD at 3.6 V, as the kit's own I/O library does (`sg13g2_io_fast_1p32V_3p6V_m40C`), so every gate that swings on VDD sees 3.6 V there whatever the circuit. The hv model cards carry safe-operating-area parameters of 3.0 V (VGS_MAX, VGD_MAX, VDS_MAX), which are switched off (SWSOA = 0) and lie below the nominal supply. They are not limits of ours.
+The rail row catches a node that is left floating or coupled hard, and also a static stage whose output a fast input edge couples past a rail. The library's fast corner runs VDD at 3.6 V, as the kit's own I/O library does (`sg13g2_io_fast_1p32V_3p6V_m40C`), so every gate that swings on VDD sees 3.6 V there whatever the circuit. The hv model cards carry safe-operating-area parameters of 3.0 V (VGS_MAX, VGD_MAX, VDS_MAX), which are switched off (SWSOA = 0) and lie below the nominal supply. They are not limits of ours.
 
-The stress benches toggle the input and report the largest gate-source, gate-drain and drain-source voltage of every device and the furthest excursion of every node past a rail, transients included. They run on the receiver (`bench/rx/tran.sp`, which also times it, `signoff/rx.toml`) and on both level shifters (`bench/ls/`, `signoff/ls.toml`) at every process at VDD 3.0, 3.3 and 3.6 V, and on the isolation AND (`bench/iso/iso_stress.sp`, `signoff/iso.toml`) at the library corners, and on the flip-flop when it is drawn.
+The stress benches toggle the input and report the largest gate-source, gate-drain and drain-source voltage of every device and the furthest excursion of every node past a rail, transients included. They run on the receiver (`bench/rx/tran.sp`, which also times it, `signoff/rx.toml`) and on both level shifters (`bench/ls/`, `signoff/ls.toml`) at every process at VDD 3.0, 3.3 and 3.6 V, and on the isolation AND (`bench/iso/iso_stress.sp`, `signoff/iso.toml`) at the library corners, and on the flip-flop when it is drawn. The inverters and buffers (`ahv_inv_1`, `_2` and `_4`, `ahv_buf_1`, `_2` and `_4`) have no stress bench of their own, so sign-off does not measure them. Driven by a library cell with a 100 ps input edge, they fail the rail row at every VDD and the device-voltage rows at VDD 3.3 and 3.6 V, and the miss is listed in `signoff/pending`.
 
 ## Receiver study
 
