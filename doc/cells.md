@@ -284,7 +284,7 @@ MNI, MN3 and MP3 keep their widths. A wider output inverter loads OUTB, whose ri
 
 ### Binding rows after extraction
 
-`signoff run signoff/ls.toml` in `.ci/run` on a clean clone of 2b52d4f (pinned to 2 cores, `build/signoff/ls`) holds the extracted cell, with its keeper MNK, to its rows at the same 15 points:
+`signoff run signoff/ls.toml` in `.ci/run` on a clean clone of 2b52d4f (pinned to 2 cores) holds the extracted cell, with its keeper MNK, to its rows at the same 15 points. The worst values are those of its report, and the other points come from its point logs (`build/signoff/ls/spec/lsup_levels`):
 
 | point | A rise to Y rise (ns) | A fall to Y fall (ns) | Y high / VDD | Y low / VDD |
 |---|---|---|---|---|
@@ -308,7 +308,7 @@ Every row holds. The worst delays are 0.867 ns rising and 1.962 ns falling, both
 
 ### Device voltages
 
-`bench/ls/lsup_stress.sp` toggles A on the VDDL swing for two periods of 10 ns with 100 ps edges (10 fF on Y) and prints, for every device, the largest gate-source, gate-drain and drain-source voltage over the transient (`vgs_mpi` and so on), the largest of each over all devices (`vgs_max`, `vgd_max`, `vds_max`), and for every node its furthest excursion below VSS or above the higher supply (`rail_outb` and so on, and `rail_max`). The rows of `signoff/ls.toml` run it at every process, VDD 3.0, 3.3 and 3.6 V, VDDL 1.08 and 1.32 V and -40, 25 and 125 C (90 points). A device may see 3.4 V at VDD 3.0 and 3.3 V and 3.7 V at VDD 3.6 V, and no node may go more than 0.1 V past a rail. The worst of each row in the run above:
+`bench/ls/lsup_stress.sp` toggles A on the VDDL swing for two periods of 10 ns with 100 ps edges (10 fF on Y) and prints, for every device, the largest gate-source, gate-drain and drain-source voltage over the transient (`vgs_mpi` and so on), the largest of each over all devices (`vgs_max`, `vgd_max`, `vds_max`), and for every node its furthest excursion below VSS or above the higher supply (`rail_outb` and so on, and `rail_max`). The rows of `signoff/ls.toml` run it at every process, VDD 3.0, 3.3 and 3.6 V, VDDL 1.08 and 1.32 V and -40, 25 and 125 C (90 points). A device may see 3.4 V at VDD 3.0 and 3.3 V and 3.7 V at VDD 3.6 V, and no node may go more than 0.1 V past a rail. The worst of each row in the run above, with the device or node read from the worst point's log:
 
 | row | limit (V) | worst (V) | where | point | points over |
 |---|---|---|---|---|---|
